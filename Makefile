@@ -1,0 +1,132 @@
+# Mebus: characterise the bus drivers, merge the corner libraries, and run what CI runs.
+
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DELETE_ON_ERROR:
+
+PYTHON ?= python3
+# nproc would follow OMP_NUM_THREADS, which is 1 here
+ifndef JOBS
+JOBS := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+endif
+# Corners run side by side, so each char call gets its share of the cores.
+CHAR_JOBS := $(shell echo $$(( ($(JOBS) + 2) / 3 )))
+export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
+export OMP_NUM_THREADS ?= 1
+
+KIT := sky130A
+CORNERS := tt sleep sense
+CELLS := sky130_fd_sc_hd__ebufn_1 sky130_fd_sc_hd__einvp_2
+
+# Signoff configurations that make test runs whole, one after another.
+# Each must end in SIGNOFF PASS or SIGNOFF OPEN.
+SIGNOFF_RUNS := signoff/sky130a.toml
+
+LIB := build/lib/$(KIT)
+TIMES := build/times.txt
+MEBUS := $(PYTHON) -m mebus.cli
+CHAR_SOURCES := $(shell find mebus decks -type f -not -path '*/__pycache__/*' -not -path 'mebus/check/*' 2>/dev/null)
+
+comma := ,
+space := $(subst ,, )
+CELL_LIST := $(subst $(space),$(comma),$(strip $(CELLS)))
+
+library = $(LIB)/$(1)/mebus_$(KIT)_$(1).lib
+external = $(LIB)/$(1)/mebus_$(KIT)_$(1).external.lib
+LIBRARIES := $(foreach corner,$(CORNERS),$(call library,$(corner)) $(call external,$(corner)))
+
+.PHONY: all install lib check test pytest fresh-lib signoff signoff-external pending lock clean \
+	$(addprefix check-,$(CORNERS))
+
+all: install
+	@$(MAKE) --no-print-directory lib
+
+install:
+	bash tools/install.sh
+
+lib: $(LIBRARIES)
+
+# One char call per corner writes every cell, so corners run in parallel under make -j.
+define corner_rules
+$(foreach cell,$(CELLS),$(LIB)/$(1)/$(cell).json $(LIB)/$(1)/$(cell).lib $(LIB)/$(1)/$(cell).external.lib) &: $(CHAR_SOURCES)
+	$(MEBUS) char --kit $(KIT) --corner $(1) --cells $(CELL_LIST) --jobs $(CHAR_JOBS)
+
+$(call library,$(1)): $(foreach cell,$(CELLS),$(LIB)/$(1)/$(cell).lib)
+	$(PYTHON) -m mebus.liberty.merge $$@ $$^
+
+$(call external,$(1)): $(foreach cell,$(CELLS),$(LIB)/$(1)/$(cell).external.lib)
+	$(PYTHON) -m mebus.liberty.merge $$@ $$^
+
+check-$(1): $(call library,$(1)) $(call external,$(1))
+	$(MEBUS) check --kit $(KIT) --corner $(1) --jobs $(CHAR_JOBS)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
+
+# Every corner is checked even after one fails, so one log shows them all.
+check:
+	@$(MAKE) --no-print-directory --keep-going -j3 $(addprefix check-,$(CORNERS))
+
+# CI steps
+# Each step of make test is timed into build/times.txt, and a failed step still
+# gets its line before make stops.
+timed = start=$$(date +%s.%N); status=0; $(MAKE) --no-print-directory $(1) || status=$$?; \
+	awk -v step=$(1) -v start=$$start -v end=$$(date +%s.%N) 'BEGIN { printf "%s %.1f\n", step, end - start }' >> $(TIMES); \
+	exit $$status
+
+test:
+	@mkdir -p build && : > $(TIMES)
+	@$(call timed,install)
+	@$(call timed,pytest)
+	@$(call timed,fresh-lib)
+	@$(call timed,check)
+	@$(call timed,signoff)
+	@$(call timed,signoff-external)
+	@$(call timed,pending)
+	@echo "== signoff/pending"
+	@cat signoff/pending
+	@echo "== $(TIMES) (s)"
+	@cat $(TIMES)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Old results must not reach the pending gate, so the checks go with the cache.
+fresh-lib:
+	rm -rf build/cache build/runs build/lib build/check build/netlists
+	@$(MAKE) --no-print-directory -j3 lib
+
+# Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN is accepted here
+# because everything that failed then stands on signoff/pending.
+signoff:
+	@mkdir -p build
+	@for config in $(SIGNOFF_RUNS); do \
+		log=build/signoff.$$(basename $$config .toml).log; \
+		echo "== signoff run $$config"; \
+		signoff run $$config 2>&1 | tee $$log || { echo "signoff run $$config exited non-zero"; exit 1; }; \
+		verdict=$$(grep -v '^[[:space:]]*$$' $$log | tail -n 1 || true); \
+		case "$$verdict" in \
+			"SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) ;; \
+			*) echo "signoff run $$config ended with '$$verdict'"; exit 1 ;; \
+		esac; \
+	done
+
+# The same tables indexed by external load, for signoff's arcs bench, which applies
+# the index as the external capacitor. Only the arcs check is asked for here: the
+# kit comparison and the rest belong to the shipped rendering above.
+signoff-external:
+	@mkdir -p build
+	@log=build/signoff.external.log; \
+	signoff run signoff/sky130a.toml -D rendering=external -D suffix=.external --only arcs 2>&1 | tee $$log \
+		|| { echo "signoff arcs on the external rendering exited non-zero"; exit 1; }; \
+	grep -q '^PASS  *arcs' $$log || { echo "signoff arcs on the external rendering did not pass"; exit 1; }
+
+pending:
+	$(PYTHON) -m mebus.check.pending signoff/pending --results build/check
+
+# Developers only: CI never reads ../shared.
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build .pytest_cache
+	find . -name __pycache__ -type d -prune -exec rm -rf {} +

@@ -1,0 +1,469 @@
+"""Characterisation of one corner: DC, grid, refinement, tables and Liberty."""
+
+from __future__ import annotations
+
+import json
+import statistics
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from mebus.char import dc, measure
+from mebus.char.bench import CellInfo
+from mebus.char.tran import DISABLE, DRIVEN, Row, Setup, Thresholds, tran_deck
+from mebus.liberty.header import read_cell, read_header
+from mebus.liberty.writer import render_library
+from mebus.model import (Cell, DisableLoad, InternalPower, Leakage, Pin, Table, Timing,
+                         save_cell)
+from mebus.spice.runner import SpiceError, run_many
+
+DISABLE_RATIO = 10.0
+DISABLE_CRITERION = 0.10
+PROBE_REL = 0.01
+PROBE_ABS = 0.5e-12
+MAX_ADDED = 12
+MAX_REFINE = 2
+PROBE_AT = 0.3
+MAX_RERUNS = 3
+ROWS_PER_DECK = 4
+SNAP = 1e-18            # grid values are rounded to attoseconds and attofarads
+
+
+class CharError(Exception):
+    pass
+
+
+@dataclass
+class Counters:
+    decks: int = 0
+    cached: int = 0
+    transients: int = 0
+    model_loads: int = 0
+    wall: float = 0.0
+
+    def add(self, result: dict, transients: int) -> None:
+        self.decks += 1
+        if result.get("_cached"):
+            self.cached += 1
+        else:
+            self.model_loads += 1
+            self.transients += transients
+
+
+def snap(value: float) -> float:
+    return round(value / SNAP) * SNAP
+
+
+def cell_info(kit, name: str, netlist: Path | None = None) -> CellInfo:
+    netlist = netlist or kit.netlist(name)
+    ports = kit.ports(netlist, name)
+    pins = kit.signal_pins(name)
+    inputs = [port for port in ports if pins.get(port) == "input"]
+    outputs = [port for port in ports if pins.get(port) == "output"]
+    if len(outputs) != 1:
+        raise CharError(f"{name}: expected one output, found {outputs}")
+    supplies = {supply.name: supply.rail for supply in kit.supplies}
+    return CellInfo(name=name, netlist=netlist, ports=ports, inputs=inputs, output=outputs[0],
+                    supplies=supplies)
+
+
+def thresholds_of(header) -> Thresholds:
+    return Thresholds(input_pct=header.input_threshold_pct_rise, output_pct=header.output_threshold_pct_rise,
+                      lower_pct=header.slew_lower_threshold_pct_rise, upper_pct=header.slew_upper_threshold_pct_rise,
+                      derate=header.slew_derate_from_library)
+
+
+def _check_thresholds(header) -> None:
+    pairs = [("input_threshold_pct_rise", "input_threshold_pct_fall"),
+             ("output_threshold_pct_rise", "output_threshold_pct_fall"),
+             ("slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall"),
+             ("slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")]
+    for rise, fall in pairs:
+        if getattr(header, rise) != getattr(header, fall):
+            raise CharError(f"{header.path}: {rise} and {fall} differ, which the bench does not support")
+
+
+def kit_grid(kit_cell, output: str) -> tuple[list[float], list[float]]:
+    """Kit slew index and the external load index (kit index less the kit's pin capacitance)."""
+    pin = kit_cell.pins[output]
+    slews, loads = set(), set()
+    for arc in pin.timing:
+        for name, cap in (("cell_rise", pin.rise_capacitance), ("cell_fall", pin.fall_capacitance)):
+            table = getattr(arc, name)
+            if table is None or len(table.index_2_si) < 2:
+                continue
+            own = cap if cap is not None else pin.capacitance
+            if own is None:
+                raise CharError(f"{kit_cell.name}: the kit gives {output} no capacitance")
+            slews.update(snap(value) for value in table.index_1_si)
+            loads.update(snap(value - own) for value in table.index_2_si)
+    if not slews or not loads:
+        raise CharError(f"{kit_cell.name}: the kit has no two-axis timing table on {output}")
+    if min(loads) <= 0:
+        raise CharError(f"{kit_cell.name}: the kit index less its pin capacitance is not positive")
+    return sorted(slews), sorted(loads)
+
+
+class Points:
+    """Every simulated point of one cell, by edge kind."""
+
+    def __init__(self):
+        self.driven: dict[str, dict[tuple[float, float], dict]] = {kind: {} for kind in DRIVEN}
+        self.disable: dict[str, dict[float, dict]] = {kind: {} for kind in DISABLE}
+        self.zcap: list[dict] = []
+
+    def take(self, result: dict) -> list[Row]:
+        """Store a deck's results; return the rows that have not settled."""
+        unsettled = []
+        self.zcap += result["zcap"]
+        for row in result["rows"]:
+            if not all(entry["settled"] for entry in row["results"]):
+                spec = row["row"]
+                unsettled.append(Row(spec["slew"], spec["loads"], 2 * spec["stretch"]))
+                continue
+            for entry in row["results"]:
+                if entry["kind"] in DRIVEN:
+                    self.driven[entry["kind"]][(snap(entry["slew"]), snap(entry["load"]))] = entry
+                else:
+                    self.disable[entry["kind"]][snap(entry["slew"])] = entry
+        return unsettled
+
+    def has(self, slew: float, load: float) -> bool:
+        return all((slew, load) in self.driven[kind] for kind in DRIVEN)
+
+
+def _probes(axis: list[float]) -> list[tuple[float, float, float]]:
+    """The t = 0.3 point of every interval, with the interval ends."""
+    return [(snap(low + PROBE_AT * (high - low)), low, high) for low, high in zip(axis, axis[1:])]
+
+
+def probe_rows(slews: list[float], loads: list[float], done: set) -> tuple[list[Row], list[tuple]]:
+    """Rows for the probes of intervals not probed yet; probe points as (slew, load, axis).
+
+    Each new interval is probed near t = 0.3 on the grid lines of the other axis, where
+    bilinear interpolation of a convex curve misses most, and every table cell of a new
+    slew interval at its centre.
+    """
+    slew_probes = [p for p in _probes(slews) if ("s", p[1], p[2]) not in done]
+    load_probes = [p for p in _probes(loads) if ("l", p[1], p[2]) not in done]
+    load_centres = [snap((a + b) / 2) for a, b in zip(loads, loads[1:])]
+    rows, points = [], []
+    for value, low, high in slew_probes:
+        rows.append(Row(value, list(loads)))
+        points += [(value, load, "s") for load in loads]
+        middle = snap((low + high) / 2)
+        rows.append(Row(middle, load_centres))
+        points += [(middle, load, "c") for load in load_centres]
+        done.add(("s", low, high))
+    for slew in slews:
+        if load_probes:
+            rows.append(Row(slew, [p[0] for p in load_probes]))
+            points += [(slew, p[0], "l") for p in load_probes]
+    for _, low, high in load_probes:
+        done.add(("l", low, high))
+    return rows, points
+
+
+def missing_rows(points: Points, slews: list[float], loads: list[float]) -> list[Row]:
+    rows = []
+    for slew in slews:
+        need = [load for load in loads if not points.has(slew, load)]
+        if need or any(slew not in points.disable[kind] for kind in DISABLE):
+            rows.append(Row(slew, need or [loads[0]]))
+    return rows
+
+
+def table_values(points: Points, kind: str, key: str, slews, loads) -> list[list[float]]:
+    return [[points.driven[kind][(s, l)][key] for l in loads] for s in slews]
+
+
+def misses(points: Points, slews, loads, probes) -> tuple[set, set]:
+    add_slews, add_loads = set(), set()
+    for kind in DRIVEN:
+        for key in ("delay", "slew_out"):
+            values = table_values(points, kind, key, slews, loads)
+            for slew, load, axis in probes:
+                simulated = points.driven[kind][(slew, load)][key]
+                predicted = measure.bilinear(slews, loads, values, slew, load)
+                if abs(predicted - simulated) > max(PROBE_REL * abs(simulated), PROBE_ABS):
+                    # A centre that misses splits the slew interval only: the load axis is
+                    # close to linear and has probes of its own on every grid slew.
+                    if axis in ("s", "c"):
+                        add_slews.add(slew)
+                    if axis == "l":
+                        add_loads.add(load)
+    for kind in DISABLE:
+        for slew, _, axis in probes:
+            if axis != "s" or slew not in points.disable[kind]:
+                continue
+            xs = list(slews)
+            ys = [points.disable[kind][s]["delay"] for s in xs]
+            predicted = float(_interp1(xs, ys, slew))
+            simulated = points.disable[kind][slew]["delay"]
+            if abs(predicted - simulated) > max(PROBE_REL * abs(simulated), PROBE_ABS):
+                add_slews.add(slew)
+    return add_slews, add_loads
+
+
+def split(axis: list[float], probes: set) -> set:
+    """Midpoints of the intervals that hold a missed probe, one point an interval."""
+    found = set()
+    for value in probes:
+        for low, high in zip(axis, axis[1:]):
+            if low < value < high:
+                found.add(snap((low + high) / 2))
+                break
+        else:
+            raise CharError(f"probe {value:g} lies in no interval of the index")
+    return found
+
+
+def _interp1(xs, ys, x):
+    table = [[y, y] for y in ys]
+    return measure.bilinear(xs, [0.0, 1.0], table, x, 0.0)
+
+
+@dataclass
+class CellRun:
+    info: CellInfo
+    setup: Setup
+    function: str
+    three_state: str
+    leakage: list[Leakage]
+    points: Points = field(default_factory=Points)
+    slews: list[float] = field(default_factory=list)
+    loads: list[float] = field(default_factory=list)
+    added: dict = field(default_factory=lambda: {"slew": 0, "load": 0})
+    probed: set = field(default_factory=set)
+    kit_cell: object = None
+
+
+def _run_rows(kit, corner, runs: list[CellRun], rows_by_cell: dict, phase: str, jobs: int,
+              counters: Counters) -> None:
+    """Run rows, re-running unsettled ones with twice the stop time, at most three times."""
+    pending = {name: rows for name, rows in rows_by_cell.items() if rows}
+    for attempt in range(MAX_RERUNS + 1):
+        if not pending:
+            return
+        if attempt == MAX_RERUNS:
+            names = ", ".join(pending)
+            raise CharError(f"{phase}: rows of {names} did not settle after {MAX_RERUNS} re-runs")
+        jobs_list, order = [], []
+        for run in runs:
+            if run.info.name not in pending:
+                continue
+            label = phase if attempt == 0 else f"{phase}-rerun{attempt}"
+            rows = pending[run.info.name]
+            for start in range(0, len(rows), ROWS_PER_DECK):
+                zcap = phase == "grid" and attempt == 0 and start == 0
+                jobs_list.append(tran_deck(kit, corner, run.setup, rows[start:start + ROWS_PER_DECK],
+                                           f"{label}.{start // ROWS_PER_DECK}", with_zcap=zcap))
+                order.append(run)
+        results = run_many(jobs_list, jobs)
+        pending = {}
+        for run, result in zip(order, results):
+            counters.add(result, len(result["rows"]))
+            unsettled = run.points.take(result)
+            if unsettled:
+                pending.setdefault(run.info.name, []).extend(unsettled)
+
+
+def characterise(kit, corner_name: str, cell_names: list[str], jobs: int, out_dir: Path) -> list[Cell]:
+    started = time.time()
+    corner = kit.corner(corner_name)
+    counters = Counters()
+    liberty_path = kit.nearest_liberty(corner)
+    header = read_header(liberty_path)
+    _check_thresholds(header)
+    thresholds = thresholds_of(header)
+    infos = [cell_info(kit, name) for name in cell_names]
+
+    # DC: logic, on-resistance, leakage
+    states = [(info, vector) for info in infos for vector in dc.vectors(info.inputs)]
+    results = run_many([dc.dc_deck(kit, corner, infos)] +
+                       [dc.leakage_deck(kit, corner, info, vector) for info, vector in states], jobs)
+    dc_result, leak_result = results[0], {}
+    for result in results:
+        counters.add(result, 0)
+    for (info, _), result in zip(states, results[1:]):
+        leak_result.setdefault(info.name, []).append(result)
+    runs = []
+    for info in infos:
+        rows = dc_result[info.name]
+        logic, function, three_state = dc.derive_logic(info, rows)
+        r_high, r_low = dc.on_resistance(info, logic, rows, corner.vdd)
+        setup = Setup(info, logic, r_high, r_low, DISABLE_RATIO, DISABLE_CRITERION, thresholds)
+        leakage = [Leakage(dc.when_string(row["vector"]), row["leakage"]) for row in leak_result[info.name]]
+        for item in leakage:
+            if item.value <= 0:
+                raise CharError(f"{info.name} {item.when}: leakage {item.value} W is not positive")
+        run = CellRun(info, setup, function, three_state, leakage)
+        kit_cell = read_cell(liberty_path, info.name)
+        run.slews, run.loads = kit_grid(kit_cell, info.output)
+        run.kit_cell = kit_cell
+        runs.append(run)
+
+    # grid
+    _run_rows(kit, corner, runs, {r.info.name: [Row(s, r.loads) for s in r.slews] for r in runs},
+              "grid", jobs, counters)
+
+    # refinement by probes
+    for iteration in range(1, MAX_REFINE + 1):
+        plans = {}
+        for run in runs:
+            rows, probes = probe_rows(run.slews, run.loads, run.probed)
+            plans[run.info.name] = (rows, probes)
+        if not any(rows for rows, _ in plans.values()):
+            break
+        _run_rows(kit, corner, runs, {name: rows for name, (rows, _) in plans.items()},
+                  f"refine{iteration}", jobs, counters)
+        grew = False
+        for run in runs:
+            add_slews, add_loads = misses(run.points, run.slews, run.loads, plans[run.info.name][1])
+            room_s = MAX_ADDED - run.added["slew"]
+            room_l = MAX_ADDED - run.added["load"]
+            new_s = sorted(split(run.slews, add_slews) - set(run.slews))[:max(room_s, 0)]
+            new_l = sorted(split(run.loads, add_loads) - set(run.loads))[:max(room_l, 0)]
+            run.added["slew"] += len(new_s)
+            run.added["load"] += len(new_l)
+            run.slews = sorted(set(run.slews) | set(new_s))
+            run.loads = sorted(set(run.loads) | set(new_l))
+            grew = grew or bool(new_s or new_l)
+        # fill the grid at the new points
+        _run_rows(kit, corner, runs, {r.info.name: missing_rows(r.points, r.slews, r.loads) for r in runs},
+                  f"fill{iteration}", jobs, counters)
+        if not grew:
+            break
+
+    cells = []
+    for run in runs:
+        cell = build_cell(kit, corner, run, header)
+        save_cell(cell, out_dir / f"{cell.name}.json")
+        for rendering, suffix in (("total", ".lib"), ("external", ".external.lib")):
+            text = render_library([cell], header, corner, f"mebus_{kit.name}_{corner.name}", rendering)
+            (out_dir / f"{cell.name}{suffix}").write_text(text)
+        cells.append(cell)
+
+    counters.wall = time.time() - started
+    summary = {"kit": kit.name, "corner": corner.name, "cells": cell_names, "decks": counters.decks,
+               "cached": counters.cached, "model_loads": counters.model_loads,
+               "transients": counters.transients, "wall_s": round(counters.wall, 1),
+               "grid": {run.info.name: [len(run.slews), len(run.loads)] for run in runs},
+               "added": {run.info.name: run.added for run in runs}}
+    (out_dir / "char_summary.json").write_text(json.dumps(summary, indent=1))
+    return cells
+
+
+def _median(values: list[float]) -> float:
+    if not values:
+        raise CharError("no samples for a capacitance")
+    return float(statistics.median(values))
+
+
+def build_cell(kit, corner, run: CellRun, header) -> Cell:
+    info, logic, points = run.info, run.setup.logic, run.points
+    slews, loads = run.slews, run.loads
+    second = loads[1]
+
+    def table(kind, key):
+        return Table(list(slews), list(loads), table_values(points, kind, key, slews, loads))
+
+    def flat(kind):
+        row = [points.disable[kind][s]["delay"] for s in slews]
+        return Table(list(slews), list(loads), [[value] * len(loads) for value in row])
+
+    # input capacitances
+    caps = {}
+    for pin in info.inputs:
+        per_dir = {}
+        for direction in ("rise", "fall"):
+            by_state = {}
+            for kind in DRIVEN:
+                for (s, l), entry in points.driven[kind].items():
+                    if entry["pin"] == pin and entry["in_dir"] == direction and l == second:
+                        by_state.setdefault(kind, []).append(entry["cap_in"])
+            for kind in DISABLE:
+                for entry in points.disable[kind].values():
+                    if entry["pin"] == pin and entry["in_dir"] == direction:
+                        by_state.setdefault(kind, []).append(entry["cap_in"])
+            if not by_state:
+                raise CharError(f"{info.name}: no {direction} edge of {pin} was simulated")
+            per_dir[direction] = max(_median(values) for values in by_state.values())
+        caps[pin] = per_dir
+
+    # output capacitance with the driver off
+    zcap = {}
+    for direction in ("rise", "fall"):
+        values = [item["cap"] for item in points.zcap if item["dir"] == direction]
+        if len(values) != 2 or min(values) <= 0:
+            raise CharError(f"{info.name}: output {direction} capacitance runs are missing")
+        zcap[direction] = max(values)
+
+    data, enable = logic.data_pin, logic.enable_pin
+    when_out = {out: (data if logic.data_for(out) else f"!{data}") for out in (0, 1)}
+    enable_sense = "negative_unate" if logic.enable_active == 0 else "positive_unate"
+    disable_sense = "positive_unate" if logic.enable_active == 0 else "negative_unate"
+    timing = [
+        Timing(data, "combinational", "negative_unate" if logic.inverting else "positive_unate",
+               cell_rise=table("comb_rise", "delay"), cell_fall=table("comb_fall", "delay"),
+               rise_transition=table("comb_rise", "slew_out"), fall_transition=table("comb_fall", "slew_out")),
+        Timing(enable, "three_state_enable", enable_sense, when=when_out[1],
+               cell_rise=table("en_rise", "delay"), rise_transition=table("en_rise", "slew_out")),
+        Timing(enable, "three_state_enable", enable_sense, when=when_out[0],
+               cell_fall=table("en_fall", "delay"), fall_transition=table("en_fall", "slew_out")),
+        Timing(enable, "three_state_disable", disable_sense, when=when_out[1], cell_fall=flat("dis_high")),
+        Timing(enable, "three_state_disable", disable_sense, when=when_out[0], cell_rise=flat("dis_low")),
+    ]
+    power = [
+        InternalPower(data, rise_power=table("comb_rise", "energy"), fall_power=table("comb_fall", "energy")),
+        InternalPower(enable, when=when_out[1], rise_power=table("en_rise", "energy")),
+        InternalPower(enable, when=when_out[0], fall_power=table("en_fall", "energy")),
+    ]
+
+    kit_out = run.kit_cell.pins[info.output]
+    max_transition = kit_out.max_transition or header.default_max_transition
+    if max_transition is None:
+        raise CharError(f"{info.name}: the kit gives no max_transition for {info.output}")
+    max_external = max_load(timing, max_transition)
+    output = Pin(info.output, "output", capacitance=(zcap["rise"] + zcap["fall"]) / 2,
+                 rise_capacitance=zcap["rise"], fall_capacitance=zcap["fall"],
+                 function=run.function, three_state=run.three_state,
+                 max_capacitance=max_external + max(zcap.values()), max_transition=max_transition,
+                 timing=timing, internal_power=power)
+    pins = [Pin(pin, "input", capacitance=(caps[pin]["rise"] + caps[pin]["fall"]) / 2,
+                rise_capacitance=caps[pin]["rise"], fall_capacitance=caps[pin]["fall"],
+                max_transition=slews[-1]) for pin in info.inputs]
+    pg_pins = [{"name": supply.name, "pg_type": supply.pg_type, "voltage_name": supply.name}
+               for supply in kit.supplies if supply.name in info.ports]
+    disable = DisableLoad(resistance_high=DISABLE_RATIO * run.setup.r_high,
+                          resistance_low=DISABLE_RATIO * run.setup.r_low,
+                          on_resistance_high=run.setup.r_high, on_resistance_low=run.setup.r_low,
+                          ratio=DISABLE_RATIO, criterion=DISABLE_CRITERION)
+    return Cell(name=info.name, area=kit.area(info.name), pg_pins=pg_pins, pins=pins + [output],
+                leakage=run.leakage, disable=disable)
+
+
+def max_load(timing: list[Timing], max_transition: float) -> float:
+    """Least external load at which any slew table reaches max_transition, else the largest index."""
+    found = []
+    largest = None
+    for arc in timing:
+        for table in (arc.rise_transition, arc.fall_transition):
+            if table is None:
+                continue
+            largest = table.index_2[-1]
+            for i, slew in enumerate(table.index_1):
+                row = table.values[i]
+                if row[0] >= max_transition:
+                    found.append(table.index_2[0])
+                    continue
+                if row[-1] < max_transition:
+                    continue
+                for j in range(len(row) - 1):
+                    if row[j] < max_transition <= row[j + 1]:
+                        fraction = (max_transition - row[j]) / (row[j + 1] - row[j])
+                        found.append(table.index_2[j] + fraction * (table.index_2[j + 1] - table.index_2[j]))
+                        break
+    if largest is None:
+        raise CharError("no transition table to bound the load")
+    return min(found) if found else largest

@@ -1,0 +1,139 @@
+"""sky130A: Magic-extracted sky130_fd_sc_hd cells on the combined device models."""
+
+from __future__ import annotations
+
+import fcntl
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from mebus.kits import ROOT, KitError, Supply, include_closure, pdk_root, read_corners
+from mebus.model import Corner
+
+NAME = "sky130A"
+LIBRARY = "sky130_fd_sc_hd"
+CONFIG = "signoff/sky130a.toml"
+LIMITS = "signoff/sky130a.limits.toml"
+
+_SHIPPED = re.compile(r"sky130_fd_sc_hd__(tt|ss|ff)_(n?\d+)C_(\d)v(\d\d)\.lib$")
+
+
+class Kit:
+    name = NAME
+    supplies = [
+        Supply("VPWR", "vdd", "primary_power"),
+        Supply("VGND", "gnd", "primary_ground"),
+        Supply("VPB", "vdd", "nwell"),
+        Supply("VNB", "gnd", "pwell"),
+    ]
+
+    def __init__(self, root: Path = ROOT):
+        self.root = root
+        self.pdk = pdk_root() / "sky130A"
+        self.corners = read_corners(root / LIMITS, NAME)
+
+    def corner(self, name: str) -> Corner:
+        if name not in self.corners:
+            raise KitError(f"{NAME} has no corner {name!r}; known: {', '.join(self.corners)}")
+        return self.corners[name]
+
+    # models
+    def model_library(self) -> Path:
+        return self.pdk / "libs.tech/combined/sky130.lib.spice"
+
+    def model_lines(self, corner: Corner) -> list[str]:
+        return [f'.lib "{self.model_library()}" {corner.process}']
+
+    def model_files(self, corner: Corner) -> list[Path]:
+        return include_closure(self.model_library(), corner.process)
+
+    def spiceinit(self) -> Path | None:
+        return None
+
+    # Liberty and LEF of the kit
+    def liberty_dir(self) -> Path:
+        return self.pdk / "libs.ref" / LIBRARY / "lib"
+
+    def nearest_liberty(self, corner: Corner) -> Path:
+        """The shipped corner closest in supply and temperature, typical first on ties."""
+        best = None
+        for path in sorted(self.liberty_dir().glob("*.lib")):
+            match = _SHIPPED.search(path.name)
+            if not match:
+                continue
+            process, temp, volt_int, volt_frac = match.groups()
+            temp_c = -float(temp[1:]) if temp.startswith("n") else float(temp)
+            volts = float(volt_int) + float(volt_frac) / 100
+            distance = abs(volts - corner.vdd) / 0.1 + abs(temp_c - corner.temp) / 25
+            key = (round(distance, 6), process != corner.process, path.name)
+            if best is None or key < best[0]:
+                best = (key, path)
+        if best is None:
+            raise KitError(f"no shipped Liberty in {self.liberty_dir()}")
+        return best[1]
+
+    def _macro(self, cell: str) -> str:
+        lef = self.pdk / "libs.ref" / LIBRARY / "lef" / f"{LIBRARY}.lef"
+        text = lef.read_text()
+        match = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$",
+                          text, re.MULTILINE | re.DOTALL)
+        if not match:
+            raise KitError(f"{lef}: no MACRO {cell}")
+        return match.group(1)
+
+    def area(self, cell: str) -> float:
+        match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", self._macro(cell), re.MULTILINE)
+        if not match:
+            raise KitError(f"MACRO {cell} has no SIZE")
+        return float(match.group(1)) * float(match.group(2))
+
+    def signal_pins(self, cell: str) -> dict[str, str]:
+        """Signal pin name to LEF direction (input or output)."""
+        pins = {}
+        for name, body in re.findall(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", self._macro(cell),
+                                     re.MULTILINE | re.DOTALL):
+            use = re.search(r"USE (\w+)", body)
+            direction = re.search(r"DIRECTION (\w+)", body)
+            if use and use.group(1) in ("POWER", "GROUND"):
+                continue
+            if not direction:
+                raise KitError(f"MACRO {cell} pin {name} has no DIRECTION")
+            pins[name] = direction.group(1).lower()
+        return pins
+
+    # netlists
+    def extract(self, cells: list[str], into: Path) -> dict[str, Path]:
+        """Run signoff's Magic extraction and copy the netlists into `into`."""
+        into.mkdir(parents=True, exist_ok=True)
+        lock_path = self.root / "build" / "extract.lock"
+        lock_path.parent.mkdir(parents=True, exist_ok=True)
+        with open(lock_path, "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            result = subprocess.run(["signoff", "extract", CONFIG, *cells], cwd=self.root,
+                                    capture_output=True, text=True)
+            if result.returncode != 0:
+                raise KitError(f"signoff extract {' '.join(cells)} failed:\n{result.stdout}{result.stderr}")
+            paths = {}
+            for cell in cells:
+                source = self.root / "build" / "extracted" / f"{cell}.spice"
+                if not source.is_file():
+                    raise KitError(f"signoff extract wrote no {source}")
+                target = into / f"{cell}.spice"
+                shutil.copyfile(source, target)
+                paths[cell] = target
+        return paths
+
+    def netlist(self, cell: str) -> Path:
+        """The netlist char reads: an extracted copy, made once and then kept."""
+        path = self.root / "build" / "netlists" / NAME / f"{cell}.spice"
+        if not path.is_file():
+            self.extract([cell], path.parent)
+        return path
+
+    def ports(self, netlist: Path, cell: str) -> list[str]:
+        for line in netlist.read_text().splitlines():
+            parts = line.split()
+            if len(parts) > 2 and parts[0].lower() == ".subckt" and parts[1] == cell:
+                return parts[2:]
+        raise KitError(f"{netlist}: no .subckt {cell}")

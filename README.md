@@ -1,0 +1,100 @@
+# Mebus
+
+Mebus re-characterises the tri-state cells that drive our sensor chip's readout bus, at supplies and temperatures for which the process kits ship no Liberty, and writes Liberty files from its own ngspice runs. The same testbench, a driver's transistor netlist driving an RC tree, is meant to time the long bus nets behind those drivers with moment-based wire models.
+
+This build characterises sky130_fd_sc_hd__ebufn_1 and sky130_fd_sc_hd__einvp_2 on sky130A at three corners, all at the typical process:
+
+| corner | VDD (V) | T (C) |
+|---|---|---|
+| tt | 1.80 | 25 |
+| sleep | 1.20 | -40 |
+| sense | 1.80 | 125 |
+
+What is not met or not built yet is listed in `signoff/pending` (see below).
+
+## Getting started
+
+```
+make          # install what is missing, then characterise the default library
+make test     # everything CI runs
+```
+
+`make` leaves one library per corner in `build/lib/sky130A/CORNER/mebus_sky130A_CORNER.lib`, with its external-load twin beside it (`mebus_sky130A_CORNER.external.lib`). Each corner is its own make target, and `make -j3` runs the corners in parallel. Every char call gets `--jobs $(JOBS)`, which defaults to the core count. With `-j3` a smaller value (`make -j3 JOBS=2`) keeps the number of ngspice processes near the number of cores.
+
+The Makefile sets `PYTHONPATH` to the repository, so the package does not have to be installed. The SPICE templates in `decks/` and the build folder are found relative to the package's own folder, so a copy of the package in site-packages would not find them. The `mebus` command therefore needs an editable install (`pip install -e .`), and `python3 -m mebus.cli`, run from the repository root, does the same without one.
+
+## Tools
+
+`make install` (tools/install.sh) installs what is missing and nothing else. It installs whichever of the Debian packages make, git, rsync and patch are missing, and those Python dependencies of pyproject.toml (numpy, scipy, jinja2, liberty-parser, pytest) that do not import. It does not install the EDA tools below. It checks that each is on `PATH`, prints its version, and fails with the tool's name when one is missing.
+
+| tool | used for |
+|---|---|
+| ngspice | every simulation |
+| OpenSTA (`sta`) | reading the written Liberty |
+| Yosys | reading the written Liberty and mapping with it |
+| Magic | extracting the sky130 cell layouts |
+| signoff | sign-off of the written libraries |
+
+`signoff run signoff/sky130a.toml` is the project's sign-off. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. `make test` fails when signoff exits non-zero or ends on any other line.
+
+liberty-parser reads the kit's Liberty header (units, thresholds and index grids). Only slices of the kit file are parsed, because the whole sky130_fd_sc_hd tt file took 11 to 21 s in liberty-parser in three runs on our machine.
+
+## Usage
+
+```
+python3 -m mebus.cli char --kit sky130A --corner sleep --cells sky130_fd_sc_hd__ebufn_1,sky130_fd_sc_hd__einvp_2 --jobs 4
+python3 -m mebus.cli check --kit sky130A --corner sleep --jobs 4
+```
+
+`char` writes three files for every cell into `build/lib/sky130A/CORNER/`:
+
+| file | content |
+|---|---|
+| CELL.json | the measured cell data in SI units |
+| CELL.lib | Liberty with the output tables indexed by total net capacitance, which includes the output pin's own capacitance with the driver off |
+| CELL.external.lib | the same tables indexed by the external load alone |
+
+The per-cell files are merged with `python3 -m mebus.liberty.merge OUT.lib IN1.lib IN2.lib ...`.
+
+`check` runs the project's own checks at one corner and writes one result per check to `build/check/sky130A/CORNER/` (`heldout.json`, `cpin_ac.json`). Each result holds at least the check's name (`check`) and `passed`. The command exits non-zero when a check fails.
+
+## Pending list
+
+`signoff/pending` holds one row per item that is not met or not built yet: a key with no spaces, then a reason of at least three words. For example:
+
+```
+mebus:wire:moments  not built yet
+```
+
+The pending gate (`python3 -m mebus.check.pending signoff/pending`) prints the list and fails when any row is garbled or the file is missing. A row that covers an accuracy check must also start its reason with `tool:` and name, as `stand-in: NAME`, one of our own checks whose result `build/check/**/CORNER/NAME.json` says `"passed": true` at every corner the row covers (all three when its item names no corner). The accuracy checks are signoff's `reference` check, its `arcs` items for delay and slew tables, and our `mebus:heldout`, `mebus:paths`, `mebus:stage` and `mebus:kit-median` gates. Note that a `*` in a key can span slashes, as in signoff, so `sky130a:arcs:*/tt/capacitance/*` counts as covering delay items too.
+
+## CI
+
+`.ci/run` runs `make test` from the repository root with a fresh empty `HOME` and `OMP_NUM_THREADS=1`. The steps run in this order and each one's wall time goes to `build/times.txt`:
+
+| step | what runs |
+|---|---|
+| install | tools/install.sh |
+| pytest | `python3 -m pytest -q tests` (no test collected is a failure) |
+| fresh-lib | the default library, after build/cache, build/runs, build/lib and build/check are removed |
+| check | `mebus check` at every corner |
+| signoff | `signoff run` for every configuration in `SIGNOFF_RUNS` (now signoff/sky130a.toml) |
+| pending | the pending gate |
+
+At the end `make test` prints `signoff/pending` and the step times. `make lock` copies the locked files from the shared folder next to the repository into it. It is a developer's step, and CI never runs it.
+
+## Layout
+
+| path | content |
+|---|---|
+| mebus/cli.py | `char` and `check` |
+| mebus/model.py | characterised cell data, shared by char, the Liberty writer and the checks |
+| mebus/kits/ | one module per kit (corners, model lines, netlist source, supply pins) |
+| mebus/spice/ | deck rendering, ngspice batch runs, result cache, raw file reader |
+| mebus/char/ | testbench, DC points, transient rows, measurements, the flow of one corner |
+| mebus/liberty/ | kit header reader, writer, merge |
+| mebus/check/ | our own checks and the pending gate |
+| decks/ | Jinja2 SPICE templates |
+| signoff/ | the signoff configuration, the locked limits files, pending |
+| tests/ | pytest tests |
+| tools/ | the install script |
