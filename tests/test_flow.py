@@ -1,7 +1,7 @@
 import pytest
 
 from mebus.char import measure
-from mebus.char.flow import CharError, Points, _probes, kit_grid, max_load, misses, probe_rows, snap, split
+from mebus.char.flow import CharError, Points, _probes, kit_grid, max_load, misses, probe_rows, snap, split, disable_misses
 from mebus.char.tran import DISABLE, DRIVEN
 from mebus.liberty.header import KitCell, KitPin, KitTable, KitTiming
 from mebus.model import Table, Timing
@@ -192,7 +192,7 @@ def test_probe_miss_adds_points(probe, kind, key, predicted, under, over):
 
 
 @pytest.mark.parametrize("kind", DISABLE)
-def test_disable_probe_miss_adds_slew(kind):
+def test_disable_probe_miss_is_found(kind):
     # 58 ps (plus the kind's offset) at 30 ps: 1% is just above the 0.5 ps floor
     offset = DISABLE.index(kind)
     bound = 0.01 * (58 + offset)
@@ -200,7 +200,8 @@ def test_disable_probe_miss_adds_slew(kind):
         points = grid_points()
         add_probe(points, SLEW_PROBE, (kind, "delay"), error * PS)
         assert points.disable[kind][30 * PS]["delay"] == pytest.approx((58 + offset + error) * PS)
-        assert misses(points, SLEWS, LOADS, [SLEW_PROBE]) == (expected, set()), error
+        assert disable_misses(points, SLEWS, [SLEW_PROBE[0]]) == expected, error
+        assert misses(points, SLEWS, LOADS, [SLEW_PROBE]) == (set(), set())
 
 
 # Largest load

@@ -22,7 +22,7 @@ DISABLE_CRITERION = 0.10
 PROBE_REL = 0.01
 PROBE_ABS = 0.5e-12
 MAX_ADDED = 12
-MAX_REFINE = 2
+MAX_REFINE = 4
 PROBE_AT = 0.3
 MAX_RERUNS = 3
 ROWS_PER_DECK = 4
@@ -192,17 +192,20 @@ def misses(points: Points, slews, loads, probes) -> tuple[set, set]:
                         add_slews.add(slew)
                     if axis == "l":
                         add_loads.add(load)
+    return add_slews, add_loads
+
+
+def disable_misses(points: Points, slews: list[float], probes: list[float]) -> set:
+    """Probe slews where linear interpolation of a disable table misses."""
+    missed = set()
     for kind in DISABLE:
-        for slew, _, axis in probes:
-            if axis != "s" or slew not in points.disable[kind]:
-                continue
-            xs = list(slews)
-            ys = [points.disable[kind][s]["delay"] for s in xs]
-            predicted = float(_interp1(xs, ys, slew))
+        ys = [points.disable[kind][s]["delay"] for s in slews]
+        for slew in probes:
+            predicted = float(_interp1(slews, ys, slew))
             simulated = points.disable[kind][slew]["delay"]
             if abs(predicted - simulated) > max(PROBE_REL * abs(simulated), PROBE_ABS):
-                add_slews.add(slew)
-    return add_slews, add_loads
+                missed.add(slew)
+    return missed
 
 
 def split(axis: list[float], probes: set) -> set:
@@ -236,6 +239,9 @@ class CellRun:
     added: dict = field(default_factory=lambda: {"slew": 0, "load": 0})
     probed: set = field(default_factory=set)
     kit_cell: object = None
+    disable_slews: list[float] = field(default_factory=list)
+    disable_probed: set = field(default_factory=set)
+    disable_added: int = 0
 
 
 def _run_rows(kit, corner, runs: list[CellRun], rows_by_cell: dict, phase: str, jobs: int,
@@ -335,6 +341,8 @@ def characterise(kit, corner_name: str, cell_names: list[str], jobs: int, out_di
         if not grew:
             break
 
+    refine_disable(kit, corner, runs, jobs, counters)
+
     cells = []
     for run in runs:
         cell = build_cell(kit, corner, run, header)
@@ -349,9 +357,46 @@ def characterise(kit, corner_name: str, cell_names: list[str], jobs: int, out_di
                "cached": counters.cached, "model_loads": counters.model_loads,
                "transients": counters.transients, "wall_s": round(counters.wall, 1),
                "grid": {run.info.name: [len(run.slews), len(run.loads)] for run in runs},
-               "added": {run.info.name: run.added for run in runs}}
+               "added": {run.info.name: run.added for run in runs},
+               "disable_slews": {run.info.name: len(run.disable_slews) for run in runs}}
     (out_dir / "char_summary.json").write_text(json.dumps(summary, indent=1))
     return cells
+
+
+def refine_disable(kit, corner, runs: list[CellRun], jobs: int, counters: Counters) -> None:
+    """Give the disable tables a slew index of their own, refined by the same probe rule.
+
+    A disable delay can bend sharply over input slew (ebufn_1 at sleep loses 34 ps
+    between 528 and 550 ps of slew, then 4 ps up to 570 ps), so it may need points the
+    driven tables do not. Each probe row carries one load only.
+    """
+    for run in runs:
+        run.disable_slews = list(run.slews)
+    for iteration in range(1, MAX_REFINE + 1):
+        rows, probes = {}, {}
+        for run in runs:
+            found = []
+            for value, low, high in _probes(run.disable_slews):
+                if (low, high) in run.disable_probed:
+                    continue
+                run.disable_probed.add((low, high))
+                found += [value, snap((low + high) / 2)]
+            probes[run.info.name] = found
+            need = [slew for slew in found if any(slew not in run.points.disable[kind] for kind in DISABLE)]
+            rows[run.info.name] = [Row(slew, [run.loads[0]]) for slew in need]
+        if not any(rows.values()):
+            return
+        _run_rows(kit, corner, runs, rows, f"disable{iteration}", jobs, counters)
+        grew = False
+        for run in runs:
+            missed = disable_misses(run.points, run.disable_slews, probes[run.info.name])
+            room = MAX_ADDED - run.disable_added
+            new = sorted(split(run.disable_slews, missed) - set(run.disable_slews))[:max(room, 0)]
+            run.disable_added += len(new)
+            run.disable_slews = sorted(set(run.disable_slews) | set(new))
+            grew = grew or bool(new)
+        if not grew:
+            return
 
 
 def _median(values: list[float]) -> float:
@@ -369,8 +414,9 @@ def build_cell(kit, corner, run: CellRun, header) -> Cell:
         return Table(list(slews), list(loads), table_values(points, kind, key, slews, loads))
 
     def flat(kind):
-        row = [points.disable[kind][s]["delay"] for s in slews]
-        return Table(list(slews), list(loads), [[value] * len(loads) for value in row])
+        index = run.disable_slews or slews
+        row = [points.disable[kind][s]["delay"] for s in index]
+        return Table(list(index), list(loads), [[value] * len(loads) for value in row])
 
     # input capacitances
     caps = {}

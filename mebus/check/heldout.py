@@ -172,6 +172,11 @@ def check_corner(kit, corner_name: str, cells: list[str], library: Path, jobs: i
             raise CheckError(f"{name}: an off-grid index less C_pin is not positive")
         rows = [Row(slew, loads) for slew in slews]
 
+        # disable tables carry a slew index of their own, flat over load
+        disable_slews = sorted({value for kind in DISABLE
+                                for value in off_grid(getattr(arcs[kind], ARCS[kind][1]).index_1_si, SLEW_FRACTION)})
+        rows += [Row(slew, [loads[0]]) for slew in disable_slews]
+
         # max_capacitance, at the largest slew of the index
         c_max = out_pin.max_capacitance - max(c_rise, c_fall)
         rows.append(Row(reference.index_1_si[-1], [c_max]))
@@ -179,23 +184,28 @@ def check_corner(kit, corner_name: str, cells: list[str], library: Path, jobs: i
             jobs_list.append(tran_deck(kit, corner, setup, rows[start:start + ROWS_PER_DECK],
                                        f"heldout.{start // ROWS_PER_DECK}", netlist=info.netlist))
             contexts.append(name)
-        context[name] = (info, setup, arcs, c_rise, c_fall, out_pin)
+        context[name] = (info, setup, arcs, c_rise, c_fall, out_pin, c_max, set(disable_slews))
 
     results = run_many(jobs_list, jobs)
     points: list[Point] = []
     limits = []
     for name, result in zip(contexts, results):
-        info, setup, arcs, c_rise, c_fall, out_pin = context[name]
+        info, setup, arcs, c_rise, c_fall, out_pin, c_max, disable_slews = context[name]
         for row in result["rows"]:
+            # three kinds of row: off-grid slews with off-grid loads, the max_capacitance
+            # row, and disable rows at one load
+            limit_row = row["row"]["loads"] == [c_max]
+            disable_row = row["row"]["slew"] in disable_slews and len(row["row"]["loads"]) == 1 and not limit_row
             for entry in row["results"]:
+                kind = entry["kind"]
+                if (kind in DISABLE) != disable_row and not (limit_row and kind in DRIVEN):
+                    continue
                 if not entry["settled"]:
                     raise CheckError(f"{name}: a held-back point at slew {entry['slew']:.4g} did not settle")
-                kind = entry["kind"]
                 timing_type, delay_name, slew_name = ARCS[kind]
                 own = c_rise if delay_name == "cell_rise" else c_fall
                 load = entry["load"]
-                is_limit = len(row["row"]["loads"]) == 1 and kind in DRIVEN
-                if is_limit:
+                if limit_row:
                     limits.append({"cell": name, "kind": kind, "load": load, "slew": entry["slew"],
                                    "transition": entry["slew_out"], "max_transition": out_pin.max_transition})
                     continue

@@ -7,7 +7,8 @@ import re
 import traceback
 from pathlib import Path
 
-from mebus.check import cpin, heldout
+from mebus.check import cpin, heldout, kitmedian
+from mebus.liberty.header import read_header
 from mebus.kits import ROOT
 
 
@@ -77,4 +78,39 @@ def run_checks(kit, corner: str, jobs: int) -> int:
         report = {"check": "cpin_ac", "kit": kit.name, "corner": corner, "passed": False, "error": str(error)}
     _write(out_dir, "cpin_ac", report)
     failed |= not report["passed"]
+
+    # kit tables exist at this corner only when a shipped library has its supply and temperature
+    corner_spec = kit.corner(corner)
+    kit_library = kit.nearest_liberty(corner_spec)
+    kit_header = read_header(kit_library)
+    if (abs(kit_header.nom_voltage - corner_spec.vdd) < 1e-6
+            and abs(kit_header.nom_temperature - corner_spec.temp) < 1e-6):
+        try:
+            if cells is None:
+                raise heldout.CheckError("the library could not be read")
+            output = kitmedian_output(kit, cells)
+            report = kitmedian.check(library, kit_library, cells, output)
+            report.update(kit=kit.name, corner=corner)
+            print(f"kit-median {kit.name} {corner}: {report['median_external_pct']:.2f}% at equal external load "
+                  f"({report['median_index_pct']:.2f}% at equal index) over {report['entries']} entries, "
+                  f"limit {report['limit_pct']:g}%: {'pass' if report['passed'] else 'FAIL'}")
+            for name, item in report["cells"].items():
+                caps = report["pin_capacitance"][name]
+                print(f"  {name}: {item['external_pct']:.2f}% ({item['index_pct']:.2f}% at equal index), "
+                      f"output capacitance ours {caps['ours_fF'][0]:.3f}/{caps['ours_fF'][1]:.3f} fF, "
+                      f"kit {caps['kit_fF'][0]:.3f}/{caps['kit_fF'][1]:.3f} fF")
+        except Exception as error:
+            if not isinstance(error, heldout.CheckError):
+                traceback.print_exc()
+            print(f"kit-median {kit.name} {corner}: FAIL: {error}")
+            report = {"check": "kit-median", "kit": kit.name, "corner": corner, "passed": False, "error": str(error)}
+        _write(out_dir, "kit-median", report)
+        failed |= not report["passed"]
     return 1 if failed else 0
+
+
+def kitmedian_output(kit, cells: list[str]) -> str:
+    outputs = {name for cell in cells for name, direction in kit.signal_pins(cell).items() if direction == "output"}
+    if len(outputs) != 1:
+        raise heldout.CheckError(f"expected one output pin name over the cells, found {sorted(outputs)}")
+    return outputs.pop()

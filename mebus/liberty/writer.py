@@ -344,6 +344,14 @@ def render_library(cells: list[Cell], header: Header, corner: Corner, library_na
         out.line(f"   capacitance. The delay runs from the enable pin's {start} crossing until the output")
         out.line(f"   has moved {criterion * 100:g}% of VDD from the level it held. Each disable arc gives its")
         out.line(f"   resistor as mebus_disable_pull_resistance, in {header.pulling_resistance_unit.text}. */")
+        out.line("/* three_state_enable arcs start from the DC operating point with the data pin at its")
+        out.line("   final level and the output held at the opposite rail, which it leaves when the")
+        if rendering == "total":
+            out.line("   enable edge starts. Output tables are indexed by total net capacitance: the external")
+            out.line("   load plus the output pin's own capacitance for that edge, measured with the driver off. */")
+        else:
+            out.line("   enable edge starts. This rendering indexes the output tables by external load alone,")
+            out.line("   for benches that apply the index as the load capacitor. OpenSTA reads the other one. */")
         out.attr("mebus_disable_resistance_ratio", number(ratio))
         out.attr("mebus_disable_criterion", number(criterion))
 
