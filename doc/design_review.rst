@@ -87,17 +87,25 @@ stands in ``signoff/pending`` under the key given.
      - Each new interval is probed near t = 0.3 in both axes and each new cell
        of a slew interval at its centre. A miss of more than 1% or 0.5 ps
        splits the interval at its midpoint, and the probes repeat on the new
-       intervals, at most two rounds and twelve added points per axis. The
-       first round on the kit grid missed by 1 to 4%, which one halving brings
-       near or under 1%. The held-back check bounds what is left.
+       intervals, at most four rounds and twelve added points per axis. The
+       disable tables get a slew index of their own, refined the same way,
+       because a disable delay can bend sharply over slew (ebufn_1 at sleep
+       loses 34 ps between 528 and 550 ps of input slew and 4 ps over the
+       next 20 ps), which a shared grid could not follow within its cap.
      - ``tests/test_flow.py``; ``mebus check``
    * - R8
      - At sleep, ngspice's default gmin puts 75 to 90 times the real leakage
        into leakage_power.
      - medium
-     - Leakage runs use gmin 1e-18 and abstol 1e-16 in a deck of their own.
-     - ``tests/test_leakage.py`` (one decade lower gmin changes less than 1%,
-       one state against a sum over the off devices)
+     - Leakage runs use gmin 1e-18 and abstol 1e-16, one deck per state with
+       finer gmin and source steps, because a disabled output floating
+       between two off stacks at -40 C defeats the default stepping and any
+       operating point that follows an ``alter`` of the inputs. At gmin 1e-19
+       that state does not converge at all, so the test moves gmin a decade up
+       instead: the shunt current scales with gmin, so under 1% for ten times
+       the gmin bounds its share at 1e-18 to about 0.1%.
+     - ``tests/test_leakage.py`` (a decade of gmin changes every state by
+       less than 1%, one state against a sum over the off devices)
    * - R9
      - A library-wide pull resistor sized for the weakest driver makes the
        disable arc time the resistor.
@@ -134,9 +142,11 @@ stands in ``signoff/pending`` under the key given.
      - medium
      - The same tables are written a second time indexed by external load
        (``mebus_sky130A_CORNER.external.lib``), and CI runs signoff's arcs
-       check on that rendering too. The ``tool:`` rows on the shipped
-       rendering stay, because signoff judges every library it is given and
-       the shipped one must keep OpenSTA's convention.
+       check on that rendering too, with only its own misses on the list.
+       The ``tool:`` rows on the shipped rendering stay, because signoff
+       judges every library it is given and the shipped one must keep
+       OpenSTA's convention. So the case holds in part: the convention rows
+       still block a release.
      - ``make signoff-external``; ``signoff/pending``
    * - C3
      - No gate covers a timed path in which a cell drives a bus into another

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from mebus.char import measure
@@ -200,7 +201,7 @@ def test_disable_probe_miss_is_found(kind):
         points = grid_points()
         add_probe(points, SLEW_PROBE, (kind, "delay"), error * PS)
         assert points.disable[kind][30 * PS]["delay"] == pytest.approx((58 + offset + error) * PS)
-        assert disable_misses(points, SLEWS, [SLEW_PROBE[0]]) == expected, error
+        assert set(disable_misses(points, SLEWS, [SLEW_PROBE[0]])) == expected, error
         assert misses(points, SLEWS, LOADS, [SLEW_PROBE]) == (set(), set())
 
 
@@ -263,3 +264,47 @@ def test_split_adds_one_midpoint_per_interval():
 def test_split_rejects_a_probe_off_the_index():
     with pytest.raises(CharError):
         split([10 * PS, 20 * PS], {snap(25 * PS)})
+
+
+def test_disable_refinement_uses_probes_the_main_rounds_already_ran(monkeypatch):
+    from types import SimpleNamespace
+
+    from mebus.char import flow
+
+    def truth(slew: float, offset: int) -> float:
+        """The grid's line with a 5 ps dip at 30 ps, gone at 20 and 40 ps."""
+        line = float(np.interp(slew, SLEWS, DISABLE_DELAY)) + offset
+        return (line - 5 * max(0.0, 1 - abs(slew - 30 * PS) / (10 * PS))) * PS
+
+    def simulate(points, slew):
+        for offset, kind in enumerate(DISABLE):
+            points.disable[kind][slew] = {"delay": truth(slew, offset)}
+
+    points = grid_points()
+    for low, high in zip(SLEWS, SLEWS[1:]):
+        for slew in (snap(low + 0.3 * (high - low)), snap((low + high) / 2)):
+            simulate(points, slew)
+    run = SimpleNamespace(info=SimpleNamespace(name="cell"), slews=list(SLEWS), loads=list(LOADS),
+                          points=points, disable_slews=[], disable_probed=set(), disable_added=0)
+    asked = []
+
+    def fake_rows(kit, corner, runs, rows, phase, jobs, counters):
+        asked.append([row.slew for row in rows["cell"]])
+        for row in rows["cell"]:
+            simulate(points, row.slew)
+
+    monkeypatch.setattr(flow, "_run_rows", fake_rows)
+    flow.refine_disable(None, None, [run], 1, flow.Counters())
+    assert run.disable_slews == [SLEWS[0], SLEWS[1], snap(30 * PS), SLEWS[2]]
+    assert asked[0] == []
+
+
+def test_the_largest_misses_are_split_first():
+    from mebus.char.flow import worst_first
+    axis = [10 * PS, 20 * PS, 40 * PS, 80 * PS]
+    missed = {snap(13 * PS): 1.5, snap(26 * PS): 4.0, snap(52 * PS): 2.0}
+    assert worst_first(axis, missed, 1) == [snap(30 * PS)]
+    assert worst_first(axis, missed, 2) == [snap(30 * PS), snap(60 * PS)]
+    swapped = {snap(13 * PS): 4.0, snap(26 * PS): 1.5, snap(52 * PS): 2.0}
+    assert worst_first(axis, swapped, 1) == [snap(15 * PS)]
+    assert worst_first(axis, missed, 0) == []

@@ -152,3 +152,21 @@ def test_ebufn_pins_and_area():
 def test_unknown_macro_raises():
     with pytest.raises(KitError, match="sky130_fd_sc_hd__nokit_1"):
         kit().area("sky130_fd_sc_hd__nokit_1")
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    kit = get_kit("sky130A")
+    netlist = tmp_path / "garbled.spice"
+    netlist.write_text("* extracted\n.subckt sky130_fd_sc_hd__ebufn_2 A TE_B VGND VNB VPB VPWR Z\n.ends\n")
+    with pytest.raises(KitError, match="sky130_fd_sc_hd__ebufn_1"):
+        kit.ports(netlist, "sky130_fd_sc_hd__ebufn_1")
+
+
+def test_cell_info_rejects_a_netlist_with_two_outputs(tmp_path, monkeypatch):
+    from mebus.char.flow import CharError, cell_info
+    kit = get_kit("sky130A")
+    netlist = tmp_path / "two.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__ebufn_1 A TE_B VGND VNB VPB VPWR Z Y\n.ends\n")
+    monkeypatch.setattr(kit, "signal_pins", lambda cell: {"A": "input", "TE_B": "input", "Z": "output", "Y": "output"})
+    with pytest.raises(CharError, match="one output"):
+        cell_info(kit, "sky130_fd_sc_hd__ebufn_1", netlist)

@@ -120,6 +120,23 @@ def main() -> int:
                         lines.append(f"| {cell.split('__')[-1]} | {name} | {slew * 1e12:.0f} | "
                                      f"{table.values_si[i][0] * 1e12:.1f} | {kit_value:.1f} |")
 
+    # kit comparison at equal external load
+    median_file = ROOT / f"build/check/{KIT}/tt/kit-median.json"
+    kit_median = load(median_file)
+    if "median_external_pct" in kit_median:
+        lines += ["", "## Kit comparison at equal external load", "",
+                  "Signoff compares the two libraries at equal index. Both index by total net capacitance, "
+                  "but each with its own output capacitance, and ours (measured with the driver off) is "
+                  "larger than the kit's, so equal index means less external load in ours. Our own "
+                  "check compares at equal external load instead.", "",
+                  "| cell | median at equal external load | median at equal index | our C_pin rise/fall (fF) | kit C_pin (fF) |",
+                  "|---|---|---|---|---|"]
+        for name, item in kit_median["cells"].items():
+            caps = kit_median["pin_capacitance"][name]
+            lines.append(f"| {name.split('__')[-1]} | {item['external_pct']:.2f}% | {item['index_pct']:.2f}% | "
+                         f"{caps['ours_fF'][0]:.2f} / {caps['ours_fF'][1]:.2f} | {caps['kit_fF'][0]:.2f} |")
+        lines.append(f"| all | {kit_median['median_external_pct']:.2f}% | {kit_median['median_index_pct']:.2f}% | | |")
+
     # budget
     lines += ["", "## Runs and time", "",
               "| corner | grid (slews x loads) | decks | model loads | transients | wall time (s) |",

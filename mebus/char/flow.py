@@ -195,17 +195,29 @@ def misses(points: Points, slews, loads, probes) -> tuple[set, set]:
     return add_slews, add_loads
 
 
-def disable_misses(points: Points, slews: list[float], probes: list[float]) -> set:
-    """Probe slews where linear interpolation of a disable table misses."""
-    missed = set()
+def disable_misses(points: Points, slews: list[float], probes: list[float]) -> dict[float, float]:
+    """Probe slews where linear interpolation of a disable table misses, with the miss as
+    a multiple of the allowed 1% or 0.5 ps (the larger over the two disable tables)."""
+    missed = {}
     for kind in DISABLE:
         ys = [points.disable[kind][s]["delay"] for s in slews]
         for slew in probes:
             predicted = float(_interp1(slews, ys, slew))
             simulated = points.disable[kind][slew]["delay"]
-            if abs(predicted - simulated) > max(PROBE_REL * abs(simulated), PROBE_ABS):
-                missed.add(slew)
+            ratio = abs(predicted - simulated) / max(PROBE_REL * abs(simulated), PROBE_ABS)
+            if ratio > 1:
+                missed[slew] = max(ratio, missed.get(slew, 0.0))
     return missed
+
+
+def worst_first(axis: list[float], missed: dict[float, float], room: int) -> list[float]:
+    """Midpoints of the intervals with the largest misses, at most `room` of them."""
+    scores = {}
+    for slew, ratio in missed.items():
+        for midpoint in split(axis, {slew}):
+            scores[midpoint] = max(ratio, scores.get(midpoint, 0.0))
+    ranked = sorted((point for point in scores if point not in axis), key=lambda point: (-scores[point], point))
+    return ranked[:max(room, 0)]
 
 
 def split(axis: list[float], probes: set) -> set:
@@ -384,14 +396,15 @@ def refine_disable(kit, corner, runs: list[CellRun], jobs: int, counters: Counte
             probes[run.info.name] = found
             need = [slew for slew in found if any(slew not in run.points.disable[kind] for kind in DISABLE)]
             rows[run.info.name] = [Row(slew, [run.loads[0]]) for slew in need]
-        if not any(rows.values()):
+        if not any(probes.values()):
             return
+        # the main refinement has often simulated these slews already
         _run_rows(kit, corner, runs, rows, f"disable{iteration}", jobs, counters)
         grew = False
         for run in runs:
             missed = disable_misses(run.points, run.disable_slews, probes[run.info.name])
             room = MAX_ADDED - run.disable_added
-            new = sorted(split(run.disable_slews, missed) - set(run.disable_slews))[:max(room, 0)]
+            new = worst_first(run.disable_slews, missed, room)
             run.disable_added += len(new)
             run.disable_slews = sorted(set(run.disable_slews) | set(new))
             grew = grew or bool(new)

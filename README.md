@@ -56,7 +56,15 @@ python3 -m mebus.cli check --kit sky130A --corner sleep --jobs 4
 
 The per-cell files are merged with `python3 -m mebus.liberty.merge OUT.lib IN1.lib IN2.lib ...`.
 
-`check` runs the project's own checks at one corner and writes one result per check to `build/check/sky130A/CORNER/` (`heldout.json`, `cpin_ac.json`). Each result holds at least the check's name (`check`) and `passed`. The command exits non-zero when a check fails.
+`check` runs the project's own checks at one corner and writes one result per check to `build/check/sky130A/CORNER/`. Each result holds at least the check's name (`check`) and `passed`, and the command exits non-zero when a check fails.
+
+| check | what it compares | bound |
+|---|---|---|
+| heldout | every output table at points off the grid in both axes and in the last interval, disable arcs included, against direct ngspice runs of a fresh `signoff extract` netlist, with external load = index less C_pin of that edge | 5% or 2 ps, whichever is larger, worst case |
+| cpin_ac | the output capacitance from the charge method against the AC admittance of the disabled output at mid-rail | 10% |
+| kit-median (tt only) | our tables against the kit's at equal external load | median 10% |
+
+The library is written twice from the same measurements. `mebus_sky130A_CORNER.lib` indexes every output table by total net capacitance, which is what OpenSTA looks up and what the kit's tables do. `mebus_sky130A_CORNER.external.lib` indexes the same tables by external load alone. Signoff's arcs bench applies a table's index as the external capacitor, so `make test` also runs signoff's arcs check on the external rendering (`make signoff-external`).
 
 ## Pending list
 
@@ -78,7 +86,8 @@ The pending gate (`python3 -m mebus.check.pending signoff/pending`) prints the l
 | pytest | `python3 -m pytest -q tests` (no test collected is a failure) |
 | fresh-lib | the default library, after build/cache, build/runs, build/lib and build/check are removed |
 | check | `mebus check` at every corner |
-| signoff | `signoff run` for every configuration in `SIGNOFF_RUNS` (now signoff/sky130a.toml) |
+| signoff | `signoff run` for every configuration in `SIGNOFF_RUNS` (now signoff/sky130a.toml), whole |
+| signoff-external | signoff's arcs check alone on the external rendering; its arcs line must read PASS or OPEN |
 | pending | the pending gate |
 
 At the end `make test` prints `signoff/pending` and the step times. `make lock` copies the locked files from the shared folder next to the repository into it. It is a developer's step, and CI never runs it.
@@ -94,7 +103,8 @@ At the end `make test` prints `signoff/pending` and the step times. `make lock` 
 | mebus/char/ | testbench, DC points, transient rows, measurements, the flow of one corner |
 | mebus/liberty/ | kit header reader, writer, merge |
 | mebus/check/ | our own checks and the pending gate |
+| doc/ | the design review table and the results of the last recorded run |
+| tools/ | the install script and the generator of doc/results.md |
 | decks/ | Jinja2 SPICE templates |
 | signoff/ | the signoff configuration, the locked limits files, pending |
-| tests/ | pytest tests |
-| tools/ | the install script |
+| tests/ | pytest tests; faults/ holds the planted fault patches |
