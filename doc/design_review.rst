@@ -91,7 +91,9 @@ stands in ``signoff/pending`` under the key given.
        disable tables get a slew index of their own, refined the same way,
        because a disable delay can bend sharply over slew (ebufn_1 at sleep
        loses 34 ps between 528 and 550 ps of input slew and 4 ps over the
-       next 20 ps), which a shared grid could not follow within its cap.
+       next 20 ps), which a shared grid could not follow within its cap. Its
+       rows carry one load, so it may take six rounds and 24 added points,
+       the largest misses split first.
      - ``tests/test_flow.py``; ``mebus check``
    * - R8
      - At sleep, ngspice's default gmin puts 75 to 90 times the real leakage

@@ -78,7 +78,9 @@ def main() -> int:
             lines.append(f"| {corner} | did not run: {held.get('error', 'no report')} | | | | |")
             continue
         worst = held["worst"]
-        cp = ", ".join(f"{name.split('__')[-1]} {row['error_pct']:+.1f}%" for name, row in cpin.get("cells", {}).items())
+        cp = ", ".join(f"{name.split('__')[-1]} {row['charge_fF']:.2f} fF against {row['ac_fF']:.2f} fF "
+                       f"({row['error_pct']:+.1f}%; mid-rail alone {row['mid_rail_fF']:.2f} fF)"
+                       for name, row in cpin.get("cells", {}).items())
         lines.append(f"| {corner} | {held['points']} | {worst['percent']:+.2f}% ({worst['error_ps']:+.2f} ps) | "
                      f"{worst['cell'].split('__')[-1]} {worst['kind']} {worst['key']}, "
                      f"{worst['slew_ps']:.0f} ps, {worst['load_fF']:.1f} fF | {worst['ratio']:.2f} | {cp} |")

@@ -23,6 +23,9 @@ PROBE_REL = 0.01
 PROBE_ABS = 0.5e-12
 MAX_ADDED = 12
 MAX_REFINE = 4
+# The disable index refines on rows of one load, so it may take more rounds and points.
+MAX_DISABLE_ADDED = 24
+MAX_DISABLE_REFINE = 6
 PROBE_AT = 0.3
 MAX_RERUNS = 3
 ROWS_PER_DECK = 4
@@ -384,7 +387,7 @@ def refine_disable(kit, corner, runs: list[CellRun], jobs: int, counters: Counte
     """
     for run in runs:
         run.disable_slews = list(run.slews)
-    for iteration in range(1, MAX_REFINE + 1):
+    for iteration in range(1, MAX_DISABLE_REFINE + 1):
         rows, probes = {}, {}
         for run in runs:
             found = []
@@ -403,7 +406,7 @@ def refine_disable(kit, corner, runs: list[CellRun], jobs: int, counters: Counte
         grew = False
         for run in runs:
             missed = disable_misses(run.points, run.disable_slews, probes[run.info.name])
-            room = MAX_ADDED - run.disable_added
+            room = MAX_DISABLE_ADDED - run.disable_added
             new = worst_first(run.disable_slews, missed, room)
             run.disable_added += len(new)
             run.disable_slews = sorted(set(run.disable_slews) | set(new))

@@ -61,7 +61,7 @@ The per-cell files are merged with `python3 -m mebus.liberty.merge OUT.lib IN1.l
 | check | what it compares | bound |
 |---|---|---|
 | heldout | every output table at points off the grid in both axes and in the last interval, disable arcs included, against direct ngspice runs of a fresh `signoff extract` netlist, with external load = index less C_pin of that edge | 5% or 2 ps, whichever is larger, worst case |
-| cpin_ac | the output capacitance from the charge method against the AC admittance of the disabled output at mid-rail | 10% |
+| cpin_ac | the output capacitance from the charge method against the AC admittance of the disabled output, averaged over nine biases across the swing (the output capacitance is far from linear, so the mid-rail figure alone differs more; doc/results.md gives both) | 10% |
 | kit-median (tt only) | our tables against the kit's at equal external load | median 10% |
 
 The library is written twice from the same measurements. `mebus_sky130A_CORNER.lib` indexes every output table by total net capacitance, which is what OpenSTA looks up and what the kit's tables do. `mebus_sky130A_CORNER.external.lib` indexes the same tables by external load alone. Signoff's arcs bench applies a table's index as the external capacitor, so `make test` also runs signoff's arcs check on the external rendering (`make signoff-external`).
