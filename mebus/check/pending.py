@@ -89,9 +89,9 @@ def _overlaps(pattern: str, shape: list) -> bool:
     # Walk both patterns at once. A character taken by two wildcards together can be
     # dropped from the common string, so each wildcard only ever takes literals.
     tokens = [ANY if char == "*" else char for char in pattern]
-    seen, todo = set(), [(0, 0)]
-    while todo:
-        i, j = todo.pop()
+    seen, frontier = set(), [(0, 0)]
+    while frontier:
+        i, j = frontier.pop()
         if (i, j) in seen:
             continue
         seen.add((i, j))
@@ -100,15 +100,15 @@ def _overlaps(pattern: str, shape: list) -> bool:
         left = tokens[i] if i < len(tokens) else None
         right = shape[j] if j < len(shape) else None
         if left is ANY:
-            todo.append((i + 1, j))
+            frontier.append((i + 1, j))
             if isinstance(right, str):
-                todo.append((i, j + 1))
+                frontier.append((i, j + 1))
         if right is ANY or right is SEGMENT:
-            todo.append((i, j + 1))
+            frontier.append((i, j + 1))
             if isinstance(left, str) and (right is ANY or left != "/"):
-                todo.append((i + 1, j))
+                frontier.append((i + 1, j))
         if isinstance(left, str) and left == right:
-            todo.append((i + 1, j + 1))
+            frontier.append((i + 1, j + 1))
     return False
 
 

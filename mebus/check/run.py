@@ -44,40 +44,59 @@ def print_heldout(report: dict) -> None:
               f"at {item['load'] * 1e15:.2f} fF, limit {item['max_transition'] * 1e12:.1f} ps")
 
 
+def print_cpin(report: dict) -> None:
+    for name, row in report["cells"].items():
+        print(f"cpin_ac {report['kit']} {report['corner']} {name}: charge {row['charge_fF']:.3f} fF, "
+              f"AC {row['ac_fF']:.3f} fF ({row['error_pct']:+.1f}%): {'pass' if row['passed'] else 'FAIL'}")
+
+
+def print_kit_median(report: dict) -> None:
+    print(f"kit-median {report['kit']} {report['corner']}: {report['median_external_pct']:.2f}% at equal "
+          f"external load ({report['median_index_pct']:.2f}% at equal index) over {report['entries']} entries, "
+          f"limit {report['limit_pct']:g}%: {'pass' if report['passed'] else 'FAIL'}")
+    for name, item in report["cells"].items():
+        caps = report["pin_capacitance"][name]
+        print(f"  {name}: {item['external_pct']:.2f}% ({item['index_pct']:.2f}% at equal index), "
+              f"output capacitance ours {caps['ours_fF'][0]:.3f}/{caps['ours_fF'][1]:.3f} fF, "
+              f"kit {caps['kit_fF'][0]:.3f}/{caps['kit_fF'][1]:.3f} fF")
+
+
+def guarded(name: str, kit, corner: str, out_dir: Path, body, show) -> dict:
+    """Run one check; any error is a failed report with its reason, never a pass."""
+    try:
+        report = body()
+        report.update(check=name, kit=kit.name, corner=corner)
+        show(report)
+    except Exception as error:
+        if not isinstance(error, heldout.CheckError):
+            traceback.print_exc()
+        print(f"{name} {kit.name} {corner}: FAIL: {error}")
+        report = {"check": name, "kit": kit.name, "corner": corner, "passed": False, "error": str(error)}
+    _write(out_dir, name, report)
+    return report
+
+
 def run_checks(kit, corner: str, jobs: int) -> int:
     out_dir = ROOT / "build" / "check" / kit.name / corner
     library = ROOT / "build" / "lib" / kit.name / corner / f"mebus_{kit.name}_{corner}.lib"
     netlist_dir = ROOT / "build" / "check" / "netlists" / kit.name / corner
-    failed = False
+    reports = []
 
-    try:
-        cells = library_cells(library)
-        report = heldout.check_corner(kit, corner, cells, library, jobs, netlist_dir)
-        print_heldout(report)
-    except Exception as error:
-        if not isinstance(error, heldout.CheckError):
-            traceback.print_exc()
-        print(f"heldout {kit.name} {corner}: FAIL: {error}")
-        report = {"check": "heldout", "kit": kit.name, "corner": corner, "passed": False, "error": str(error)}
-        cells = None
-    _write(out_dir, "heldout", report)
-    failed |= not report["passed"]
+    def cells() -> list[str]:
+        return library_cells(library)
 
-    try:
-        if cells is None:
+    reports.append(guarded("heldout", kit, corner, out_dir,
+                           lambda: heldout.check_corner(kit, corner, cells(), library, jobs, netlist_dir),
+                           print_heldout))
+
+    def cpin_body():
+        if not reports[0]["passed"] and "error" in reports[0]:
             raise heldout.CheckError("the held-back check did not run, so no fresh netlist exists")
-        netlists = {name: netlist_dir / f"{name}.spice" for name in cells}
-        report = cpin.check_corner(kit, corner, cells, library, netlists)
-        for name, row in report["cells"].items():
-            print(f"cpin_ac {kit.name} {corner} {name}: charge {row['charge_fF']:.3f} fF, "
-                  f"AC {row['ac_fF']:.3f} fF ({row['error_pct']:+.1f}%): {'pass' if row['passed'] else 'FAIL'}")
-    except Exception as error:
-        if not isinstance(error, heldout.CheckError):
-            traceback.print_exc()
-        print(f"cpin_ac {kit.name} {corner}: FAIL: {error}")
-        report = {"check": "cpin_ac", "kit": kit.name, "corner": corner, "passed": False, "error": str(error)}
-    _write(out_dir, "cpin_ac", report)
-    failed |= not report["passed"]
+        names = cells()
+        netlists = {name: netlist_dir / f"{name}.spice" for name in names}
+        return cpin.check_corner(kit, corner, names, library, netlists)
+
+    reports.append(guarded("cpin_ac", kit, corner, out_dir, cpin_body, print_cpin))
 
     # kit tables exist at this corner only when a shipped library has its supply and temperature
     corner_spec = kit.corner(corner)
@@ -85,28 +104,12 @@ def run_checks(kit, corner: str, jobs: int) -> int:
     kit_header = read_header(kit_library)
     if (abs(kit_header.nom_voltage - corner_spec.vdd) < 1e-6
             and abs(kit_header.nom_temperature - corner_spec.temp) < 1e-6):
-        try:
-            if cells is None:
-                raise heldout.CheckError("the library could not be read")
-            output = kitmedian_output(kit, cells)
-            report = kitmedian.check(library, kit_library, cells, output)
-            report.update(kit=kit.name, corner=corner)
-            print(f"kit-median {kit.name} {corner}: {report['median_external_pct']:.2f}% at equal external load "
-                  f"({report['median_index_pct']:.2f}% at equal index) over {report['entries']} entries, "
-                  f"limit {report['limit_pct']:g}%: {'pass' if report['passed'] else 'FAIL'}")
-            for name, item in report["cells"].items():
-                caps = report["pin_capacitance"][name]
-                print(f"  {name}: {item['external_pct']:.2f}% ({item['index_pct']:.2f}% at equal index), "
-                      f"output capacitance ours {caps['ours_fF'][0]:.3f}/{caps['ours_fF'][1]:.3f} fF, "
-                      f"kit {caps['kit_fF'][0]:.3f}/{caps['kit_fF'][1]:.3f} fF")
-        except Exception as error:
-            if not isinstance(error, heldout.CheckError):
-                traceback.print_exc()
-            print(f"kit-median {kit.name} {corner}: FAIL: {error}")
-            report = {"check": "kit-median", "kit": kit.name, "corner": corner, "passed": False, "error": str(error)}
-        _write(out_dir, "kit-median", report)
-        failed |= not report["passed"]
-    return 1 if failed else 0
+        def median_body():
+            names = cells()
+            return kitmedian.check(library, kit_library, names, kitmedian_output(kit, names))
+
+        reports.append(guarded("kit-median", kit, corner, out_dir, median_body, print_kit_median))
+    return 0 if all(report["passed"] for report in reports) else 1
 
 
 def kitmedian_output(kit, cells: list[str]) -> str:
