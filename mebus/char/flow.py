@@ -263,12 +263,14 @@ def _run_rows(kit, corner, runs: list[CellRun], rows_by_cell: dict, phase: str, 
               counters: Counters) -> None:
     """Run rows, re-running unsettled ones with twice the stop time, at most three times."""
     pending = {name: rows for name, rows in rows_by_cell.items() if rows}
+    decks: list[str] = []
     for attempt in range(MAX_RERUNS + 1):
         if not pending:
             return
         if attempt == MAX_RERUNS:
             names = ", ".join(pending)
-            raise CharError(f"{phase}: rows of {names} did not settle after {MAX_RERUNS} re-runs")
+            raise CharError(f"{phase}: rows of {names} did not settle after {MAX_RERUNS} re-runs "
+                            f"(last decks: {', '.join(decks)})")
         jobs_list, order = [], []
         for run in runs:
             if run.info.name not in pending:
@@ -281,12 +283,13 @@ def _run_rows(kit, corner, runs: list[CellRun], rows_by_cell: dict, phase: str, 
                                            f"{label}.{start // ROWS_PER_DECK}", with_zcap=zcap))
                 order.append(run)
         results = run_many(jobs_list, jobs)
-        pending = {}
+        pending, decks = {}, []
         for run, result in zip(order, results):
             counters.add(result, len(result["rows"]))
             unsettled = run.points.take(result)
             if unsettled:
                 pending.setdefault(run.info.name, []).extend(unsettled)
+                decks.append(result.get("_deck_path", result.get("_deck", "?")))
 
 
 def characterise(kit, corner_name: str, cell_names: list[str], jobs: int, out_dir: Path) -> list[Cell]:

@@ -152,6 +152,7 @@ def _run_locked(deck: Deck, measure: Callable, root: Path, key: str, keep_raw: b
     except Exception as error:
         raise SpiceError(f"{run_dir / 'deck.sp'}: {error}") from error
     result["_deck"] = deck.name
+    result["_deck_path"] = str(run_dir / "deck.sp")
     cache.parent.mkdir(parents=True, exist_ok=True)
     cache.write_text(json.dumps(result))
     if not keep_raw:
