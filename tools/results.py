@@ -36,9 +36,8 @@ def run_name() -> str:
     return f"`make test` at commit {commit}{' with local changes' if dirty else ''}, on {cores} cores"
 
 
-def kit_disable(kit, corner, cell: str) -> dict[str, list[float]]:
-    """The kit's disable delays (ps) at its first load, per output edge, and its slew index."""
-    lib_cell = read_cell(kit.nearest_liberty(corner), cell)
+def disable_tables(lib_cell) -> dict:
+    """A cell's three_state_disable tables by name (cell_rise, cell_fall)."""
     found = {}
     for pin in lib_cell.pins.values():
         for arc in pin.timing:
@@ -47,7 +46,7 @@ def kit_disable(kit, corner, cell: str) -> dict[str, list[float]]:
             for name in ("cell_rise", "cell_fall"):
                 table = getattr(arc, name)
                 if table is not None:
-                    found[name] = ([row[0] * 1e12 for row in table.values_si], table.index_1_si)
+                    found[name] = table
     return found
 
 
@@ -108,23 +107,18 @@ def main(argv: list[str]) -> int:
               "| cell | edge | slew (ps) | ours (ps) | kit (ps) |", "|---|---|---|---|---|"]
     corner = kit.corner("tt")
     for cell in sorted(load(ROOT / f"build/lib/{KIT}/tt/char_summary.json")["cells"]):
-        ours = read_cell(ROOT / f"build/lib/{KIT}/tt/mebus_{KIT}_tt.lib", cell)
-        theirs = kit_disable(kit, corner, cell)
-        for pin in ours.pins.values():
-            for arc in pin.timing:
-                if arc.timing_type != "three_state_disable":
+        ours = disable_tables(read_cell(ROOT / f"build/lib/{KIT}/tt/mebus_{KIT}_tt.lib", cell))
+        theirs = disable_tables(read_cell(kit.nearest_liberty(corner), cell))
+        for name, table in ours.items():
+            if name not in theirs:
+                continue
+            reference = theirs[name]
+            for slew, row in zip(reference.index_1_si, reference.values_si):
+                if slew not in table.index_1_si:
                     continue
-                for name in ("cell_rise", "cell_fall"):
-                    table = getattr(arc, name)
-                    if table is None or name not in theirs:
-                        continue
-                    kit_values, kit_slews = theirs[name]
-                    for slew, kit_value in zip(kit_slews, kit_values):
-                        if slew not in table.index_1_si:
-                            continue
-                        i = table.index_1_si.index(slew)
-                        lines.append(f"| {cell.split('__')[-1]} | {name} | {slew * 1e12:.0f} | "
-                                     f"{table.values_si[i][0] * 1e12:.1f} | {kit_value:.1f} |")
+                i = table.index_1_si.index(slew)
+                lines.append(f"| {cell.split('__')[-1]} | {name} | {slew * 1e12:.0f} | "
+                             f"{table.values_si[i][0] * 1e12:.1f} | {row[0] * 1e12:.1f} |")
 
     # kit comparison at equal external load
     median_file = ROOT / f"build/check/{KIT}/tt/kit-median.json"
