@@ -89,9 +89,10 @@ stands in ``signoff/pending`` under the key given.
        splits the interval at its midpoint, and the probes repeat on the new
        intervals, at most four rounds and twelve added points per axis. The
        disable tables get a slew index of their own, refined the same way,
-       because a disable delay can bend sharply over slew (ebufn_1 at sleep
-       loses 34 ps between 528 and 550 ps of input slew and 4 ps over the
-       next 20 ps), which a shared grid could not follow within its cap. Its
+       because a disable delay can bend sharply over slew (in a scratch run of
+       the bench, not part of CI, ebufn_1 at sleep lost 34 ps between 528 and
+       550 ps of input slew and 4 ps over the next 20 ps), which a shared grid
+       could not follow within its cap. Its
        rows carry one load, so it may take six rounds and 24 added points,
        the largest misses split first.
      - ``tests/test_flow.py``; ``mebus check``

@@ -384,9 +384,9 @@ def characterise(kit, corner_name: str, cell_names: list[str], jobs: int, out_di
 def refine_disable(kit, corner, runs: list[CellRun], jobs: int, counters: Counters) -> None:
     """Give the disable tables a slew index of their own, refined by the same probe rule.
 
-    A disable delay can bend sharply over input slew (ebufn_1 at sleep loses 34 ps
-    between 528 and 550 ps of slew, then 4 ps up to 570 ps), so it may need points the
-    driven tables do not. Each probe row carries one load only.
+    A disable delay can bend sharply over input slew (a scratch run of ebufn_1 at sleep
+    lost 34 ps between 528 and 550 ps of slew, then 4 ps up to 570 ps), so it may need
+    points the driven tables do not. Each probe row carries one load only.
     """
     for run in runs:
         run.disable_slews = list(run.slews)
