@@ -25,7 +25,7 @@ SIGNOFF_RUNS := signoff/sky130a.toml
 LIB := build/lib/$(KIT)
 TIMES := build/times.txt
 MEBUS := $(PYTHON) -m mebus.cli
-CHAR_SOURCES := $(shell find mebus decks -type f -not -path '*/__pycache__/*' -not -path 'mebus/check/*' 2>/dev/null)
+CHAR_SOURCES := $(shell find mebus decks -type f -not -path '*/__pycache__/*' -not -path 'mebus/check/*' -not -path 'mebus/wire/*' -not -path 'decks/wire_*' 2>/dev/null)
 
 comma := ,
 space := $(subst ,, )
@@ -35,7 +35,7 @@ library = $(LIB)/$(1)/mebus_$(KIT)_$(1).lib
 external = $(LIB)/$(1)/mebus_$(KIT)_$(1).external.lib
 LIBRARIES := $(foreach corner,$(CORNERS),$(call library,$(corner)) $(call external,$(corner)))
 
-.PHONY: all install lib check test pytest fresh-lib signoff signoff-external pending lock clean \
+.PHONY: all install lib check check-nets test pytest fresh-lib signoff signoff-external pending lock clean \
 	$(addprefix check-,$(CORNERS))
 
 all: install
@@ -62,9 +62,14 @@ check-$(1): $(call library,$(1)) $(call external,$(1))
 endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 
+# The case nets of tests/cases need no library: moments against ngspice AC,
+# capacitance and Elmore delays against OpenSTA.
+check-nets:
+	$(MEBUS) check --nets --jobs $(CHAR_JOBS)
+
 # Every corner is checked even after one fails, so one log shows them all.
 check:
-	@$(MAKE) --no-print-directory --keep-going -j3 $(addprefix check-,$(CORNERS))
+	@$(MAKE) --no-print-directory --keep-going -j3 $(addprefix check-,$(CORNERS)) check-nets
 
 # CI steps
 # Each step of make test is timed into build/times.txt, and a failed step still

@@ -1,4 +1,4 @@
-"""Command line: mebus char, mebus check."""
+"""Command line: mebus char, mebus check, mebus net."""
 
 from __future__ import annotations
 
@@ -29,9 +29,34 @@ def cmd_char(args) -> int:
 
 
 def cmd_check(args) -> int:
-    from mebus.check.run import run_checks
-    kit = get_kit(args.kit)
-    return run_checks(kit, args.corner, args.jobs)
+    from mebus.check.run import run_checks, run_net_checks
+    if not args.corner and not args.nets:
+        print("mebus check: give --corner, --nets or both", file=sys.stderr)
+        return 2
+    status = 0
+    if args.corner:
+        status |= run_checks(get_kit(args.kit), args.corner, args.jobs)
+    if args.nets:
+        status |= run_net_checks(args.jobs)
+    return status
+
+
+def cmd_net(args) -> int:
+    from mebus.wire.report import format_report, parse_slew, run
+    from mebus.wire.tree import WireError
+    try:
+        slew = parse_slew(args.slew) if args.slew else None
+        library = None
+        if args.corner:
+            kit = get_kit(args.kit)
+            kit.corner(args.corner)
+            library = ROOT / "build" / "lib" / kit.name / args.corner / f"mebus_{kit.name}_{args.corner}.lib"
+        reports = run(Path(args.spef), args.net, args.source, args.driver, library)
+    except WireError as error:
+        print(f"mebus net: {error}", file=sys.stderr)
+        return 2
+    print("\n\n".join(format_report(report, slew, cell) for report, cell in reports))
+    return 0
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -47,9 +72,20 @@ def main(argv: list[str] | None = None) -> int:
 
     check = sub.add_parser("check", help="the project's own checks at one corner")
     check.add_argument("--kit", default="sky130A")
-    check.add_argument("--corner", required=True)
+    check.add_argument("--corner")
+    check.add_argument("--nets", action="store_true", help="the case nets of tests/cases")
     check.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     check.set_defaults(func=cmd_check)
+
+    net = sub.add_parser("net", help="Elmore delays, moments and pi models of the nets in a SPEF file")
+    net.add_argument("spef")
+    net.add_argument("--net", help="one net of the file (default: every net)")
+    net.add_argument("--from", dest="source", metavar="INST/PIN", help="the driving pin, where a net has several outputs")
+    net.add_argument("--driver", metavar="CELL", help="the driving cell; picks the output of that cell")
+    net.add_argument("--slew", help="input slew of the driver, as 100ps")
+    net.add_argument("--corner", help="add the sink pins' capacitances from this corner's library")
+    net.add_argument("--kit", default="sky130A")
+    net.set_defaults(func=cmd_net)
 
     args = parser.parse_args(argv)
     try:

@@ -156,6 +156,8 @@ def test_missing_pending_file_fails(tmp_path, capsys):
     ("mebus:paths:bus3", True),
     ("mebus:stage:*", True),
     ("mebus:kit-median:tt", True),
+    ("mebus:ac-moments:bus3/bus0", True),
+    ("mebus:net-check:*", True),
     ("mebus:wire:moments", False),
     ("mebus:study:thesis", False),
 ])

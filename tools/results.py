@@ -137,6 +137,38 @@ def main(argv: list[str]) -> int:
                          f"{caps['ours_fF'][0]:.2f} / {caps['ours_fF'][1]:.2f} | {caps['kit_fF'][0]:.2f} |")
         lines.append(f"| all | {kit_median['median_external_pct']:.2f}% | {kit_median['median_index_pct']:.2f}% | | |")
 
+    # bus nets
+    ac = load(ROOT / "build/check/nets/ac-moments.json")
+    if "nets" not in ac:
+        raise SystemExit(f"results: the AC moment check did not run: {ac.get('error', 'no report')}")
+    lines += ["", "## Bus nets: moments against ngspice AC", "",
+              "y1, y2 and y3 at the driving pin of every case net in tests/cases, from our SPEF reader and "
+              "recursion, against a least-squares fit to ngspice's AC admittance of the independent SPICE "
+              "copy. The bounds are 0.1% (y1, y2) and 1% (y3). The errors are mebus against ngspice, in "
+              f"percent. Verdict: {'pass' if ac['passed'] else 'FAIL'}.", "",
+              "| net | y1 (fF) | y1 error | y2 error | y3 error |", "|---|---|---|---|---|"]
+    for name, row in ac["nets"].items():
+        lines.append(f"| {name} | {row['y1']['mebus'] * 1e15:.3f} | {row['y1']['error_pct']:+.2g}% | "
+                     f"{row['y2']['error_pct']:+.2g}% | {row['y3']['error_pct']:+.2g}% |")
+
+    nets = load(ROOT / "build/check/nets/net-check.json")
+    if "nets" not in nets or not nets["nets"]:
+        raise SystemExit(f"results: the net check did not run: {nets.get('errors') or nets.get('error', 'no report')}")
+    lines += ["", "## Bus nets: capacitance and Elmore delays against OpenSTA", "",
+              "Our total net capacitance and our Elmore delay from the driving pin to every sink (with the "
+              "sink pins' capacitances from the kit's shipped Liberty) against OpenSTA reading the same SPEF "
+              "(report_net and find_elmore), and against a hand sum by the path-resistance formula from the "
+              "case generator. The bound is 1%. OpenSTA counts only input pins as loads of a bus net, so the "
+              "disabled drivers' Z pins are held to the hand sum alone. Verdict: "
+              f"{'pass' if nets['passed'] else 'FAIL'}.", "",
+              "| net | C (fF) | against OpenSTA | against hand | Elmore delays | worst Elmore error |",
+              "|---|---|---|---|---|---|"]
+    for name, row in nets["nets"].items():
+        cap = row["capacitance"]
+        errors = [abs(value) for item in row["elmore"].values() for value in item["error_pct"].values()]
+        lines.append(f"| {name} | {cap['mebus'] * 1e15:.3f} | {cap['error_pct']['opensta']:+.2g}% | "
+                     f"{cap['error_pct']['hand']:+.2g}% | {len(row['elmore'])} | {max(errors):.2g}% |")
+
     # budget
     lines += ["", "## Runs and time", "",
               "| corner | grid (slews x loads) | decks | model loads | transients | wall time (s) |",

@@ -11,7 +11,7 @@ from pathlib import Path
 
 CORNERS = ("tt", "sleep", "sense")
 TABLE_KINDS = ("delay", "slew")
-OWN_ACCURACY = ("heldout", "paths", "stage", "kit-median")
+OWN_ACCURACY = ("heldout", "paths", "stage", "kit-median", "ac-moments", "net-check")
 SEGMENT = object()
 ANY = object()
 STAND_IN = re.compile(r"stand-in:\s*([A-Za-z0-9_-]+)")

@@ -112,6 +112,31 @@ def run_checks(kit, corner: str, jobs: int) -> int:
     return 0 if all(report["passed"] for report in reports) else 1
 
 
+CASES = ROOT / "tests" / "cases" / "cases.json"
+
+
+def run_net_checks(jobs: int, cases: Path = CASES) -> int:
+    """The case nets: moments against ngspice AC, capacitance and Elmore against OpenSTA."""
+    from mebus.check import acmoments, nets
+
+    out_dir = ROOT / "build" / "check" / "nets"
+    reports = []
+    for name, body, show in (("ac-moments", lambda: acmoments.check(cases, jobs), acmoments.print_report),
+                             ("net-check", lambda: nets.check(cases), nets.print_report)):
+        try:
+            report = body()
+            report["check"] = name
+            show(report)
+        except Exception as error:
+            if not isinstance(error, heldout.CheckError):
+                traceback.print_exc()
+            print(f"{name}: FAIL ({error})")
+            report = {"check": name, "passed": False, "error": str(error)}
+        _write(out_dir, name, report)
+        reports.append(report)
+    return 0 if all(report["passed"] for report in reports) else 1
+
+
 def kitmedian_output(kit, cells: list[str]) -> str:
     outputs = {name for cell in cells for name, direction in kit.signal_pins(cell).items() if direction == "output"}
     if len(outputs) != 1:

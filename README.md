@@ -1,6 +1,6 @@
 # Mebus
 
-Mebus re-characterises the tri-state cells that drive our sensor chip's readout bus, at supplies and temperatures for which the process kits ship no Liberty, and writes Liberty files from its own ngspice runs. The same testbench, a driver's transistor netlist driving an RC tree, is meant to time the long bus nets behind those drivers with moment-based wire models.
+Mebus re-characterises the tri-state cells that drive our sensor chip's readout bus, at supplies and temperatures for which the process kits ship no Liberty, and writes Liberty files from its own ngspice runs. The same testbench, a driver's transistor netlist driving an RC tree, is meant to time the long bus nets behind those drivers with moment-based wire models. The first half of those is built: a SPEF reader, the admittance moments y1, y2 and y3 at every node, the pi model and the Elmore delays (doc/wire_models.rst).
 
 This build characterises sky130_fd_sc_hd__ebufn_1 and sky130_fd_sc_hd__einvp_2 on sky130A at three corners, all at the typical process:
 
@@ -44,6 +44,8 @@ liberty-parser reads the kit's Liberty header (units, thresholds and index grids
 ```
 python3 -m mebus.cli char --kit sky130A --corner sleep --cells sky130_fd_sc_hd__ebufn_1,sky130_fd_sc_hd__einvp_2 --jobs 4
 python3 -m mebus.cli check --kit sky130A --corner sleep --jobs 4
+python3 -m mebus.cli net tests/cases/bus3.spef --driver sky130_fd_sc_hd__ebufn_8 --slew 100ps --corner sleep
+python3 -m mebus.cli check --nets --jobs 4
 ```
 
 `char` writes three files for every cell into `build/lib/sky130A/CORNER/`:
@@ -63,6 +65,24 @@ The per-cell files are merged with `python3 -m mebus.liberty.merge OUT.lib IN1.l
 | heldout | every output table at points off the grid in both axes and in the last interval, disable arcs included, against direct ngspice runs of a fresh `signoff extract` netlist, with external load = index less C_pin of that edge | 5% or 2 ps, whichever is larger, worst case |
 | cpin_ac | the output capacitance from the charge method against the AC admittance of the disabled output, averaged over nine biases across the swing (the output capacitance is far from linear, so the mid-rail figure alone differs more; doc/results.md gives both) | 10% |
 | kit-median (tt only) | our tables against the kit's at equal external load | median 10% |
+
+`check --nets` runs two checks on the case nets of tests/cases and writes them to `build/check/nets/`. It needs no library.
+
+| check | what it compares | bound |
+|---|---|---|
+| ac-moments | y1, y2 and y3 at the driving pin of every case net against a least-squares fit to ngspice's AC admittance of the net's independent SPICE copy | 0.1% (y1, y2), 1% (y3) |
+| net-check | total net capacitance and the Elmore delay to every sink (with the sink pins' Liberty capacitances) against OpenSTA (report_net, find_elmore) on the same SPEF and against a hand sum from the case generator; OpenSTA must read every case with no error and no warning | 1% |
+
+`net` reads a SPEF file and prints, for every net in it (or the one given with `--net`), the Elmore and scaled Elmore delays from the driving pin to every sink for rising and falling edges, and y1, y2, y3 and the pi model (C_near, R_pi, C_far) at every node. The driving pin is the one given with `--from INST/PIN`, else the net's single output, else the output of the cell given with `--driver`. With `--corner` the sink pins' rise and fall capacitances come from that corner's library in `build/lib`, otherwise the figures are for the wire alone. `--slew` is read but not used yet, because the driver stage (the effective capacitance and the lookup in the driver's tables) is not built. A SPEF line it cannot read stops the command with the file, the line and the reason.
+
+The case nets are written by `tests/cases/generate.py` (`--check` compares the committed files with a fresh run). Each net exists twice, as SPEF for mebus and OpenSTA and as a SPICE RC netlist for ngspice, so the reference never goes through our reader:
+
+| case | nets |
+|---|---|
+| bus3, ihp_bus3 | two coupled 3-drop readout buses on sky130A met3 and IHP Metal3, 30 pi segments per wire |
+| long, ihp_long | a 3 mm bus on sky130A met1 and IHP Metal1, where the driver sees resistive shielding |
+| thesis_random | the interconnect-delay thesis's random 10-segment line, ten draws from a fixed seed |
+| thesis_two_load, thesis_three_load, thesis_four_load | the thesis's trees of tables 3.2, 3.4 and 3.6, with the topologies stated as assumptions in tests/cases/cases.json |
 
 The library is written twice from the same measurements. `mebus_sky130A_CORNER.lib` indexes every output table by total net capacitance, which is what OpenSTA looks up and what the kit's tables do. `mebus_sky130A_CORNER.external.lib` indexes the same tables by external load alone. Signoff's arcs bench applies a table's index as the external capacitor, so `make test` also runs signoff's arcs check on the external rendering (`make signoff-external`).
 
@@ -85,7 +105,7 @@ The pending gate (`python3 -m mebus.check.pending signoff/pending`) prints the l
 | install | tools/install.sh |
 | pytest | `python3 -m pytest -q tests` (no test collected is a failure) |
 | fresh-lib | the default library, after build/cache, build/runs, build/lib and build/check are removed |
-| check | `mebus check` at every corner |
+| check | `mebus check` at every corner, and `mebus check --nets` |
 | signoff | `signoff run` for every configuration in `SIGNOFF_RUNS` (now signoff/sky130a.toml), whole |
 | signoff-external | signoff's arcs check alone on the external rendering; its arcs line must read PASS or OPEN |
 | pending | the pending gate |
@@ -102,9 +122,11 @@ At the end `make test` prints `signoff/pending` and the step times. `make lock` 
 | mebus/spice/ | deck rendering, ngspice batch runs, result cache, raw file reader |
 | mebus/char/ | testbench, DC points, transient rows, measurements, the flow of one corner |
 | mebus/liberty/ | kit header reader, writer, merge |
+| mebus/wire/ | SPEF reader, RC tree, moments, pi model, Elmore delays, `mebus net` |
 | mebus/check/ | our own checks and the pending gate |
 | doc/ | the design review table and the results of the last recorded run |
 | tools/ | the install script and the generator of doc/results.md |
 | decks/ | Jinja2 SPICE templates |
+| sta/ | Tcl for OpenSTA |
 | signoff/ | the signoff configuration, the locked limits files, pending |
-| tests/ | pytest tests; faults/ holds the planted fault patches |
+| tests/ | pytest tests; cases/ holds the case nets and their generator, faults/ the planted fault patches |
