@@ -157,5 +157,8 @@ independent SPICE RC netlist, so a fault in our SPEF reader cannot hide in the r
   and its Elmore delay to every sink (with the sink pins' capacitances) must agree with
   ours, and with a hand sum by the path-resistance formula from the generator's own
   element list, within 1%. OpenSTA must read every case with no error and no warning.
+  On a bus net OpenSTA treats the disabled drivers' Z pins as drivers, not loads, so it
+  gives no Elmore delay to them and they are held to the hand sum alone. Their pin
+  capacitances still load the net in both tools.
 
 Both checks are part of ``mebus check --nets`` and of ``make check``.

@@ -290,3 +290,12 @@ def test_spef_missing_and_not_spef(tmp_path):
         parse_spef("garbage\n", "bad.spef")
     with pytest.raises(WireError, match="no \\*D_NET"):
         parse_spef(HEADER.format(cap="FF", res="OHM"), "bad.spef")
+
+
+def test_spef_ports_section_and_a_port_as_sink():
+    text = spef(NET.replace("*I *3:A I *C 1.0 2.0 *L 0.001 *D sky130_fd_sc_hd__ebufn_1", "*P bus_out O")
+                .replace("3 *1:2 *3:A 10", "3 *1:2 bus_out 10"))
+    text = text.replace("*NAME_MAP", "*POWER_NETS VPWR\n*GROUND_NETS VGND\n\n*PORTS\nbus_out O\n\n*NAME_MAP")
+    tree = parse_spef(text, "t.spef").tree(driver="u_drv/Z")
+    assert [node.pin for node in tree.sinks] == ["bus_out"]
+    assert close(elmore(tree)["bus_out"], 100 * 30.5e-15 + 1000 * 20.5e-15)
