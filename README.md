@@ -124,7 +124,7 @@ At the end `make test` prints `signoff/pending` and the step times. `make lock` 
 | mebus/liberty/ | kit header reader, writer, merge |
 | mebus/wire/ | SPEF reader, RC tree, moments, pi model, Elmore delays, `mebus net` |
 | mebus/check/ | our own checks and the pending gate |
-| doc/ | the design review table and the results of the last recorded run |
+| doc/ | the design review table, the wire models (wire_models.rst), the results of the last recorded run and the CI times (performance.md) |
 | tools/ | the install script and the generator of doc/results.md |
 | decks/ | Jinja2 SPICE templates |
 | sta/ | Tcl for OpenSTA |
