@@ -70,7 +70,7 @@ def main(argv: list[str] | None = None) -> int:
     char.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     char.set_defaults(func=cmd_char)
 
-    check = sub.add_parser("check", help="the project's own checks at one corner")
+    check = sub.add_parser("check", help="the project's own checks at one corner, or on the case nets")
     check.add_argument("--kit", default="sky130A")
     check.add_argument("--corner")
     check.add_argument("--nets", action="store_true", help="the case nets of tests/cases")

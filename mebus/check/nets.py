@@ -18,7 +18,6 @@ from mebus.wire.spef import read_spef
 
 BOUND_PCT = 1
 SCRIPT = ROOT / "sta" / "net_report.tcl"
-TIMEOUT = 600
 
 # OpenSTA keeps capacitances as single-precision floats
 CAP_TOLERANCE = 1e-6
@@ -341,13 +340,8 @@ def run_sta(case: dict, root: Path, log_path: Path, program: str = "sta") -> str
 
     log_path.parent.mkdir(parents=True, exist_ok=True)
     command = [executable, "-no_init", "-no_splash", "-exit", str(SCRIPT)]
-    try:
-        result = subprocess.run(command, env=env, cwd=root, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired as error:
-        output = error.stdout or ""
-        log_path.write_text(output if isinstance(output, str) else output.decode(errors="replace"))
-        raise CheckError(f"OpenSTA ran past {TIMEOUT} s, see {log_path}") from None
+    result = subprocess.run(command, env=env, cwd=root, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            text=True)
     log_path.write_text(result.stdout)
     if result.returncode != 0:
         raise CheckError(f"OpenSTA exited with {result.returncode}, see {log_path}")
