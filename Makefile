@@ -25,7 +25,10 @@ SIGNOFF_RUNS := signoff/sky130a.toml
 LIB := build/lib/$(KIT)
 TIMES := build/times.txt
 MEBUS := $(PYTHON) -m mebus.cli
-CHAR_SOURCES := $(shell find mebus decks -type f -not -path '*/__pycache__/*' -not -path 'mebus/check/*' -not -path 'mebus/wire/*' -not -path 'decks/wire_*' 2>/dev/null)
+# Simulation sources decide whether a corner is characterised again; the Liberty
+# writer only rewrites the files from the cells' JSON.
+LIBERTY_SOURCES := mebus/liberty/writer.py mebus/liberty/header.py mebus/model.py
+CHAR_SOURCES := $(shell find mebus decks -type f -not -path '*/__pycache__/*' -not -path 'mebus/check/*' -not -path 'mebus/wire/*' -not -path 'decks/wire_*' -not -path 'mebus/liberty/writer.py' -not -path 'mebus/liberty/merge.py' 2>/dev/null)
 
 comma := ,
 space := $(subst ,, )
@@ -48,8 +51,13 @@ lib: $(LIBRARIES)
 
 # One char call per corner writes every cell, so corners run in parallel under make -j.
 define corner_rules
-$(foreach cell,$(CELLS),$(LIB)/$(1)/$(cell).json $(LIB)/$(1)/$(cell).lib $(LIB)/$(1)/$(cell).external.lib) &: $(CHAR_SOURCES)
+$(foreach cell,$(CELLS),$(LIB)/$(1)/$(cell).json) &: $(CHAR_SOURCES)
 	$(MEBUS) char --kit $(KIT) --corner $(1) --cells $(CELL_LIST) --jobs $(CHAR_JOBS)
+
+# Rows mebus:omitted:... of signoff/pending name arcs the files leave out.
+$(foreach cell,$(CELLS),$(LIB)/$(1)/$(cell).lib $(LIB)/$(1)/$(cell).external.lib) &: \
+		$(foreach cell,$(CELLS),$(LIB)/$(1)/$(cell).json) $(LIBERTY_SOURCES) signoff/pending
+	$(MEBUS) liberty --kit $(KIT) --corner $(1) --cells $(CELL_LIST)
 
 $(call library,$(1)): $(foreach cell,$(CELLS),$(LIB)/$(1)/$(cell).lib)
 	$(PYTHON) -m mebus.liberty.merge $$@ $$^

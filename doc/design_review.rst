@@ -1,12 +1,15 @@
 Design review
 =============
 
-The plan was reviewed once before design work, by readers who had only the
+The plan was first reviewed before design work, by readers who had only the
 specification and the plan and who worked concrete cases through it. A second
 set of cases came later from a reading of the plan alone (C1 to C3 below, no
-simulation behind them). This table keeps what was found, what was changed and
-what covers each finding now. A row whose part is not built yet says so and
-stands in ``signoff/pending`` under the key given.
+simulation behind them). A second round (S1 to S9) followed the first landing,
+two sky130A cells at three corners, and came from what its clean-clone runs
+showed and from one more reading of the changed plan. This table keeps what
+was found, what was changed and what covers each finding now. A row whose part
+is not built yet says so and gives the ``signoff/pending`` key it stands under,
+or the work it waits for.
 
 .. list-table::
    :header-rows: 1
@@ -30,11 +33,9 @@ stands in ``signoff/pending`` under the key given.
        points off the grid with external load = index less C_pin of that
        edge. The same tables are also written indexed by external load
        (``*.external.lib``) and signoff's arcs check is run on that rendering
-       (see C2). The 1% tie of our bench to signoff's ngspice figures is not
-       built yet.
+       (see C2).
      - ``mebus check`` (``build/check/sky130A/CORNER/heldout.json``), a CI
-       gate; ``signoff run ... -D rendering=external --only arcs``;
-       ``mebus:unbuilt:signoff-engine-tie``
+       gate; ``signoff run ... -D rendering=external --only arcs``
    * - R2
      - The cache key left out the netlist a deck includes, so a damaged
        netlist hit the clean cache.
@@ -160,3 +161,129 @@ stands in ``signoff/pending`` under the key given.
        transistor-level run of the whole path, 10% worst case, at sleep and
        sense.
      - ``mebus:unbuilt:timed-paths``
+   * - S1
+     - CI characterised every cell at every corner. The first landing's two
+       cells at three corners took 124.5 CPU-min, about 21 CPU-min per
+       cell and corner, so 18 cell-corners with the nets and paths cannot
+       fit in 60 minutes on a 2-core machine.
+     - high
+     - CI is to characterise a fixed sample, two cells of each kit at three
+       corners, as the specification allows. ``make`` builds the full
+       library outside CI, and Results reports that run. A
+       cell-corner must first come down to a quarter of today's CPU time,
+       measured before the second kit joins the sample. Not built yet.
+     - Performance, Whole CI runs (today's CI took 109.7 min on two cores);
+       ``mebus:budget:ci-time``
+   * - S2
+     - With a full and a sample signoff configuration, the full run's
+       ``tool:`` rows for ebufn_1 name a stand-in that CI never runs, so
+       every landing fails the pending gate. Dropping those rows makes the
+       full run fail signoff instead.
+     - high
+     - A pending row is judged only by a run of its own configuration. CI
+       judges the rows of ``KIT_sample`` and ``make signoff`` judges those of
+       the full ``KIT`` configuration and records its verdict in Results.
+       Not built yet.
+     - none yet, it waits for the sample configuration
+   * - S3
+     - If ebufn_8 misses the held-out bound at the fault's corner, it is left
+       out of the library. Signoff's TE_B capacitance item then disappears
+       from the clean build, so the fault and rebuilt entries fail instead of
+       the cell standing on the list as a miss.
+     - medium
+     - The commit that leaves a sampled cell out also moves its
+       ``[[rebuilt]]`` and ``[[fault]]`` entries. The fault's held-out entry
+       is a project command that works on the scratch library whether or
+       not the cell is kept. Not built yet.
+     - none yet, it waits for the sample configuration;
+       ``mebus:unbuilt:sky130_fd_sc_hd__ebufn_8``,
+       ``mebus:unbuilt:fault-pmos-length``
+   * - S4
+     - An enable row could also be measured from a driven history. In
+       ebufn_8 the precharged inner node on the TE_B PMOS side then shares
+       its charge onto the floating Z when the data PMOS turns on, so Z
+       leaves the rail before the enable edge. That start is faster and
+       breaks "starts at the other rail".
+     - medium
+     - The tables keep the DC start with the output held at the opposite
+       rail. The held-out check also runs every enable table from a driven
+       history at four points, signoff's disputed points among them, and
+       fails when that run is slower than the table by more than the bound,
+       in delay or in slew. The history holds the output at the old level
+       through the cell's own on-resistance while the data pin moves, as
+       another bus driver would; a floating output kept up to 0.35 V of
+       charge from the disable edge past the rail at 0.7 fF. With the hold,
+       the history reproduced signoff's disputed einvp_2 figures within
+       1 ps. Its delays were faster than the tables at every point run, but
+       its slews were slower at slow input slews and small loads (up to
+       13.4% at sleep), so the DC start is not the slower start for slew.
+       The eight enable arcs that miss by this are left out of the
+       libraries and listed as ``mebus:omitted:...`` rows until the tables
+       take the slower of both starts, which is not built.
+     - ``mebus check`` (held-out check, ``mebus/check/heldout.py``),
+       ``tests/test_heldout.py``, ``tests/test_history.py`` (a toy stack
+       whose inner node shares its charge onto the output, against the
+       closed form of its RC ladder)
+   * - S5
+     - Packing table rows into decks by worker count changes every deck's
+       hash from one machine to the next, so the cache reuses nothing. The
+       instances of one deck share a time step, so the last digits of a
+       table would also follow the core count and break the ``[[rebuilt]]``
+       comparison.
+     - medium
+     - Rows are packed by a fixed count per cell and phase (four rows a
+       deck). Model loads are to be made cheap instead, by including only
+       the model files of the devices the netlists use. That part is not
+       built yet.
+     - signoff's rebuilt items passed in both CI runs of Performance, Whole
+       CI runs (2 and 6 cores); ``mebus:budget:ci-time`` (model loads)
+   * - S6
+     - The 2-core budget rested on a fourfold saving that had not been
+       shown. Seven sky130 cell-corners at 21 CPU-min plus six IHP ones come
+       to about 164 CPU-min, or 82 minutes on two cores.
+     - medium
+     - The saving is measured first, phase by phase, and ``.ci/run`` is
+       timed on two cores before IHP joins the sample. The fallback sample
+       is named in advance, one cell per kit (sky130_fd_sc_hd__ebufn_8 and
+       sg13g2_ebufn_2) at three corners. Not built yet.
+     - ``mebus:budget:ci-time``
+   * - S7
+     - max_capacitance was to use the kit's max_transition. Sleep has no
+       shipped corner, so the library at 1.20 V and -40 C carried the
+       ss_n40C_1v28 figure (ebufn_1 Z, 4.981516 ns), a number from a shipped
+       Liberty.
+     - medium
+     - max_transition is the corner's own largest slew index.
+       max_capacitance is the total net capacitance at which our simulated
+       output slew reaches it, or the largest index point when it never
+       does, and the file says which. The held-out check simulates the
+       largest output slew at max_capacitance and holds it to max_transition
+       within its bound, from above always and from below where the slew
+       reaches max_transition inside the index.
+     - ``tests/test_flow.py``, ``tests/test_heldout.py``,
+       ``tests/test_liberty_writer.py`` (the committed samples); ``mebus
+       check`` (held-out check)
+   * - S8
+     - The pending gate looked for accuracy checks in the CHECK field only,
+       took any passing check as a stand-in and accepted ``*`` in NAME. So
+       ``mebus:unbuilt:timed-paths`` was never judged, a reference row with
+       ``stand-in: cpin_ac`` passed while the kit comparison had failed, and
+       ``sky130*:arcs:*/delay/*`` passed on another kit's held-out results.
+     - medium
+     - Each kind of signoff check has one stand-in: kit-median for the
+       reference check, heldout for the arcs delay and slew items. A row that
+       names another stand-in fails, and the stand-in must have passed for
+       the kit in the row's NAME at every corner the row covers. An accuracy
+       row with ``*`` in its NAME fails. Our own gates are found in any field
+       of a key and in any ``/`` part of its item. A row that names one fails
+       once that gate writes results, and until then it can stand only as
+       ``mebus:unbuilt:GATE``.
+     - ``tests/test_pending.py`` (each of the three cases now fails the
+       gate); the pending gate in ``make test``
+   * - S9
+     - Tying our bench to the ngspice figures in signoff's report.json within
+       1% tests signoff's own figures, which the project does not audit.
+     - low
+     - Dropped, and R1 no longer carries it. The held-out check on a fresh
+       extraction is the bench's independent reference.
+     - ``mebus check`` (held-out check)

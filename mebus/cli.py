@@ -1,4 +1,4 @@
-"""Command line: mebus char, mebus check, mebus net."""
+"""Command line: mebus char, mebus liberty, mebus check, mebus net."""
 
 from __future__ import annotations
 
@@ -24,7 +24,23 @@ def cmd_char(args) -> int:
     out_dir.mkdir(parents=True, exist_ok=True)
     cells = characterise(kit, args.corner, args.cells, args.jobs, out_dir)
     for cell in cells:
-        print(f"wrote {out_dir / (cell.name + '.lib')}")
+        print(f"wrote {out_dir / (cell.name + '.json')}")
+    return 0
+
+
+def cmd_liberty(args) -> int:
+    from mebus.check.pending import PendingError, omitted_arcs
+    from mebus.liberty.writer import write_cells
+    kit = get_kit(args.kit)
+    out_dir = ROOT / "build" / "lib" / kit.name / args.corner
+    try:
+        omitted = omitted_arcs(Path(args.pending), kit.name, args.corner)
+        written = write_cells(kit, args.corner, args.cells, out_dir, omitted)
+    except (OSError, ValueError, KeyError, TypeError, PendingError) as error:
+        print(f"mebus liberty: {error}", file=sys.stderr)
+        return 2
+    for path in written:
+        print(f"wrote {path}")
     return 0
 
 
@@ -69,6 +85,14 @@ def main(argv: list[str] | None = None) -> int:
     char.add_argument("--cells", required=True, type=_cells)
     char.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     char.set_defaults(func=cmd_char)
+
+    liberty = sub.add_parser("liberty", help="write Liberty from the characterised cells of one corner")
+    liberty.add_argument("--kit", required=True)
+    liberty.add_argument("--corner", required=True)
+    liberty.add_argument("--cells", required=True, type=_cells)
+    liberty.add_argument("--pending", default=str(ROOT / "signoff" / "pending"),
+                         help="rows mebus:omitted:KIT/CORNER/CELL/KIND here are left out of the files")
+    liberty.set_defaults(func=cmd_liberty)
 
     check = sub.add_parser("check", help="the project's own checks at one corner, or on the case nets")
     check.add_argument("--kit", default="sky130A")

@@ -52,6 +52,8 @@ class Pin:
     three_state: str | None = None
     max_capacitance: float | None = None    # F, total net capacitance
     max_transition: float | None = None     # s
+    # False when the output slew stays below max_transition over the whole load index
+    max_capacitance_reached: bool | None = None
     timing: list[Timing] = field(default_factory=list)
     internal_power: list[InternalPower] = field(default_factory=list)
 
@@ -82,6 +84,10 @@ class Cell:
     pins: list[Pin]
     leakage: list[Leakage]
     disable: DisableLoad | None = None
+    # refinement probes that still missed when their axis had no room left
+    unresolved_probes: list[dict] = field(default_factory=list)
+    # arcs the Liberty writer leaves out, as text for a comment in the file
+    left_out: list[str] = field(default_factory=list)
 
     @property
     def cell_leakage_power(self) -> float:
@@ -132,6 +138,7 @@ def cell_from_dict(data: dict) -> Cell:
         pins=pins,
         leakage=[Leakage(**item) for item in data["leakage"]],
         disable=disable,
+        unresolved_probes=data.get("unresolved_probes", []),
     )
 
 

@@ -162,7 +162,7 @@ def test_exact_probes_add_nothing():
     points = grid_points()
     for probe in (SLEW_PROBE, LOAD_PROBE, CENTRE_PROBE):
         add_probe(points, probe)
-    assert misses(points, SLEWS, LOADS, [SLEW_PROBE, LOAD_PROBE, CENTRE_PROBE]) == (set(), set())
+    assert misses(points, SLEWS, LOADS, [SLEW_PROBE, LOAD_PROBE, CENTRE_PROBE]) == ({}, {})
 
 
 # The relative bound applies to delays near 110 ps (1% is 1.1 ps), the 0.5 ps floor to
@@ -189,7 +189,11 @@ def test_probe_miss_adds_points(probe, kind, key, predicted, under, over):
     for error, expected in ((under, (set(), set())), (over, ADDED[probe[2]])):
         points = grid_points()
         add_probe(points, probe, (kind, key), error * PS)
-        assert misses(points, SLEWS, LOADS, [probe]) == expected, error
+        found = misses(points, SLEWS, LOADS, [probe])
+        assert (set(found[0]), set(found[1])) == expected, error
+        if expected != (set(), set()):
+            ratio = max(list(found[0].values()) + list(found[1].values()))
+            assert 1 < ratio < 1.01, ratio
 
 
 @pytest.mark.parametrize("kind", DISABLE)
@@ -202,7 +206,7 @@ def test_disable_probe_miss_is_found(kind):
         add_probe(points, SLEW_PROBE, (kind, "delay"), error * PS)
         assert points.disable[kind][30 * PS]["delay"] == pytest.approx((58 + offset + error) * PS)
         assert set(disable_misses(points, SLEWS, [SLEW_PROBE[0]])) == expected, error
-        assert misses(points, SLEWS, LOADS, [SLEW_PROBE]) == (set(), set())
+        assert misses(points, SLEWS, LOADS, [SLEW_PROBE]) == ({}, {})
 
 
 # Largest load
@@ -221,22 +225,27 @@ def transition(values_ps, edge="rise") -> Timing:
 def test_max_load_crossing_inside_grid():
     # slow row: 20 ps at 5 fF to 60 ps at 21 fF, so 40 ps lies halfway, at 13 fF
     arc = transition([[10, 20, 60], [12, 22, 36]])
-    assert max_load([arc], 40 * PS) == pytest.approx(13 * FF)
+    assert max_load([arc], 40 * PS) == (pytest.approx(13 * FF), True)
 
 
 def test_max_load_never_reached():
     arc = transition([[10, 20, 60], [12, 22, 36]])
-    assert max_load([arc], 61 * PS) == pytest.approx(21 * FF)
+    assert max_load([arc], 61 * PS) == (pytest.approx(21 * FF), False)
+
+
+def test_max_load_reached_exactly_at_the_last_load():
+    arc = transition([[10, 20, 60], [12, 22, 36]])
+    assert max_load([arc], 60 * PS) == (pytest.approx(21 * FF), True)
 
 
 def test_max_load_past_at_first_load():
     arc = transition([[10, 20, 60], [45, 50, 90]])
-    assert max_load([arc], 40 * PS) == pytest.approx(1 * FF)
+    assert max_load([arc], 40 * PS) == (pytest.approx(1 * FF), True)
 
 
 def test_max_load_crossing_on_a_grid_point():
     arc = transition([[10, 20, 60], [5, 8, 15]])
-    assert max_load([arc], 20 * PS) == pytest.approx(5 * FF)
+    assert max_load([arc], 20 * PS) == (pytest.approx(5 * FF), True)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -245,7 +254,7 @@ def test_max_load_least_of_two_tables(reverse):
     rise = transition([[10, 20, 60], [12, 22, 36]], "rise")
     fall = transition([[10, 20, 30], [30, 50, 90]], "fall")
     arcs = [fall, rise] if reverse else [rise, fall]
-    assert max_load(arcs, 40 * PS) == pytest.approx(3 * FF)
+    assert max_load(arcs, 40 * PS) == (pytest.approx(3 * FF), True)
 
 
 def test_max_load_without_transition_table_raises():
@@ -285,7 +294,8 @@ def test_disable_refinement_uses_probes_the_main_rounds_already_ran(monkeypatch)
         for slew in (snap(low + 0.3 * (high - low)), snap((low + high) / 2)):
             simulate(points, slew)
     run = SimpleNamespace(info=SimpleNamespace(name="cell"), slews=list(SLEWS), loads=list(LOADS),
-                          points=points, disable_slews=[], disable_probed=set(), disable_added=0)
+                          points=points, disable_slews=[], disable_probed=set(), disable_added=0,
+                          unresolved=[])
     asked = []
 
     def fake_rows(kit, corner, runs, rows, phase, jobs, counters):
@@ -308,3 +318,18 @@ def test_the_largest_misses_are_split_first():
     swapped = {snap(13 * PS): 4.0, snap(26 * PS): 1.5, snap(52 * PS): 2.0}
     assert worst_first(axis, swapped, 1) == [snap(15 * PS)]
     assert worst_first(axis, missed, 0) == []
+
+
+def test_a_full_axis_keeps_its_worst_misses():
+    # three intervals miss; with room for one point the worst (52 ps, ratio 3) is split,
+    # not the lowest interval
+    from mebus.char.flow import left_over, worst_first
+    axis = [10 * PS, 20 * PS, 40 * PS, 80 * PS]
+    missed = {snap(13 * PS): 1.2, snap(26 * PS): 1.1, snap(52 * PS): 3.0}
+    added = worst_first(axis, missed, 1)
+    assert added == [snap(60 * PS)]
+    kept = left_over("slew", axis, missed, added, 4)
+    assert [(item["value"], item["ratio"]) for item in kept] == [(snap(13 * PS), 1.2), (snap(26 * PS), 1.1)]
+    assert all(item["axis"] == "slew" and item["round"] == 4 for item in kept)
+    assert left_over("slew", axis, missed, worst_first(axis, missed, 3), 4) == []
+

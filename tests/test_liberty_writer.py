@@ -390,3 +390,53 @@ def test_merge_unbalanced_input_fails(tmp_path):
     second.write_text(write_library(tmp_path, [ebufn("mebus_einvp")], name="draft").read_text()[:-3])
     with pytest.raises(LibertyError, match="second.lib"):
         merge_libraries([first, second], "merged")
+
+
+# Arcs left out
+
+def test_left_out_arc_is_dropped_and_named():
+    from mebus.liberty.writer import leave_out
+    cell = ebufn()
+    dropped = leave_out(cell, {"en_rise"})
+    assert dropped == ["three_state_enable TE_B to Z rise (when A)"]
+    cell.left_out = dropped
+    text = render_cell(cell, header()).join(["library (x) {\n", "}\n"])
+    arcs = z_timing(text)
+    assert ("three_state_enable", "A") not in arcs
+    assert ("three_state_enable", "!A") in arcs and ("three_state_disable", "A") in arcs
+    assert "left out: three_state_enable TE_B to Z rise (when A)" in text
+
+
+@pytest.mark.parametrize("kind", ["comb_rise", "nokind"])
+def test_leaving_out_an_unknown_or_combinational_kind_fails(kind):
+    from mebus.liberty.writer import leave_out
+    with pytest.raises(ValueError, match="cannot leave out"):
+        leave_out(ebufn(), {kind})
+
+
+def test_leaving_out_an_arc_twice_fails():
+    from mebus.liberty.writer import leave_out
+    cell = ebufn()
+    leave_out(cell, {"dis_low"})
+    with pytest.raises(ValueError, match="0 three_state_disable arcs"):
+        leave_out(cell, {"dis_low"})
+
+
+# Limits of the committed samples
+
+@pytest.mark.parametrize("corner", ["tt", "sleep", "sense"])
+def test_committed_limits_come_from_our_own_index(corner):
+    """max_transition is the largest slew of the corner's own index, never a kit figure, and
+    max_capacitance lies on the load index."""
+    from mebus.liberty.header import read_cell
+    path = REPO / "lib" / "sky130A" / corner / f"mebus_sky130A_{corner}.lib"
+    text = path.read_text()
+    for name in re.findall(r'^\s*cell\s*\(\s*"([\w]+)"', text, re.MULTILINE):
+        pin = read_cell(path, name).pins["Z"]
+        slews = [value for arc in pin.timing for table in (arc.cell_rise, arc.cell_fall, arc.rise_transition,
+                                                             arc.fall_transition)
+                 if table is not None and len(table.index_1_si) > 1 for value in table.index_1_si]
+        loads = [value for arc in pin.timing for table in (arc.rise_transition, arc.fall_transition)
+                 if table is not None for value in table.index_2_si]
+        assert pin.max_transition == pytest.approx(max(slews), rel=1e-6), name
+        assert min(loads) <= pin.max_capacitance <= max(loads) * (1 + 1e-6), name

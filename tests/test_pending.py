@@ -6,6 +6,8 @@ from mebus.check import pending
 
 TABLE_ROW = ("sky130a:arcs:sky130_fd_sc_hd__ebufn_1/tt/delay/TE_B->Z/rise  "
              "tool: signoff applies the index as external load; stand-in: heldout")
+REFERENCE_ROW = ("sky130a:reference:tt/extracted  "
+                 "tool: signoff compares at equal index, not equal external load; stand-in: kit-median")
 
 
 def write_pending(tmp_path, *rows):
@@ -71,7 +73,8 @@ def test_other_kit_result_does_not_count(tmp_path):
 
 
 def test_star_corner_needs_every_corner(tmp_path):
-    row = "mebus:heldout:sky130_fd_sc_hd__einvp_2/*  tool: direct runs still open; stand-in: heldout"
+    row = ("sky130a:arcs:sky130_fd_sc_hd__einvp_2/*/delay/A->Z/rise  "
+           "tool: signoff applies the index as external load; stand-in: heldout")
     write_result(tmp_path, "tt", True)
     write_result(tmp_path, "sleep", True)
     assert run(tmp_path, write_pending(tmp_path, row)) == 1
@@ -79,13 +82,196 @@ def test_star_corner_needs_every_corner(tmp_path):
     assert run(tmp_path, write_pending(tmp_path, row)) == 0
 
 
-def test_every_named_stand_in_must_pass(tmp_path):
-    row = TABLE_ROW + " and stand-in: cpin_ac"
-    write_result(tmp_path, "tt", True)
-    write_result(tmp_path, "tt", False, check="cpin_ac")
+def test_reference_row_at_tt_needs_tt_only(tmp_path, capsys):
+    write_result(tmp_path, "tt", True, check="kit-median")
+    assert run(tmp_path, write_pending(tmp_path, REFERENCE_ROW)) == 0
+    assert "stand-in passed: sky130A/tt/kit-median" in capsys.readouterr().out
+
+
+def test_reference_row_without_corner_needs_every_corner(tmp_path):
+    write_result(tmp_path, "tt", True, check="kit-median")
+    row = "sky130a:reference  tool: signoff compares at equal index; stand-in: kit-median"
     assert run(tmp_path, write_pending(tmp_path, row)) == 1
-    write_result(tmp_path, "tt", True, check="cpin_ac")
+
+
+def test_config_variant_takes_kit_results(tmp_path):
+    write_result(tmp_path, "tt", True)
+    row = TABLE_ROW.replace("sky130a:", "sky130a-total:", 1)
     assert run(tmp_path, write_pending(tmp_path, row)) == 0
+
+
+def test_wrong_kit_name_finds_no_results(tmp_path, capsys):
+    write_result(tmp_path, "tt", True)
+    row = TABLE_ROW.replace("sky130a:", "nokit:", 1)
+    assert run(tmp_path, write_pending(tmp_path, row)) == 1
+    assert "no result for nokit at tt" in capsys.readouterr().out
+
+
+def test_result_without_passed_fails(tmp_path, capsys):
+    folder = tmp_path / "check" / "sky130A" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "heldout.json").write_text(json.dumps({"check": "heldout"}))
+    assert run(tmp_path, write_pending(tmp_path, TABLE_ROW)) == 1
+    assert "no boolean 'passed'" in capsys.readouterr().out
+
+
+def test_unreadable_result_file_fails(tmp_path, capsys):
+    folder = tmp_path / "check" / "sky130A" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "heldout.json").write_bytes(b'{"check": "heldout", "passed": true, "note": "\xff"}')
+    assert run(tmp_path, write_pending(tmp_path, TABLE_ROW)) == 1
+    assert "cannot be read" in capsys.readouterr().out
+
+
+def test_missing_results_folder_fails(tmp_path, capsys):
+    row = "mebus:unbuilt:timed-paths  whole timed paths not built yet"
+    assert run(tmp_path, write_pending(tmp_path, row)) == 1
+    assert "no results folder" in capsys.readouterr().out
+
+
+# stand-ins fixed per kind
+
+def test_reference_row_on_another_passing_check_fails(tmp_path, capsys):
+    write_result(tmp_path, "tt", False, check="kit-median")
+    write_result(tmp_path, "tt", True, check="cpin_ac")
+    row = REFERENCE_ROW.replace("stand-in: kit-median", "stand-in: cpin_ac")
+    assert run(tmp_path, write_pending(tmp_path, row)) == 1
+    assert "the stand-in for signoff's reference check is kit-median, never cpin_ac" in capsys.readouterr().out
+
+
+def test_reference_row_fails_with_its_stand_in(tmp_path, capsys):
+    write_result(tmp_path, "tt", False, check="kit-median")
+    assert run(tmp_path, write_pending(tmp_path, REFERENCE_ROW)) == 1
+    assert "says the check failed" in capsys.readouterr().out
+
+
+def test_table_row_on_kit_median_fails(tmp_path):
+    write_result(tmp_path, "tt", True, check="kit-median")
+    write_result(tmp_path, "tt", True)
+    row = TABLE_ROW.replace("stand-in: heldout", "stand-in: kit-median")
+    assert run(tmp_path, write_pending(tmp_path, row)) == 1
+
+
+@pytest.mark.parametrize("stand_ins", ["stand-in: heldout and stand-in: cpin_ac",
+                                       "stand-in: cpin_ac and stand-in: heldout"])
+def test_extra_stand_in_fails_in_either_order(tmp_path, stand_ins):
+    write_result(tmp_path, "tt", True)
+    write_result(tmp_path, "tt", True, check="cpin_ac")
+    row = TABLE_ROW.replace("stand-in: heldout", stand_ins)
+    assert run(tmp_path, write_pending(tmp_path, row)) == 1
+
+
+def test_check_star_over_both_kinds_fails(tmp_path):
+    for corner in pending.CORNERS:
+        write_result(tmp_path, corner, True)
+        write_result(tmp_path, corner, True, check="kit-median")
+    row = "sky130a:*:*  tool: signoff and the kit differ; stand-in: heldout"
+    assert run(tmp_path, write_pending(tmp_path, row)) == 1
+
+
+def test_signoff_row_of_no_kit_fails(tmp_path, capsys):
+    for corner in pending.CORNERS:
+        write_result(tmp_path, corner, True, check="kit-median")
+    row = "mebus:reference  tool: signoff compares at equal index; stand-in: kit-median"
+    assert run(tmp_path, write_pending(tmp_path, row)) == 1
+    assert "names no signoff configuration" in capsys.readouterr().out
+
+
+# no star in NAME
+
+STAR_ROW = "sky130*:arcs:*/delay/*  tool: signoff applies the index as external load; stand-in: heldout"
+
+
+def test_star_in_name_fails_with_other_kit_results(tmp_path, capsys):
+    for corner in pending.CORNERS:
+        write_result(tmp_path, corner, True, kit="ihp-sg13g2")
+    assert run(tmp_path, write_pending(tmp_path, STAR_ROW)) == 1
+    assert "'*' in its NAME" in capsys.readouterr().out
+
+
+def test_star_in_name_fails_with_own_kit_results(tmp_path):
+    for corner in pending.CORNERS:
+        write_result(tmp_path, corner, True)
+    assert run(tmp_path, write_pending(tmp_path, STAR_ROW)) == 1
+
+
+def test_star_in_name_of_gate_row_fails(tmp_path):
+    (tmp_path / "check").mkdir()
+    assert run(tmp_path, write_pending(tmp_path, "*:unbuilt:timed-paths  not built yet")) == 1
+
+
+# own gates
+
+UNBUILT_ROW = "mebus:unbuilt:timed-paths  whole timed paths not built yet"
+
+
+def test_unbuilt_gate_with_results_fails(tmp_path, capsys):
+    write_result(tmp_path, "sleep", True, check="timed-paths")
+    assert run(tmp_path, write_pending(tmp_path, UNBUILT_ROW)) == 1
+    assert "gate timed-paths exists and writes results" in capsys.readouterr().out
+
+
+def test_unbuilt_gate_without_results_passes(tmp_path, capsys):
+    write_result(tmp_path, "sleep", True)
+    assert run(tmp_path, write_pending(tmp_path, UNBUILT_ROW)) == 0
+    out = capsys.readouterr().out
+    assert "not built: no timed-paths results" in out
+    assert "1 for gates not built yet" in out
+
+
+def test_failed_gate_results_also_count(tmp_path):
+    write_result(tmp_path, "sleep", False, check="stage-check")
+    row = "mebus:unbuilt:stage-check  stages not built yet"
+    assert run(tmp_path, write_pending(tmp_path, row)) == 1
+
+
+def test_net_results_count_for_every_kit(tmp_path):
+    folder = tmp_path / "check" / "nets"
+    folder.mkdir(parents=True)
+    (folder / "net-check.json").write_text(json.dumps({"check": "net-check", "passed": True}))
+    row = "sky130a:unbuilt:net-check  not built for this kit"
+    assert run(tmp_path, write_pending(tmp_path, row)) == 1
+
+
+def test_gate_results_of_another_kit_do_not_count(tmp_path):
+    write_result(tmp_path, "tt", True, kit="sky130A")
+    row = "ihp-sg13g2:unbuilt:heldout  held-out check not built for this kit"
+    assert run(tmp_path, write_pending(tmp_path, row)) == 0
+    write_result(tmp_path, "tt", True, kit="ihp-sg13g2")
+    assert run(tmp_path, write_pending(tmp_path, row)) == 1
+
+
+def test_gate_outside_unbuilt_fails(tmp_path, capsys):
+    (tmp_path / "check").mkdir()
+    row = "mebus:timed-paths:sleep  misses the bound by two percent"
+    assert run(tmp_path, write_pending(tmp_path, row)) == 1
+    assert "only as mebus:unbuilt:timed-paths" in capsys.readouterr().out
+
+
+def test_gate_on_itself_as_stand_in_fails(tmp_path):
+    for corner in pending.CORNERS:
+        write_result(tmp_path, corner, True)
+    row = "mebus:heldout:sky130_fd_sc_hd__einvp_2/*  tool: direct runs still open; stand-in: heldout"
+    assert run(tmp_path, write_pending(tmp_path, row)) == 1
+
+
+def test_gate_on_other_passing_check_fails(tmp_path):
+    folder = tmp_path / "check" / "nets"
+    folder.mkdir(parents=True)
+    for name in ("net-check", "ac-moments"):
+        (folder / f"{name}.json").write_text(json.dumps({"check": name, "passed": True}))
+    row = "mebus:unbuilt:net-check  tool: OpenSTA differs; stand-in: ac-moments"
+    assert run(tmp_path, write_pending(tmp_path, row)) == 1
+
+
+def test_bare_star_in_own_key_covers_gates(tmp_path):
+    write_result(tmp_path, "tt", True)
+    assert run(tmp_path, write_pending(tmp_path, "mebus:unbuilt:*  everything else not built")) == 1
+
+
+def test_gate_spelt_with_underscore_is_judged(tmp_path):
+    write_result(tmp_path, "tt", True, check="kit-median")
+    assert run(tmp_path, write_pending(tmp_path, "mebus:unbuilt:kit_median  not built yet")) == 1
 
 
 # reasons
@@ -152,19 +338,39 @@ def test_missing_pending_file_fails(tmp_path, capsys):
     ("sky130a:arcs:sky130_fd_sc_hd__ebufn_1/tt/e*", False),
     ("sky130a:reference:tt", True),
     ("sky130a:liberty:sky130_fd_sc_hd__ebufn_1/sleep/present", False),
+    ("sky130a:liberty:*", False),
     ("mebus:heldout:sleep", True),
-    ("mebus:paths:bus3", True),
+    ("mebus:timed-paths:bus3", True),
+    ("mebus:unbuilt:timed-paths", True),
+    ("mebus:unbuilt:timed-path", False),
+    ("mebus:unbuilt:timed-pathsx", False),
+    ("mebus:unbuilt:timed-*", True),
+    ("mebus:unbuilt:Timed_Paths", True),
+    ("mebus:unbuilt:stage-check", True),
+    ("mebus:unbuilt:stage-two-pole", True),
+    ("mebus:unbuilt:pi-driver", True),
+    ("mebus:unbuilt:stage", False),
+    ("mebus:unbuilt:pi-subckt", False),
     ("mebus:stage:*", True),
     ("mebus:kit-median:tt", True),
+    ("mebus:unbuilt:cpin_ac", True),
+    ("mebus:unbuilt:cpin-ac", True),
     ("mebus:ac-moments:bus3/bus0", True),
+    ("mebus:wire:bus3/net-check", True),
     ("mebus:net-check:*", True),
+    ("sky130a:unbuilt:heldout", True),
     ("mebus:wire:moments", False),
     ("mebus:study:thesis", False),
 ])
 def test_accuracy_rows(key, covered):
     name, check, item = (key.split(":", 2) + [""])[:3]
     row = pending.Row(1, key, name, check, item, "not built yet")
-    assert (pending.accuracy_check(row) is not None) == covered
+    assert bool(pending.covered(row)) == covered
+
+
+def test_gate_names_are_distinct_and_hold_the_stand_ins():
+    assert len(set(map(pending.fold, pending.GATES))) == len(pending.GATES)
+    assert set(pending.STAND_INS.values()) <= set(pending.GATES)
 
 
 def test_corner_of_item():
@@ -178,3 +384,34 @@ def test_unreadable_pending_file_fails(tmp_path):
     path = tmp_path / "pending"
     path.write_bytes(b"mebus:wire:moments  not \xff built yet\n")
     assert run(tmp_path, path) == 1
+
+
+# Arcs left out of the library
+
+def test_omitted_arcs_by_corner(tmp_path):
+    from mebus.check.pending import omitted_arcs
+    path = tmp_path / "pending"
+    path.write_text("mebus:omitted:sky130A/tt/cell_a/en_rise  slew table faster than the driven history\n"
+                    "mebus:omitted:sky130A/tt/cell_a/en_fall  slew table faster than the driven history\n"
+                    "mebus:omitted:sky130A/sense/cell_b/dis_low  disable table misses by far\n"
+                    "mebus:unbuilt:stage  not built yet here\n")
+    assert omitted_arcs(path, "sky130A", "tt") == {"cell_a": {"en_rise", "en_fall"}}
+    assert omitted_arcs(path, "sky130A", "sense") == {"cell_b": {"dis_low"}}
+    assert omitted_arcs(path, "sky130A", "sleep") == {}
+    assert omitted_arcs(path, "nokit", "tt") == {}
+
+
+@pytest.mark.parametrize("item", ["sky130A/tt/cell_a", "sky130A/tt/cell_a/comb_rise", "sky130A/noon/cell_a/en_rise",
+                                  "sky130A/tt/*/en_rise", "sky130A//cell_a/en_rise"])
+def test_omitted_row_garbled_fails(tmp_path, item):
+    from mebus.check.pending import omitted_arcs
+    path = tmp_path / "pending"
+    path.write_text(f"mebus:omitted:{item}  a reason of three words\n")
+    with pytest.raises(pending.PendingError):
+        omitted_arcs(path, "sky130A", "tt")
+
+
+def test_omitted_rows_need_the_file(tmp_path):
+    from mebus.check.pending import omitted_arcs
+    with pytest.raises(pending.PendingError, match="no such file"):
+        omitted_arcs(tmp_path / "missing", "sky130A", "tt")

@@ -99,6 +99,55 @@ def main(argv: list[str]) -> int:
     lines += ["", "Worst held-back error per arc type:", "",
               "| corner | arc type | table | worst | in ps |", "|---|---|---|---|---|"] + per_arc_rows
 
+    # max_capacitance and enable starts
+    limit_rows, history_rows, left_rows = [], [], []
+    for corner in CORNERS:
+        held = load(ROOT / f"build/check/{KIT}/{corner}/heldout.json")
+        for key, item in sorted(held.get("left_out", {}).items()):
+            cell, kind = key.split("/")
+            slower = [entry for entry in item["history"] if entry["delay"]["slower"] or entry["slew_out"]["slower"]]
+            worst = max(slower, key=lambda entry: entry["slew_out"]["driven"] - entry["slew_out"]["table"],
+                        default=None)
+            text = (f"{worst['slew_out']['table'] * 1e12:.2f} / {worst['slew_out']['driven'] * 1e12:.2f} ps at "
+                    f"{worst['slew'] * 1e12:.1f} ps, {worst['load'] * 1e15:.3f} fF" if worst else "none slower")
+            table = f"{item['worst']['percent']:+.2f}%" if item["worst"] else "no point"
+            left_rows.append(f"| {corner} | {cell.split('__')[-1]} {kind} | {item['points']} | {table} | "
+                             f"{len(slower)} of {len(item['history'])} | {text} |")
+        for item in held.get("max_capacitance", []):
+            kind, value = max(item["transitions"].items(), key=lambda pair: pair[1])
+            rule = "slew reaches max_transition" if item["reached"] else "largest index point"
+            limit_rows.append(f"| {corner} | {item['cell'].split('__')[-1]} | {rule} | {item['load'] * 1e15:.2f} | "
+                              f"{item['slew'] * 1e12:.0f} | {kind} {value * 1e12:.1f} | "
+                              f"{item['max_transition'] * 1e12:.0f} |")
+        for item in held.get("history", []):
+            delay, slew = item["delay"], item["slew_out"]
+            flags = ", ".join(name for name, part in (("delay", delay), ("slew", slew)) if part["slower"]) or "no"
+            history_rows.append(
+                f"| {corner} | {item['cell'].split('__')[-1]} {item['kind']} | {item['slew'] * 1e12:.1f} | "
+                f"{item['load'] * 1e15:.3f} | {delay['table'] * 1e12:.2f} / {delay['dc'] * 1e12:.2f} / "
+                f"{delay['driven'] * 1e12:.2f} | {slew['table'] * 1e12:.2f} / {slew['dc'] * 1e12:.2f} / "
+                f"{slew['driven'] * 1e12:.2f} | {item['v_out_at_edge']:.3f} | {flags} |")
+    lines += ["", "### max_capacitance", "",
+              "max_transition is the largest slew of each corner's own index. max_capacitance is where the "
+              "slowest output slew reaches it, or the largest index point where it never does. One held-back "
+              "run at max_capacitance confirms it, at the input slew whose tables give the largest output "
+              "slew there.", "",
+              "| corner | cell | rule | external load (fF) | input slew (ps) | simulated slew (ps) | "
+              "max_transition (ps) |", "|---|---|---|---|---|---|---|"] + limit_rows
+    lines += ["", "### Enable arcs from two starts", "",
+              "Each enable table at three points on its diagonal, and einvp_2 at the points where signoff's "
+              "arcs bench disagreed with it, from the DC start the tables use and from a driven history "
+              "(README, check). The figures are table / DC start / driven history, in ps. The driven "
+              "history may be faster than the table but not slower by more than 5% or 2 ps.", "",
+              "| corner | arc | input slew (ps) | external load (fF) | delay | slew | Z before the edge (V) | "
+              "slower |", "|---|---|---|---|---|---|---|---|"] + history_rows
+    lines += ["", "### Arcs left out", "",
+              "These arcs miss the driven-history comparison, so the libraries leave them out and "
+              "signoff/pending lists them. The held-out check still measures them against the cells' JSON. "
+              "Worst slew is table / driven history.", "",
+              "| corner | arc | held-out points | worst table error from the DC start | driven history slower | "
+              "worst slew |", "|---|---|---|---|---|---|"] + (left_rows or ["| none | | | | | |"])
+
     # disable tables at tt
     lines += ["", "## Disable tables at tt beside the kit's", "",
               "Our disable arcs are loaded by ten times the cell's own on-resistance, with no external "
@@ -121,21 +170,29 @@ def main(argv: list[str]) -> int:
                              f"{table.values_si[i][0] * 1e12:.1f} | {row[0] * 1e12:.1f} |")
 
     # kit comparison at equal external load
-    median_file = ROOT / f"build/check/{KIT}/tt/kit-median.json"
-    kit_median = load(median_file)
-    if "median_external_pct" in kit_median:
-        lines += ["", "## Kit comparison at equal external load", "",
-                  "Signoff compares the two libraries at equal index. Both index by total net capacitance, "
-                  "but each with its own output capacitance, and ours (measured with the driver off) is "
-                  "larger than the kit's, so equal index means less external load in ours. Our own "
-                  "check compares at equal external load instead.", "",
-                  "| cell | median at equal external load | median at equal index | our C_pin rise/fall (fF) | kit C_pin (fF) |",
-                  "|---|---|---|---|---|"]
-        for name, item in kit_median["cells"].items():
+    kit_median = load(ROOT / f"build/check/{KIT}/tt/kit-median.json")
+    lines += ["", "## Kit comparison at equal external load", "",
+              "Signoff compares the two libraries at equal index. Both index by total net capacitance, "
+              "but each with its own output capacitance, and ours (measured with the driver off) is "
+              "larger than the kit's, so equal index means less external load in ours. Our own "
+              "check compares at equal external load instead."]
+    if "median_external_pct" not in kit_median:
+        lines += ["", f"The check did not run: {kit_median.get('error', 'no report')}"]
+    else:
+        lines += ["", f"The limit of {kit_median['limit_pct']:g}% holds the median over the entries of "
+                  f"all cells pooled, and each cell's own median is given beside it. Verdict: "
+                  f"{'pass' if kit_median['passed'] else 'FAIL'}.", "",
+                  "| cell | entries | median at equal external load | median at equal index | "
+                  "our C_pin rise/fall (fF) | kit C_pin rise/fall (fF) |",
+                  "|---|---|---|---|---|---|"]
+        for name, item in sorted(kit_median["cells"].items()):
             caps = kit_median["pin_capacitance"][name]
-            lines.append(f"| {name.split('__')[-1]} | {item['external_pct']:.2f}% | {item['index_pct']:.2f}% | "
-                         f"{caps['ours_fF'][0]:.2f} / {caps['ours_fF'][1]:.2f} | {caps['kit_fF'][0]:.2f} |")
-        lines.append(f"| all | {kit_median['median_external_pct']:.2f}% | {kit_median['median_index_pct']:.2f}% | | |")
+            ours, theirs = caps["ours_fF"], caps["kit_fF"]
+            lines.append(f"| {name.split('__')[-1]} | {item['entries']} | {item['median_external_pct']:.2f}% | "
+                         f"{item['median_index_pct']:.2f}% | {ours[0]:.2f} / {ours[1]:.2f} | "
+                         f"{theirs[0]:.2f} / {theirs[1]:.2f} |")
+        lines.append(f"| all, pooled | {kit_median['entries']} | {kit_median['median_external_pct']:.2f}% | "
+                     f"{kit_median['median_index_pct']:.2f}% | | |")
 
     # bus nets
     ac = load(ROOT / "build/check/nets/ac-moments.json")

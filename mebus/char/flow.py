@@ -1,4 +1,4 @@
-"""Characterisation of one corner: DC, grid, refinement, tables and Liberty."""
+"""Characterisation of one corner: DC, grid, refinement and tables."""
 
 from __future__ import annotations
 
@@ -12,7 +12,6 @@ from mebus.char import dc, measure
 from mebus.char.bench import CellInfo
 from mebus.char.tran import DISABLE, DRIVEN, Row, Setup, Thresholds, tran_deck
 from mebus.liberty.header import read_cell, read_header
-from mebus.liberty.writer import render_library
 from mebus.model import (Cell, DisableLoad, InternalPower, Leakage, Pin, Table, Timing,
                          save_cell)
 from mebus.spice.runner import SpiceError, run_many
@@ -180,22 +179,36 @@ def table_values(points: Points, kind: str, key: str, slews, loads) -> list[list
     return [[points.driven[kind][(s, l)][key] for l in loads] for s in slews]
 
 
-def misses(points: Points, slews, loads, probes) -> tuple[set, set]:
-    add_slews, add_loads = set(), set()
+def misses(points: Points, slews, loads, probes) -> tuple[dict, dict]:
+    """Probes where bilinear interpolation misses, by axis, with the miss as a multiple of
+    the allowed 1% or 0.5 ps (the largest over the driven tables)."""
+    add_slews, add_loads = {}, {}
     for kind in DRIVEN:
         for key in ("delay", "slew_out"):
             values = table_values(points, kind, key, slews, loads)
             for slew, load, axis in probes:
                 simulated = points.driven[kind][(slew, load)][key]
                 predicted = measure.bilinear(slews, loads, values, slew, load)
-                if abs(predicted - simulated) > max(PROBE_REL * abs(simulated), PROBE_ABS):
-                    # A centre that misses splits the slew interval only: the load axis is
-                    # close to linear and has probes of its own on every grid slew.
-                    if axis in ("s", "c"):
-                        add_slews.add(slew)
-                    if axis == "l":
-                        add_loads.add(load)
+                ratio = abs(predicted - simulated) / max(PROBE_REL * abs(simulated), PROBE_ABS)
+                if ratio <= 1:
+                    continue
+                # A centre that misses splits the slew interval only: the load axis is
+                # close to linear and has probes of its own on every grid slew.
+                if axis in ("s", "c"):
+                    add_slews[slew] = max(ratio, add_slews.get(slew, 0.0))
+                if axis == "l":
+                    add_loads[load] = max(ratio, add_loads.get(load, 0.0))
     return add_slews, add_loads
+
+
+def left_over(axis_name: str, axis: list[float], missed: dict[float, float], added: list[float],
+              round_number: int) -> list[dict]:
+    """Missed probes whose interval got no new point, because the axis was full."""
+    items = []
+    for value, ratio in sorted(missed.items()):
+        if not split(axis, {value}) & set(added):
+            items.append({"axis": axis_name, "value": value, "ratio": ratio, "round": round_number})
+    return items
 
 
 def disable_misses(points: Points, slews: list[float], probes: list[float]) -> dict[float, float]:
@@ -214,7 +227,8 @@ def disable_misses(points: Points, slews: list[float], probes: list[float]) -> d
 
 
 def worst_first(axis: list[float], missed: dict[float, float], room: int) -> list[float]:
-    """Midpoints of the intervals with the largest misses, at most `room` of them."""
+    """Midpoints of the intervals with the largest misses, at most `room` of them, so a
+    full axis keeps its worst misses rather than its lowest intervals."""
     scores = {}
     for slew, ratio in missed.items():
         for midpoint in split(axis, {slew}):
@@ -257,6 +271,7 @@ class CellRun:
     disable_slews: list[float] = field(default_factory=list)
     disable_probed: set = field(default_factory=set)
     disable_added: int = 0
+    unresolved: list[dict] = field(default_factory=list)
 
 
 def _run_rows(kit, corner, runs: list[CellRun], rows_by_cell: dict, phase: str, jobs: int,
@@ -344,10 +359,10 @@ def characterise(kit, corner_name: str, cell_names: list[str], jobs: int, out_di
         grew = False
         for run in runs:
             add_slews, add_loads = misses(run.points, run.slews, run.loads, plans[run.info.name][1])
-            room_s = MAX_ADDED - run.added["slew"]
-            room_l = MAX_ADDED - run.added["load"]
-            new_s = sorted(split(run.slews, add_slews) - set(run.slews))[:max(room_s, 0)]
-            new_l = sorted(split(run.loads, add_loads) - set(run.loads))[:max(room_l, 0)]
+            new_s = worst_first(run.slews, add_slews, MAX_ADDED - run.added["slew"])
+            new_l = worst_first(run.loads, add_loads, MAX_ADDED - run.added["load"])
+            run.unresolved += left_over("slew", run.slews, add_slews, new_s, iteration)
+            run.unresolved += left_over("load", run.loads, add_loads, new_l, iteration)
             run.added["slew"] += len(new_s)
             run.added["load"] += len(new_l)
             run.slews = sorted(set(run.slews) | set(new_s))
@@ -365,9 +380,6 @@ def characterise(kit, corner_name: str, cell_names: list[str], jobs: int, out_di
     for run in runs:
         cell = build_cell(kit, corner, run, header)
         save_cell(cell, out_dir / f"{cell.name}.json")
-        for rendering, suffix in (("total", ".lib"), ("external", ".external.lib")):
-            text = render_library([cell], header, corner, f"mebus_{kit.name}_{corner.name}", rendering)
-            (out_dir / f"{cell.name}{suffix}").write_text(text)
         cells.append(cell)
 
     counters.wall = time.time() - started
@@ -411,6 +423,7 @@ def refine_disable(kit, corner, runs: list[CellRun], jobs: int, counters: Counte
             missed = disable_misses(run.points, run.disable_slews, probes[run.info.name])
             room = MAX_DISABLE_ADDED - run.disable_added
             new = worst_first(run.disable_slews, missed, room)
+            run.unresolved += left_over("disable_slew", run.disable_slews, missed, new, iteration)
             run.disable_added += len(new)
             run.disable_slews = sorted(set(run.disable_slews) | set(new))
             grew = grew or bool(new)
@@ -485,16 +498,14 @@ def build_cell(kit, corner, run: CellRun, header) -> Cell:
         InternalPower(enable, when=when_out[0], fall_power=table("en_fall", "energy")),
     ]
 
-    kit_out = run.kit_cell.pins[info.output]
-    max_transition = kit_out.max_transition or header.default_max_transition
-    if max_transition is None:
-        raise CharError(f"{info.name}: the kit gives no max_transition for {info.output}")
-    max_external = max_load(timing, max_transition)
+    # limits from our own index and tables, never from the kit's Liberty
+    max_transition = slews[-1]
+    max_external, reached = max_load(timing, max_transition)
     output = Pin(info.output, "output", capacitance=(zcap["rise"] + zcap["fall"]) / 2,
                  rise_capacitance=zcap["rise"], fall_capacitance=zcap["fall"],
                  function=run.function, three_state=run.three_state,
                  max_capacitance=max_external + max(zcap.values()), max_transition=max_transition,
-                 timing=timing, internal_power=power)
+                 max_capacitance_reached=reached, timing=timing, internal_power=power)
     pins = [Pin(pin, "input", capacitance=(caps[pin]["rise"] + caps[pin]["fall"]) / 2,
                 rise_capacitance=caps[pin]["rise"], fall_capacitance=caps[pin]["fall"],
                 max_transition=slews[-1]) for pin in info.inputs]
@@ -505,11 +516,12 @@ def build_cell(kit, corner, run: CellRun, header) -> Cell:
                           on_resistance_high=run.setup.r_high, on_resistance_low=run.setup.r_low,
                           ratio=DISABLE_RATIO, criterion=DISABLE_CRITERION)
     return Cell(name=info.name, area=kit.area(info.name), pg_pins=pg_pins, pins=pins + [output],
-                leakage=run.leakage, disable=disable)
+                leakage=run.leakage, disable=disable, unresolved_probes=run.unresolved)
 
 
-def max_load(timing: list[Timing], max_transition: float) -> float:
-    """Least external load at which any slew table reaches max_transition, else the largest index."""
+def max_load(timing: list[Timing], max_transition: float) -> tuple[float, bool]:
+    """Least external load at which any slew table reaches max_transition, and True; the
+    largest index point and False when no table reaches it."""
     found = []
     largest = None
     for arc in timing:
@@ -531,4 +543,4 @@ def max_load(timing: list[Timing], max_transition: float) -> float:
                         break
     if largest is None:
         raise CharError("no transition table to bound the load")
-    return min(found) if found else largest
+    return (min(found), True) if found else (largest, False)

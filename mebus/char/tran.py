@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from mebus.char import measure
-from mebus.char.bench import T_START, CellInfo, Circuit, Logic, alter_wave, edge, full_swing, number
+from mebus.char.bench import (T_START, CellInfo, Circuit, Logic, alter_wave, edge, full_swing, number,
+                               pwl_text)
 from mebus.spice.raw import read_raw
 from mebus.spice.runner import Deck, deck_path, render
 
@@ -200,3 +201,108 @@ def tran_deck(kit, corner, setup: Setup, rows: list[Row], phase: str, netlist: P
     measure_fn = functools.partial(measure_rows, [{"instances": r["instances"], "row": r["row"]} for r in row_plans],
                                    plan["zcap"], corner.vdd, th.__dict__, setup.criterion)
     return deck, measure_fn
+
+
+# Enable arcs from a driven history
+
+# The driver is turned off, the data pin moves, and the enable edge comes this long after
+# the data pin, as in a bus where another driver has just taken the net. That driver holds
+# the output at the old level through the cell's own on-resistance until shortly before the
+# edge; a floating output would keep the charge the disable edge injects, up to 0.35 V past
+# the rail at 0.7 fF, which no bus sees.
+HISTORY_RAMP = 100e-12
+HISTORY_OFF = 100e-12
+HISTORY_DATA = 500e-12
+HISTORY_GAP = 2.7e-9
+HOLD_FROM = 300e-12
+HOLD_RELEASE = 700e-12
+STARTS = ("dc", "driven")
+
+
+def history_build(setup: Setup, points: list[tuple[str, float, float]], vdd: float,
+                  hold_until: float | None = None) -> tuple[Circuit, list[dict], float]:
+    """Two instances per enable point (kind, slew, external load): the table's own start, the
+    DC operating point with the output held at the opposite rail, and the driven history.
+    `hold_until` lets the holding driver go at that time instead of shortly before the edge."""
+    th = setup.thresholds
+    logic = setup.logic
+    on, off = logic.enable_active, 1 - logic.enable_active
+    edge_at = HISTORY_DATA + HISTORY_RAMP + HISTORY_GAP
+    circuit = Circuit(vdd)
+    instances, tstop = [], 0.0
+    for kind, slew, load in points:
+        if kind not in ("en_rise", "en_fall"):
+            raise ValueError(f"{kind} is not an enable edge")
+        out_to = 1 if kind == "en_rise" else 0
+        swing = full_swing(slew, th.lower_pct, th.upper_pct)
+        data_to, data_from = logic.data_for(out_to), logic.data_for(1 - out_to)
+        for start in STARTS:
+            if start == "dc":
+                t_edge = T_START
+                enable = [(0.0, vdd * off), (t_edge, vdd * off), (t_edge + swing, vdd * on), (1.0, vdd * on)]
+                drives = {logic.enable_pin: enable, logic.data_pin: vdd * data_to}
+                inst = circuit.add(setup.cell, drives, load=load, initial=vdd * (1 - out_to))
+            else:
+                t_edge = edge_at
+                enable = [(0.0, vdd * on), (HISTORY_OFF, vdd * on), (HISTORY_OFF + HISTORY_RAMP, vdd * off),
+                          (t_edge, vdd * off), (t_edge + swing, vdd * on), (1.0, vdd * on)]
+                data = [(0.0, vdd * data_from), (HISTORY_DATA, vdd * data_from),
+                        (HISTORY_DATA + HISTORY_RAMP, vdd * data_to), (1.0, vdd * data_to)]
+                inst = circuit.add(setup.cell, {logic.enable_pin: enable, logic.data_pin: data}, load=load)
+                conductance = 1.0 / (setup.r_low if out_to else setup.r_high)
+                release = t_edge - HOLD_RELEASE if hold_until is None else hold_until
+                hold = [(0.0, 0.0), (HOLD_FROM, 0.0), (HOLD_FROM + HISTORY_RAMP, conductance),
+                        (release, conductance), (release + HISTORY_RAMP, 0.0), (1.0, 0.0)]
+                node = inst.node(setup.cell.output)
+                circuit.lines.append(f"v{inst.index}h n{inst.index}_hold 0 pwl({pwl_text(hold)})")
+                circuit.lines.append(f"b{inst.index}h {node} 0 i=v(n{inst.index}_hold)*(v({node})-"
+                                     f"{number(vdd * (1 - out_to))})")
+            instances.append({"kind": kind, "start": start, "slew": slew, "load": load, "t_edge": t_edge,
+                              "in_dir": "rise" if on > off else "fall",
+                              "out_dir": "rise" if out_to else "fall",
+                              "v_in": inst.v(logic.enable_pin), "v_out": inst.v(setup.cell.output)})
+            settle = SETTLE_RC * max(setup.r_high, setup.r_low) * (load + EXTRA_CAP)
+            tstop = max(tstop, t_edge + swing + settle + SETTLE_MARGIN)
+    return circuit, instances, tstop
+
+
+def measure_history(instances: list[dict], vdd: float, thresholds: dict, run_dir: Path) -> dict:
+    th = Thresholds(**thresholds)
+    plots = read_raw(run_dir / "deck.raw")
+    if len(plots) != 1:
+        raise ValueError(f"one transient run, {len(plots)} plots written")
+    plot = plots[0]
+    t = plot["time"]
+    results = []
+    for inst in instances:
+        v_in, v_out = plot[inst["v_in"]], plot[inst["v_out"]]
+        target = vdd if inst["out_dir"] == "rise" else 0.0
+        if not measure.settled(t, v_out, target, SETTLE_TOL * vdd):
+            raise ValueError(f"{inst['kind']} ({inst['start']} start) at slew {inst['slew']:.4g} s, "
+                             f"load {inst['load']:.4g} F did not settle")
+        t_in = measure.crossing(t, v_in, vdd * th.input_pct / 100, inst["in_dir"], after=inst["t_edge"])
+        t_out = measure.crossing(t, v_out, vdd * th.output_pct / 100, inst["out_dir"])
+        before = float(np.interp(inst["t_edge"], t, v_out))
+        results.append({"kind": inst["kind"], "start": inst["start"], "slew": inst["slew"], "load": inst["load"],
+                        "delay": t_out - t_in,
+                        "slew_out": measure.slew(t, v_out, vdd, inst["out_dir"], th.lower_pct, th.upper_pct,
+                                                 th.derate),
+                        "v_out_at_edge": before})
+    return {"history": results}
+
+
+def history_deck(kit, corner, setup: Setup, points: list[tuple[str, float, float]], phase: str,
+                 netlist: Path | None = None, hold_until: float | None = None) -> tuple[Deck, functools.partial]:
+    circuit, instances, tstop = history_build(setup, points, corner.vdd, hold_until)
+    netlist = netlist or setup.cell.netlist
+    save = sorted({name for inst in instances for name in (inst["v_in"], inst["v_out"])})
+    # the data and enable corners are breakpoints, so the step cap only bounds the tails
+    tmax = tstop / 2000
+    row = {"label": "enable edges after both starts", "alters": [], "save": save,
+           "tstop": number(tstop), "tmax": number(tmax), "tstep": number(tmax)}
+    text = render("char_tran.sp.j2", kit=kit.name, corner=corner, phase=phase,
+                  model_lines=kit.model_lines(corner), netlists=[deck_path(netlist)],
+                  circuit=circuit.lines, rows=[row], reltol="1e-4")
+    deck = Deck(name=f"{phase}-{kit.name}-{corner.name}-{setup.cell.name}", text=text,
+                includes=kit.model_files(corner) + [netlist], spiceinit=kit.spiceinit())
+    return deck, functools.partial(measure_history, instances, corner.vdd, setup.thresholds.__dict__)

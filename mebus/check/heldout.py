@@ -11,8 +11,9 @@ from mebus.char import dc, measure
 from mebus.char.bench import Logic
 from mebus.char.flow import (DISABLE_CRITERION, DISABLE_RATIO, ROWS_PER_DECK, cell_info,
                              thresholds_of)
-from mebus.char.tran import DISABLE, DRIVEN, Row, Setup, tran_deck
+from mebus.char.tran import DISABLE, DRIVEN, Row, Setup, history_deck, tran_deck
 from mebus.liberty.header import read_cell, read_header
+from mebus.model import load_cell
 from mebus.spice.runner import run_many
 
 BOUND_REL = 0.05
@@ -20,6 +21,16 @@ BOUND_ABS = 2e-12
 SLEW_FRACTION = 0.41
 LOAD_FRACTION = 0.63
 RESISTANCE_TOL = 0.01
+
+# Enable points where signoff's arcs bench, which reaches the disabled state through a driven
+# history, read our enable table as too slow (external-load rendering, 4b3b1fd). The driven
+# history is run at these points beside a few of every enable table's own.
+DISPUTED = {
+    ("sky130A", "tt", "sky130_fd_sc_hd__einvp_2", "en_fall"): [(756.9e-12, 0.693e-15)],
+    ("sky130A", "sense", "sky130_fd_sc_hd__einvp_2", "en_fall"): [(863.1e-12, 5.838e-15)],
+}
+HISTORY_PER_DECK = 4
+ENABLE = ("en_rise", "en_fall")
 
 # edge kind -> (timing_type, delay table, transition table)
 ARCS = {
@@ -134,9 +145,52 @@ def disable_resistances(path: Path, cell_name: str) -> dict[str, float]:
     raise CheckError(f"{path}: no cell {cell_name}")
 
 
+@dataclass
+class SiTable:
+    index_1_si: list[float]
+    index_2_si: list[float]
+    values_si: list[list[float]]
+
+
+class LeftOutArc:
+    """An arc the library leaves out, read back from the cell's JSON with a total index."""
+
+    def __init__(self, timing, c_rise: float, c_fall: float):
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            table = getattr(timing, name)
+            own = c_rise if "rise" in name else c_fall
+            setattr(self, name, None if table is None else
+                    SiTable(list(table.index_1), [load + own for load in table.index_2], table.values))
+
+
+def left_out_arc(out_pin, cell_json: Path, kind: str, logic: Logic):
+    """The JSON's arc of an edge kind the library leaves out; the library must not carry it."""
+    present = [arc for arc in out_pin.timing if arc.timing_type == ARCS[kind][0]
+               and getattr(arc, ARCS[kind][1]) is not None]
+    want = logic.data_pin if logic.data_for(1 if kind in ("en_rise", "dis_high") else 0) else f"!{logic.data_pin}"
+    if any((arc.when or "").replace(" ", "") in (want, f"({want})") for arc in present):
+        raise CheckError(f"{kind} is listed as left out, but the library carries it")
+    if not cell_json.is_file():
+        raise CheckError(f"{cell_json} is missing, so the left-out {kind} cannot be measured")
+    cell = load_cell(cell_json)
+    pin = cell.pin(out_pin.name)
+    timing_type, delay_name, _ = ARCS[kind]
+    found = [arc for arc in pin.timing if arc.timing_type == timing_type and getattr(arc, delay_name) is not None]
+    if len(found) != 1:
+        raise CheckError(f"{cell_json}: {len(found)} {timing_type} arcs carry {delay_name}")
+    return LeftOutArc(found[0], pin.rise_capacitance, pin.fall_capacitance)
+
+
 def check_corner(kit, corner_name: str, cells: list[str], library: Path, jobs: int,
-                 netlist_dir: Path) -> dict:
+                 netlist_dir: Path, omitted: dict[str, set[str]] | None = None,
+                 cell_dir: Path | None = None) -> dict:
+    """`omitted` names, per cell, edge kinds the library leaves out; they are measured
+    against the cell's JSON in `cell_dir` and reported, but decide nothing."""
     corner = kit.corner(corner_name)
+    omitted = omitted or {}
+    unknown = set(omitted) - set(cells)
+    if unknown:
+        raise CheckError(f"arcs are listed as left out of {', '.join(sorted(unknown))}, which the library lacks")
     if not library.is_file():
         raise CheckError(f"{library} is missing")
     header = read_header(library)
@@ -162,7 +216,9 @@ def check_corner(kit, corner_name: str, cells: list[str], library: Path, jobs: i
                                  f"the fresh netlist gives {measured:.6g} ohm")
         setup = Setup(info, logic, r_high, r_low, DISABLE_RATIO, DISABLE_CRITERION, thresholds)
 
-        arcs = {kind: find_arc(out_pin, kind, logic) for kind in ARCS}
+        left = omitted.get(name, set())
+        arcs = {kind: (left_out_arc(out_pin, Path(cell_dir or library.parent) / f"{name}.json", kind, logic)
+                       if kind in left else find_arc(out_pin, kind, logic)) for kind in ARCS}
         reference = arcs["comb_rise"].cell_rise
         c_rise = out_pin.rise_capacitance
         c_fall = out_pin.fall_capacitance
@@ -177,25 +233,39 @@ def check_corner(kit, corner_name: str, cells: list[str], library: Path, jobs: i
                                 for value in off_grid(getattr(arcs[kind], ARCS[kind][1]).index_1_si, SLEW_FRACTION)})
         rows += [Row(slew, [loads[0]]) for slew in disable_slews]
 
-        # max_capacitance, at the largest slew of the index
+        # max_capacitance, at the input slew whose output slew is largest there
         c_max = out_pin.max_capacitance - max(c_rise, c_fall)
-        rows.append(Row(reference.index_1_si[-1], [c_max]))
+        limit_slew, reached = limit_point(arcs, c_rise, c_fall, c_max, out_pin.max_capacitance)
+        rows.append(Row(limit_slew, [c_max]))
         for start in range(0, len(rows), ROWS_PER_DECK):
             jobs_list.append(tran_deck(kit, corner, setup, rows[start:start + ROWS_PER_DECK],
                                        f"heldout.{start // ROWS_PER_DECK}", netlist=info.netlist))
-            contexts.append(name)
-        context[name] = (info, setup, arcs, c_rise, c_fall, out_pin, c_max, set(disable_slews))
+            contexts.append((name, "rows"))
+
+        # enable edges from the DC start and from a driven history
+        enable_points = [(kind, slew, load) for kind in ENABLE
+                         for slew, load in history_points(slews, loads)
+                         + DISPUTED.get((kit.name, corner_name, name, kind), [])]
+        for start in range(0, len(enable_points), HISTORY_PER_DECK):
+            jobs_list.append(history_deck(kit, corner, setup, enable_points[start:start + HISTORY_PER_DECK],
+                                          f"history.{start // HISTORY_PER_DECK}", netlist=info.netlist))
+            contexts.append((name, "history"))
+        context[name] = (info, setup, arcs, c_rise, c_fall, out_pin, c_max, set(disable_slews), reached)
 
     results = run_many(jobs_list, jobs)
     points: list[Point] = []
-    limits = []
-    for name, result in zip(contexts, results):
-        info, setup, arcs, c_rise, c_fall, out_pin, c_max, disable_slews = context[name]
+    limits, history = [], []
+    for (name, deck_kind), result in zip(contexts, results):
+        info, setup, arcs, c_rise, c_fall, out_pin, c_max, disable_slews, reached = context[name]
+        if deck_kind == "history":
+            history += compare_history(name, arcs, c_rise, c_fall, result["history"], points)
+            continue
         for row in result["rows"]:
             # three kinds of row: off-grid slews with off-grid loads, the max_capacitance
             # row, and disable rows at one load
             limit_row = row["row"]["loads"] == [c_max]
             disable_row = row["row"]["slew"] in disable_slews and len(row["row"]["loads"]) == 1 and not limit_row
+            transitions = {}
             for entry in row["results"]:
                 kind = entry["kind"]
                 if (kind in DISABLE) != disable_row and not (limit_row and kind in DRIVEN):
@@ -206,8 +276,7 @@ def check_corner(kit, corner_name: str, cells: list[str], library: Path, jobs: i
                 own = c_rise if delay_name == "cell_rise" else c_fall
                 load = entry["load"]
                 if limit_row:
-                    limits.append({"cell": name, "kind": kind, "load": load, "slew": entry["slew"],
-                                   "transition": entry["slew_out"], "max_transition": out_pin.max_transition})
+                    transitions[kind] = entry["slew_out"]
                     continue
                 arc = arcs[kind]
                 table = getattr(arc, delay_name)
@@ -219,10 +288,94 @@ def check_corner(kit, corner_name: str, cells: list[str], library: Path, jobs: i
                     value = measure.bilinear(table.index_1_si, table.index_2_si, table.values_si,
                                              entry["slew"], load + own)
                     points.append(Point(name, kind, "slew", entry["slew"], load, value, entry["slew_out"]))
-    return summarise(kit.name, corner_name, points, limits)
+            if limit_row:
+                limits.append({"cell": name, "load": c_max, "slew": row["row"]["slew"], "transitions": transitions,
+                               "max_transition": out_pin.max_transition, "reached": reached})
+    left = {(cell, kind) for cell, kinds in omitted.items() for kind in kinds}
+    return summarise(kit.name, corner_name, points, limits, history, left)
 
 
-def summarise(kit: str, corner: str, points: list[Point], limits: list[dict]) -> dict:
+def history_points(slews: list[float], loads: list[float]) -> list[tuple[float, float]]:
+    """The first, middle and last off-grid points on the diagonal of a table, and the point
+    of the slowest input slew at the smallest load, where a shared inner node moves the
+    output most before the enable edge."""
+    picks = sorted({0, len(slews) // 2, len(slews) - 1})
+    points = [(slews[i], loads[min(i, len(loads) - 1)]) for i in picks]
+    return points + [point for point in [(slews[-1], loads[0])] if point not in points]
+
+
+def limit_point(arcs: dict, c_rise: float, c_fall: float, c_max: float,
+                max_capacitance: float) -> tuple[float, bool]:
+    """The slew index point whose output slew is largest at external load c_max, and whether
+    max_capacitance lies inside the load index (else it is the index's last point)."""
+    best, largest_index = None, 0.0
+    for kind in DRIVEN:
+        name = ARCS[kind][2]
+        table = getattr(arcs[kind], name)
+        own = c_rise if name == "rise_transition" else c_fall
+        largest_index = max(largest_index, table.index_2_si[-1])
+        for slew in table.index_1_si:
+            value = measure.bilinear(table.index_1_si, table.index_2_si, table.values_si, slew, c_max + own)
+            if best is None or (value, slew) > best:
+                best = (value, slew)
+    if best is None:
+        raise CheckError("no transition table to find the max_capacitance point on")
+    return best[1], max_capacitance < largest_index * (1 - 1e-6)
+
+
+def compare_history(cell: str, arcs: dict, c_rise: float, c_fall: float, results: list[dict],
+                    points: list[Point]) -> list[dict]:
+    """Both starts of each enable point against the table. The DC start is the table's own
+    method and joins the held-back points; the driven history must not be slower, in delay
+    or in output slew, by more than the bound."""
+    by_point = {}
+    for entry in results:
+        by_point.setdefault((entry["kind"], entry["slew"], entry["load"]), {})[entry["start"]] = entry
+    found = []
+    for (kind, slew, load), starts in by_point.items():
+        if set(starts) != {"dc", "driven"}:
+            raise CheckError(f"{cell} {kind}: the enable point at slew {slew:.4g} lacks a start")
+        _, delay_name, slew_name = ARCS[kind]
+        own = c_rise if delay_name == "cell_rise" else c_fall
+        arc = arcs[kind]
+        item = {"cell": cell, "kind": kind, "slew": slew, "load": load,
+                "v_out_at_edge": starts["driven"]["v_out_at_edge"]}
+        for key, table_name in (("delay", delay_name), ("slew_out", slew_name)):
+            table = getattr(arc, table_name)
+            value = measure.bilinear(table.index_1_si, table.index_2_si, table.values_si, slew, load + own)
+            points.append(Point(cell, kind, "delay" if key == "delay" else "slew", slew, load, value,
+                                starts["dc"][key]))
+            driven = starts["driven"][key]
+            item[key] = {"table": value, "dc": starts["dc"][key], "driven": driven,
+                         "slower": driven - value > allowed(driven)}
+        found.append(item)
+    return found
+
+
+def left_out_report(points: list[Point], history: list[dict]) -> dict:
+    """Worst figures of each arc the library leaves out, as its pending row gives them."""
+    report = {}
+    for point in points:
+        item = report.setdefault(f"{point.cell}/{point.kind}", {"points": 0, "worst": None, "history": []})
+        item["points"] += 1
+        if item["worst"] is None or point.ratio > item["worst"]["ratio"]:
+            item["worst"] = {"key": point.key, "ratio": point.ratio, "percent": point.percent,
+                             "error_ps": point.error * 1e12, "slew_ps": point.slew * 1e12,
+                             "load_fF": point.load * 1e15}
+    for entry in history:
+        item = report.setdefault(f"{entry['cell']}/{entry['kind']}", {"points": 0, "worst": None, "history": []})
+        item["history"].append(entry)
+    return report
+
+
+def summarise(kit: str, corner: str, points: list[Point], limits: list[dict],
+              history: list[dict] | None = None, left: set | None = None) -> dict:
+    left = left or set()
+    history = history or []
+    left_points = [point for point in points if (point.cell, point.kind) in left]
+    left_history = [item for item in history if (item["cell"], item["kind"]) in left]
+    points = [point for point in points if (point.cell, point.kind) not in left]
+    history = [item for item in history if (item["cell"], item["kind"]) not in left]
     if not points:
         raise CheckError("no held-back point was compared")
     worst = measure.worst(points, key=lambda point: point.ratio)
@@ -233,9 +386,9 @@ def summarise(kit: str, corner: str, points: list[Point], limits: list[dict]) ->
         if current is None or point.ratio > current["ratio"]:
             per_arc[key] = {"ratio": point.ratio, "percent": point.percent, "error_ps": point.error * 1e12,
                             "slew_ps": point.slew * 1e12, "load_fF": point.load * 1e15}
-    limit_misses = [item for item in limits
-                    if item["transition"] > item["max_transition"] + allowed(item["max_transition"])]
-    passed = worst.ratio <= 1.0 and not limit_misses
+    limit_misses = [item for item in limits if limit_missed(item)]
+    history_misses = [item for item in history if item["delay"]["slower"] or item["slew_out"]["slower"]]
+    passed = worst.ratio <= 1.0 and not limit_misses and not history_misses
     return {
         "check": "heldout",
         "kit": kit,
@@ -243,6 +396,7 @@ def summarise(kit: str, corner: str, points: list[Point], limits: list[dict]) ->
         "passed": passed,
         "bound": "5% or 2 ps, whichever is larger, worst case",
         "points": len(points),
+        "points_outside": sum(1 for point in points if point.ratio > 1.0),
         "worst": {"cell": worst.cell, "kind": worst.kind, "key": worst.key, "ratio": worst.ratio,
                   "percent": worst.percent, "error_ps": worst.error * 1e12, "slew_ps": worst.slew * 1e12,
                   "load_fF": worst.load * 1e15},
@@ -250,7 +404,22 @@ def summarise(kit: str, corner: str, points: list[Point], limits: list[dict]) ->
         "histogram": histogram([point.percent for point in points]),
         "max_capacitance": limits,
         "max_capacitance_misses": limit_misses,
+        "history": history,
+        "history_misses": history_misses,
+        "left_out": left_out_report(left_points, left_history),
     }
+
+
+def limit_missed(item: dict) -> bool:
+    """The largest output slew at max_capacitance must meet max_transition within the bound,
+    from above only where the slew never reaches it over the load index."""
+    if not item["transitions"]:
+        raise CheckError(f"{item['cell']}: no output slew was measured at max_capacitance")
+    largest = max(item["transitions"].values())
+    target = item["max_transition"]
+    if largest > target + allowed(target):
+        return True
+    return bool(item["reached"]) and largest < target - allowed(target)
 
 
 EDGES = [-10.0, -5.0, -2.0, -1.0, -0.5, 0.0, 0.5, 1.0, 2.0, 5.0, 10.0]

@@ -8,6 +8,7 @@ index less our C_pin(edge), the kit's at that external load plus its own C_pin(e
 
 from __future__ import annotations
 
+import math
 import statistics
 from pathlib import Path
 
@@ -68,20 +69,28 @@ def compare_pin(ours, kit) -> list[dict]:
 
 
 def percent(value: float, reference: float) -> float:
+    if not (math.isfinite(value) and math.isfinite(reference)):
+        raise CheckError(f"a table entry is not a finite number ({value!r} against {reference!r})")
     if reference == 0:
         raise CheckError("a kit table entry is zero, so no relative error can be formed")
     return 100.0 * abs(value - reference) / abs(reference)
 
 
 def check(library: Path, kit_library: Path, cells: list[str], output: str, limit: float = LIMIT_PCT) -> dict:
+    """The limit holds the median of all cells' entries pooled, and each cell's own median is reported."""
+    if len(set(cells)) != len(cells):
+        raise CheckError(f"a cell is listed twice in {cells}")
     entries, per_cell, capacitance = [], {}, {}
     for name in cells:
         ours = read_cell(library, name).pins[output]
         kit = read_cell(kit_library, name).pins[output]
         cell_entries = compare_pin(ours, kit)
+        if not cell_entries:
+            raise CheckError(f"{name} has no output table to compare")
         entries += cell_entries
-        per_cell[name] = {"external_pct": statistics.median(e["external_pct"] for e in cell_entries),
-                          "index_pct": statistics.median(e["index_pct"] for e in cell_entries)}
+        per_cell[name] = {"median_external_pct": statistics.median(e["external_pct"] for e in cell_entries),
+                          "median_index_pct": statistics.median(e["index_pct"] for e in cell_entries),
+                          "entries": len(cell_entries)}
         capacitance[name] = {"ours_fF": [own_capacitance(ours, edge) * 1e15 for edge in ("rise", "fall")],
                              "kit_fF": [own_capacitance(kit, edge) * 1e15 for edge in ("rise", "fall")]}
     if not entries:

@@ -1,4 +1,4 @@
-"""Gate on signoff/pending: a row that covers an accuracy check needs a passing stand-in."""
+"""Gate on signoff/pending: no accuracy check may stand on the list."""
 
 from __future__ import annotations
 
@@ -11,7 +11,15 @@ from pathlib import Path
 
 CORNERS = ("tt", "sleep", "sense")
 TABLE_KINDS = ("delay", "slew")
-OWN_ACCURACY = ("heldout", "paths", "stage", "kit-median", "ac-moments", "net-check")
+
+# The project's own accuracy gates, each named as its results JSON names it ("check")
+GATES = ("heldout", "kit-median", "cpin_ac", "ac-moments", "net-check",
+         "timed-paths", "stage-check", "pi-driver", "stage-two-pole")
+
+# The one own check that may stand in for each kind of signoff check
+STAND_INS = {"reference": "kit-median", "arcs": "heldout"}
+KINDS = {"reference": "signoff's reference check", "arcs": "signoff's arcs delay and slew items"}
+
 SEGMENT = object()
 ANY = object()
 STAND_IN = re.compile(r"stand-in:\s*([A-Za-z0-9_-]+)")
@@ -37,6 +45,7 @@ class Verdict:
     covers: str
     passed: bool
     text: str
+    unbuilt: bool = False
 
 
 def read_rows(path: Path) -> list[Row]:
@@ -112,16 +121,38 @@ def _overlaps(pattern: str, shape: list) -> bool:
     return False
 
 
-def accuracy_check(row: Row) -> str | None:
+def fold(name: str) -> str:
+    return name.lower().replace("-", "_")
+
+
+def signoff_kinds(row: Row) -> list[str]:
+    kinds = []
     if glob_matches(row.check, "reference"):
-        return "kit median (reference)"
+        kinds.append("reference")
     if glob_matches(row.check, "arcs") and may_name_table(row.item):
-        return "delay or slew table (arcs)"
-    if glob_matches(row.name, "mebus"):
-        for area in OWN_ACCURACY:
-            if glob_matches(row.check, area):
-                return f"own gate ({area})"
-    return None
+        kinds.append("arcs")
+    return kinds
+
+
+def gates_named(row: Row) -> list[str]:
+    # A bare * in a signoff key ranges over cells, corners and arcs, so it names
+    # our gates only in our own keys, where it can mean nothing else.
+    own = glob_matches(fold(row.name), "mebus")
+    words = [row.name, row.check, *row.item.split("/")]
+    named = []
+    for name in GATES:
+        for word in words:
+            if not word or (word == "*" and not own):
+                continue
+            if glob_matches(fold(word), fold(name)):
+                named.append(name)
+                break
+    return named
+
+
+def covered(row: Row) -> list[str]:
+    """What a row covers among the accuracy checks; empty for any other row."""
+    return [KINDS[kind] for kind in signoff_kinds(row)] + [f"own gate {name}" for name in gates_named(row)]
 
 
 def corners_of(row: Row) -> tuple[str, ...]:
@@ -129,23 +160,35 @@ def corners_of(row: Row) -> tuple[str, ...]:
     return named or CORNERS
 
 
-def fold(name: str) -> str:
-    return name.lower().replace("-", "_")
-
-
 def kit_of(row: Row) -> str | None:
-    """The signoff configuration a key names, folded; None for the project's own keys or a wildcard."""
-    if row.name == "mebus" or "*" in row.name:
+    """The signoff configuration a key names, folded; None for our own keys, a wildcard or a gate's name."""
+    if fold(row.name) == "mebus" or "*" in row.name or fold(row.name) in map(fold, GATES):
         return None
     return fold(row.name)
 
 
-def result_files(results: Path, stand_in: str, corner: str, kit: str | None) -> list[Path]:
+def kit_folder(path: Path) -> str | None:
+    """KIT of KIT/CORNER/NAME.json; None for results that belong to no kit (nets/NAME.json)."""
+    if path.parent.name in CORNERS:
+        return path.parent.parent.name
+    return None
+
+
+def for_kit(folder: str | None, kit: str | None) -> bool:
+    if kit is None or folder is None:
+        return True
+    # A configuration may carry a variant (sky130a-total), so the kit folder is a prefix.
+    return kit == fold(folder) or kit.startswith(fold(folder) + "_")
+
+
+def result_files(results: Path, stand_in: str, corner: str, kit: str) -> list[Path]:
     found = sorted(results.glob(f"**/{corner}/{stand_in}.json"))
-    if kit is None:
-        return found
-    # A configuration may carry a variant (sky130a-dense), so the kit folder is a prefix.
-    return [path for path in found if kit == fold(path.parent.parent.name) or kit.startswith(fold(path.parent.parent.name) + "_")]
+    return [path for path in found if for_kit(path.parent.parent.name, kit)]
+
+
+def gate_results(results: Path, name: str, kit: str | None) -> list[Path]:
+    found = sorted(path for path in results.rglob("*.json") if fold(path.stem) == fold(name))
+    return [path for path in found if for_kit(kit_folder(path), kit)]
 
 
 def read_result(path: Path, stand_in: str) -> str | None:
@@ -165,37 +208,73 @@ def read_result(path: Path, stand_in: str) -> str | None:
     return None
 
 
-def judge(row: Row, covers: str, results: Path) -> Verdict:
+def judge_kind(row: Row, kind: str, results: Path) -> tuple[bool, str]:
+    wanted = STAND_INS[kind]
+    kit = kit_of(row)
+    if kit is None:
+        return False, f"'{row.name}' names no signoff configuration, so no kit's {wanted} results can stand in"
     if not row.reason.startswith("tool:"):
-        return Verdict(row, covers, False, "an accuracy check can stand here only under a 'tool:' reason")
+        return False, "an accuracy check can stand here only under a 'tool:' reason"
 
     names = STAND_IN.findall(row.reason)
     if not names:
-        return Verdict(row, covers, False, "the reason names no 'stand-in: NAME'")
-
-    kit = kit_of(row)
-    seen = []
+        return False, "the reason names no 'stand-in: NAME'"
     for name in names:
-        for corner in corners_of(row):
-            files = result_files(results, name, corner, kit)
-            if not files:
-                where = f"{kit} at {corner}" if kit else corner
-                return Verdict(row, covers, False, f"stand-in {name} has no result for {where} under {results}")
-            for path in files:
-                problem = read_result(path, name)
-                if problem:
-                    return Verdict(row, covers, False, problem)
-                seen.append(str(path.relative_to(results).with_suffix("")))
-    return Verdict(row, covers, True, "stand-in passed: " + ", ".join(seen))
+        if name != wanted:
+            return False, f"the stand-in for {KINDS[kind]} is {wanted}, never {name}"
+
+    seen = []
+    for corner in corners_of(row):
+        files = result_files(results, wanted, corner, kit)
+        if not files:
+            return False, f"stand-in {wanted} has no result for {kit} at {corner} under {results}"
+        for path in files:
+            problem = read_result(path, wanted)
+            if problem:
+                return False, problem
+            seen.append(str(path.relative_to(results).with_suffix("")))
+    return True, "stand-in passed: " + ", ".join(seen)
+
+
+def judge_gate(row: Row, name: str, results: Path) -> tuple[bool, str]:
+    kit = kit_of(row)
+    files = gate_results(results, name, kit)
+    if files:
+        shown = ", ".join(str(path.relative_to(results)) for path in files)
+        return False, f"gate {name} exists and writes results ({shown}), so it cannot stand on the list"
+    if fold(row.check) != "unbuilt":
+        return False, f"gate {name} writes no results, so it can stand on the list only as mebus:unbuilt:{name}"
+    where = f" for {kit}" if kit else ""
+    return True, f"not built: no {name} results{where} under {results}"
+
+
+def judge(row: Row, results: Path) -> Verdict:
+    kinds, gates = signoff_kinds(row), gates_named(row)
+    covers = ", ".join(covered(row))
+    if "*" in row.name:
+        return Verdict(row, covers, False, "an accuracy row must not have '*' in its NAME, "
+                                           "since another kit's results would then count")
+
+    texts = []
+    for kind in kinds:
+        passed, text = judge_kind(row, kind, results)
+        if not passed:
+            return Verdict(row, covers, False, text)
+        texts.append(text)
+    for name in gates:
+        passed, text = judge_gate(row, name, results)
+        if not passed:
+            return Verdict(row, covers, False, text)
+        texts.append(text)
+    return Verdict(row, covers, True, "; ".join(texts), unbuilt=not kinds)
 
 
 def gate(path: Path, results: Path) -> list[Verdict]:
-    verdicts = []
-    for row in read_rows(path):
-        covers = accuracy_check(row)
-        if covers:
-            verdicts.append(judge(row, covers, Path(results)))
-    return verdicts
+    results = Path(results)
+    rows = [row for row in read_rows(path) if covered(row)]
+    if rows and not results.is_dir():
+        raise PendingError(f"{results}: no results folder, so no accuracy row can be judged")
+    return [judge(row, results) for row in rows]
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -222,11 +301,38 @@ def main(argv: list[str] | None = None) -> int:
         print(f"{mark}  {verdict.row.key}  covers {verdict.covers}: {verdict.text}")
     failed = sum(not verdict.passed for verdict in verdicts)
     if failed:
-        print(f"pending gate FAIL: {failed} of {len(verdicts)} accuracy rows lack a passing stand-in")
+        print(f"pending gate FAIL: {failed} of {len(verdicts)} accuracy rows cannot stand on the list")
         return 1
-    print(f"pending gate PASS: {len(verdicts)} accuracy rows, each with a passing stand-in")
+    unbuilt = sum(verdict.unbuilt for verdict in verdicts)
+    print(f"pending gate PASS: {len(verdicts)} accuracy rows, {len(verdicts) - unbuilt} on a passing "
+          f"stand-in and {unbuilt} for gates not built yet")
     return 0
 
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# Arcs left out of the written library
+
+OMITTED_AREA = "omitted"
+OMITTABLE = ("en_rise", "en_fall", "dis_high", "dis_low")
+
+
+def omitted_arcs(path: Path, kit: str, corner: str) -> dict[str, set[str]]:
+    """Cell -> edge kinds that rows mebus:omitted:KIT/CORNER/CELL/KIND leave out at one corner."""
+    found: dict[str, set[str]] = {}
+    for row in read_rows(path):
+        if row.name != "mebus" or row.check != OMITTED_AREA:
+            continue
+        parts = row.item.split("/")
+        if len(parts) != 4 or not all(parts) or "*" in row.item:
+            raise PendingError(f"{path}: line {row.line}: {row.key} is not mebus:omitted:KIT/CORNER/CELL/KIND")
+        row_kit, row_corner, cell, kind = parts
+        if kind not in OMITTABLE:
+            raise PendingError(f"{path}: line {row.line}: {kind} is not one of {', '.join(OMITTABLE)}")
+        if row_corner not in CORNERS:
+            raise PendingError(f"{path}: line {row.line}: {row_corner} is not a corner")
+        if row_kit == kit and row_corner == corner:
+            found.setdefault(cell, set()).add(kind)
+    return found

@@ -8,6 +8,7 @@ import traceback
 from pathlib import Path
 
 from mebus.check import cpin, heldout, kitmedian
+from mebus.check.pending import omitted_arcs
 from mebus.liberty.header import read_header
 from mebus.kits import ROOT
 
@@ -40,8 +41,36 @@ def print_heldout(report: dict) -> None:
     for key, item in sorted(report["per_arc"].items()):
         print(f"  {key:<45} worst {item['percent']:+7.2f}%  {item['error_ps']:+8.2f} ps")
     for item in report["max_capacitance"]:
-        print(f"  max_capacitance {item['cell']} {item['kind']}: transition {item['transition'] * 1e12:.1f} ps "
-              f"at {item['load'] * 1e15:.2f} fF, limit {item['max_transition'] * 1e12:.1f} ps")
+        kind, value = max(item["transitions"].items(), key=lambda pair: pair[1])
+        side = "within" if item["reached"] else "at or below"
+        print(f"  max_capacitance {item['cell']}: {kind} slew {value * 1e12:.1f} ps at {item['load'] * 1e15:.2f} fF "
+              f"and input slew {item['slew'] * 1e12:.1f} ps, must be {side} max_transition "
+              f"{item['max_transition'] * 1e12:.1f} ps (5% or 2 ps)")
+    for item in report["history"]:
+        delay, slew = item["delay"], item["slew_out"]
+        print(f"  enable {item['cell']} {item['kind']} at {item['slew'] * 1e12:.1f} ps, {item['load'] * 1e15:.3f} fF: "
+              f"delay table {delay['table'] * 1e12:.2f}, DC start {delay['dc'] * 1e12:.2f}, driven "
+              f"{delay['driven'] * 1e12:.2f} ps; slew table {slew['table'] * 1e12:.2f}, DC start "
+              f"{slew['dc'] * 1e12:.2f}, driven {slew['driven'] * 1e12:.2f} ps; output "
+              f"{item['v_out_at_edge']:.3f} V before the edge"
+              f"{' SLOWER DELAY' if delay['slower'] else ''}{' SLOWER SLEW' if slew['slower'] else ''}")
+    for key, item in sorted(report["left_out"].items()):
+        worst = item["worst"]
+        slower = [entry for entry in item["history"] if entry["delay"]["slower"] or entry["slew_out"]["slower"]]
+        text = (f"worst {worst['percent']:+.2f}% ({worst['error_ps']:+.2f} ps, {worst['ratio']:.2f} of the bound) "
+                f"in {worst['key']} over {item['points']} points" if worst else "no table point")
+        print(f"  left out of the library, measured from its JSON: {key}: {text}; "
+              f"{len(slower)} of {len(item['history'])} driven-history points slower than the table")
+        for entry in item["history"]:
+            delay, slew = entry["delay"], entry["slew_out"]
+            print(f"    at {entry['slew'] * 1e12:.1f} ps, {entry['load'] * 1e15:.3f} fF: delay table "
+                  f"{delay['table'] * 1e12:.2f}, DC start {delay['dc'] * 1e12:.2f}, driven {delay['driven'] * 1e12:.2f} ps; "
+                  f"slew table {slew['table'] * 1e12:.2f}, DC start {slew['dc'] * 1e12:.2f}, driven "
+                  f"{slew['driven'] * 1e12:.2f} ps")
+    if not report["passed"]:
+        print(f"heldout {report['kit']} {report['corner']}: numbers outside the bound: {report['points_outside']} "
+              f"table points, {len(report['max_capacitance_misses'])} max_capacitance points, "
+              f"{len(report['history_misses'])} driven-history points")
 
 
 def print_cpin(report: dict) -> None:
@@ -56,7 +85,8 @@ def print_kit_median(report: dict) -> None:
           f"limit {report['limit_pct']:g}%: {'pass' if report['passed'] else 'FAIL'}")
     for name, item in report["cells"].items():
         caps = report["pin_capacitance"][name]
-        print(f"  {name}: {item['external_pct']:.2f}% ({item['index_pct']:.2f}% at equal index), "
+        print(f"  {name}: median {item['median_external_pct']:.2f}% at equal external load "
+              f"({item['median_index_pct']:.2f}% at equal index) over {item['entries']} entries, "
               f"output capacitance ours {caps['ours_fF'][0]:.3f}/{caps['ours_fF'][1]:.3f} fF, "
               f"kit {caps['kit_fF'][0]:.3f}/{caps['kit_fF'][1]:.3f} fF")
 
@@ -85,9 +115,11 @@ def run_checks(kit, corner: str, jobs: int) -> int:
     def cells() -> list[str]:
         return library_cells(library)
 
-    reports.append(guarded("heldout", kit, corner, out_dir,
-                           lambda: heldout.check_corner(kit, corner, cells(), library, jobs, netlist_dir),
-                           print_heldout))
+    def heldout_body():
+        omitted = omitted_arcs(ROOT / "signoff" / "pending", kit.name, corner)
+        return heldout.check_corner(kit, corner, cells(), library, jobs, netlist_dir, omitted, library.parent)
+
+    reports.append(guarded("heldout", kit, corner, out_dir, heldout_body, print_heldout))
 
     def cpin_body():
         if not reports[0]["passed"] and "error" in reports[0]:

@@ -3,9 +3,10 @@
 from __future__ import annotations
 
 import math
+from pathlib import Path
 
-from mebus.liberty.header import Header
-from mebus.model import Cell, Corner, Pin, Table, Timing
+from mebus.liberty.header import Header, read_header
+from mebus.model import Cell, Corner, Pin, Table, Timing, load_cell
 
 RENDERINGS = ("total", "external")
 
@@ -76,6 +77,8 @@ class _CellWriter:
         ground_pin = self._pg_pin("primary_ground")
 
         out.open(f'cell ("{cell.name}")')
+        for text in cell.left_out:
+            out.line(f"/* left out: {text}, which misses the held-out check (signoff/pending) */")
         out.attr("area", number(cell.area))
 
         for pg in cell.pg_pins:
@@ -126,6 +129,12 @@ class _CellWriter:
             limit = pin.max_capacitance
             if self.rendering == "external":
                 limit -= max(pin.rise_capacitance, pin.fall_capacitance)
+            if pin.max_capacitance_reached is False:
+                out.line("/* max_capacitance: the output slew stays below max_transition over the whole "
+                         "load index, so this is the largest index point */")
+            elif pin.max_capacitance_reached:
+                out.line("/* max_capacitance: the load at which the simulated output slew reaches "
+                         "max_transition */")
             out.attr("max_capacitance", number(limit / self.capacitance))
 
         for arc in pin.timing:
@@ -364,3 +373,56 @@ def render_library(cells: list[Cell], header: Header, corner: Corner, library_na
         out.lines.extend(body)
     out.close()
     return "\n".join(out.lines) + "\n"
+
+
+# edge kind -> (timing_type, table the arc carries)
+EDGE_ARCS = {
+    "en_rise": ("three_state_enable", "cell_rise"),
+    "en_fall": ("three_state_enable", "cell_fall"),
+    "dis_high": ("three_state_disable", "cell_fall"),
+    "dis_low": ("three_state_disable", "cell_rise"),
+}
+
+
+def leave_out(cell: Cell, kinds: set[str]) -> list[str]:
+    """Drop the output's timing arcs of these edge kinds; returns what was dropped, for a comment."""
+    dropped = []
+    for kind in sorted(kinds):
+        if kind not in EDGE_ARCS:
+            raise ValueError(f"{cell.name}: cannot leave out {kind}, only {', '.join(EDGE_ARCS)}")
+        timing_type, table = EDGE_ARCS[kind]
+        for pin in [pin for pin in cell.pins if pin.direction == "output"]:
+            matches = [arc for arc in pin.timing if arc.timing_type == timing_type and getattr(arc, table) is not None]
+            if len(matches) != 1:
+                raise ValueError(f"{cell.name}: {len(matches)} {timing_type} arcs carry {table}, so {kind} "
+                                 f"cannot be left out")
+            pin.timing.remove(matches[0])
+            dropped.append(f"{timing_type} {matches[0].related_pin} to {pin.name} "
+                           f"{table.split('_')[1]} (when {matches[0].when})")
+    return dropped
+
+
+def write_cells(kit, corner_name: str, cell_names: list[str], out_dir: Path,
+                omitted: dict[str, set[str]] | None = None) -> list[Path]:
+    """Both renderings of each characterised cell (CELL.json) at one corner, without the arcs
+    that `omitted` names per cell."""
+    corner = kit.corner(corner_name)
+    header = read_header(kit.nearest_liberty(corner))
+    omitted = omitted or {}
+    unknown = set(omitted) - set(cell_names)
+    if unknown:
+        raise ValueError(f"arcs are left out of {', '.join(sorted(unknown))}, which is not being written")
+    written = []
+    for name in cell_names:
+        source = out_dir / f"{name}.json"
+        if not source.is_file():
+            raise ValueError(f"{source} is missing; run mebus char for {name} at {corner_name} first")
+        cell = load_cell(source)
+        if cell.name != name:
+            raise ValueError(f"{source} holds cell {cell.name}, not {name}")
+        cell.left_out = leave_out(cell, omitted.get(name, set()))
+        for rendering, suffix in (("total", ".lib"), ("external", ".external.lib")):
+            path = out_dir / f"{name}{suffix}"
+            path.write_text(render_library([cell], header, corner, f"mebus_{kit.name}_{corner.name}", rendering))
+            written.append(path)
+    return written

@@ -43,18 +43,20 @@ liberty-parser reads the kit's Liberty header (units, thresholds and index grids
 
 ```
 python3 -m mebus.cli char --kit sky130A --corner sleep --cells sky130_fd_sc_hd__ebufn_1,sky130_fd_sc_hd__einvp_2 --jobs 4
+python3 -m mebus.cli liberty --kit sky130A --corner sleep --cells sky130_fd_sc_hd__ebufn_1,sky130_fd_sc_hd__einvp_2
 python3 -m mebus.cli check --kit sky130A --corner sleep --jobs 4
 python3 -m mebus.cli net tests/cases/bus3.spef --driver sky130_fd_sc_hd__ebufn_8 --slew 100ps --corner sleep
 python3 -m mebus.cli check --nets --jobs 4
 ```
 
-`char` writes three files for every cell into `build/lib/sky130A/CORNER/`:
+`char` runs the simulations and writes the measured cell data in SI units to `build/lib/sky130A/CORNER/CELL.json`. `liberty` writes Liberty from those files without running ngspice, so a change to the writer only rewrites the Liberty (make knows this, and `make lib` after a writer change takes seconds). Every cell gets two files in the same folder:
 
 | file | content |
 |---|---|
-| CELL.json | the measured cell data in SI units |
 | CELL.lib | Liberty with the output tables indexed by total net capacitance, which includes the output pin's own capacitance with the driver off |
 | CELL.external.lib | the same tables indexed by the external load alone |
+
+No limit comes from the kit's Liberty. An output's max_transition is the largest slew of the corner's own slew index, the range every table of the library covers. Its max_capacitance is the load at which the slowest simulated output slew reaches that max_transition, found by inverse interpolation of the slew tables, or the largest index point where the slew stays below it, and a comment beside it in the file says which. The JSON also lists, under `unresolved_probes`, every refinement probe that still missed by more than 1% or 0.5 ps when its axis had no room for another point (twelve added points per axis); when the cap binds, the intervals with the largest misses get the points.
 
 The per-cell files are merged with `python3 -m mebus.liberty.merge OUT.lib IN1.lib IN2.lib ...`.
 
@@ -62,9 +64,13 @@ The per-cell files are merged with `python3 -m mebus.liberty.merge OUT.lib IN1.l
 
 | check | what it compares | bound |
 |---|---|---|
-| heldout | every output table at points off the grid in both axes and in the last interval, disable arcs included, against direct ngspice runs of a fresh `signoff extract` netlist, with external load = index less C_pin of that edge | 5% or 2 ps, whichever is larger, worst case |
+| heldout | every output table at points off the grid in both axes and in the last interval, disable arcs included, against direct ngspice runs of a fresh `signoff extract` netlist, with external load = index less C_pin of that edge; the output slew at max_capacitance against max_transition (both sides, or from above only where max_capacitance is the last index point); and every enable table at three points on its diagonal, plus the points listed in `DISPUTED` in mebus/check/heldout.py, from two starts (below) | 5% or 2 ps, whichever is larger, worst case; the driven start may be faster than the table but not slower by more than the bound |
 | cpin_ac | the output capacitance from the charge method against the AC admittance of the disabled output, averaged over nine biases across the swing (the output capacitance is far from linear, so the mid-rail figure alone differs more; doc/results.md gives both) | 10% |
 | kit-median (tt only) | our tables against the kit's at equal external load | median 10% |
+
+An enable arc's delay depends on what the cell did before, because the off stack has an inner node that floats while the driver is off. The tables start from the DC operating point with the output held at the opposite rail, which holds that node at the output's rail through the on data device. The held-out check runs each enable point from that start and from a driven history as well: the cell drives the opposite level, is disabled 100 ps in, the data pin moves at 500 ps, and the enable edge comes 2.7 ns later. In the driven history the inner node has been charged to the other rail and shares its charge onto the floating output, so the edge starts early and is faster. tests/test_history.py shows both on a toy stack against the closed form of its RC ladder. The check prints the table value and both starts for every point, and the output voltage just before the edge.
+
+When the held-out check fails on its numbers it prints `heldout KIT CORNER: numbers outside the bound` with the counts; a check that cannot run prints `heldout KIT CORNER: FAIL:` and the reason.
 
 `check --nets` runs two checks on the case nets of tests/cases and writes them to `build/check/nets/`. It needs no library.
 
@@ -94,7 +100,17 @@ The library is written twice from the same measurements. `mebus_sky130A_CORNER.l
 mebus:wire:moments  not built yet
 ```
 
-The pending gate (`python3 -m mebus.check.pending signoff/pending`) prints the list and fails when any row is garbled or the file is missing. A row that covers an accuracy check must also start its reason with `tool:` and name, as `stand-in: NAME`, one of our own checks whose result `build/check/**/CORNER/NAME.json` says `"passed": true` at every corner the row covers (all three when its item names no corner). The accuracy checks are signoff's `reference` check, its `arcs` items for delay and slew tables, and our `mebus:heldout`, `mebus:paths`, `mebus:stage` and `mebus:kit-median` gates. Note that a `*` in a key can span slashes, as in signoff, so `sky130a:arcs:*/tt/capacitance/*` counts as covering delay items too.
+The pending gate (`python3 -m mebus.check.pending signoff/pending`) prints the list and fails when any row is garbled or the file is missing. It also judges every row that covers an accuracy check:
+
+| accuracy check | how a row may cover it |
+|---|---|
+| signoff's `reference` check | only under a reason that starts with `tool:` and names `stand-in: kit-median`, whose result `build/check/KIT/CORNER/kit-median.json` must say `"passed": true` at every corner the row covers |
+| signoff's `arcs` items for delay and slew tables | the same, with `stand-in: heldout` |
+| our own gates (heldout, kit-median, cpin_ac, ac-moments, net-check, timed-paths, stage-check, pi-driver, stage-two-pole) | never while the gate writes results; a row in area `unbuilt` may list a gate that has no results yet |
+
+An arc whose model misses is left out of the written library and stands on the list as `mebus:omitted:KIT/CORNER/CELL/KIND` (KIND is en_rise, en_fall, dis_high or dis_low) with its measured error. `mebus liberty` reads these rows and writes a comment in the cell for each arc it leaves out, and the held-out check still measures the arc against the cell's JSON and prints it, without judging it.
+
+A gate is found wherever its name appears in a key, in any field and in any `/` part of the item. An accuracy row may not have a `*` in its NAME, because the kit it speaks for must be plain. Note that a `*` in an item can span slashes, as in signoff, so `sky130a:arcs:*/tt/capacitance/*` counts as covering delay items too.
 
 ## CI
 
@@ -116,7 +132,7 @@ At the end `make test` prints `signoff/pending` and the step times. `make lock` 
 
 | path | content |
 |---|---|
-| mebus/cli.py | `char` and `check` |
+| mebus/cli.py | `char`, `liberty`, `check` and `net` |
 | mebus/model.py | characterised cell data, shared by char, the Liberty writer and the checks |
 | mebus/kits/ | one module per kit (corners, model lines, netlist source, supply pins) |
 | mebus/spice/ | deck rendering, ngspice batch runs, result cache, raw file reader |
