@@ -5,19 +5,16 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from mebus.char import dc
-from mebus.char.bench import CellInfo
 from mebus.char.flow import DISABLE_CRITERION, DISABLE_RATIO
-from mebus.char.tran import Row, Setup, tran_deck
-from mebus.kits import Supply
+from mebus.char.tran import Row, tran_deck
 from mebus.liberty.header import read_header
 from mebus.liberty.writer import render_cell
-from mebus.model import Cell, Corner, Leakage, Pin, Table, Timing
+from mebus.model import Cell, Leakage, Pin, Table, Timing
 from mebus.spice.runner import run_one
+from toykit import CORNER, VDD, ToyKit, toy_setup
 
 PS = 1e-12
 FF = 1e-15
-VDD = 1.8
 R_UP = 10e3
 R_DOWN = 6e3
 C_PIN = 5 * FF
@@ -40,44 +37,14 @@ cp Z VGND {c_pin:g}
 """
 
 
-class ToyKit:
-    name = "toykit"
-    supplies = [
-        Supply("VPWR", "vdd", "primary_power"),
-        Supply("VGND", "gnd", "primary_ground"),
-        Supply("VPB", "vdd", "nwell"),
-        Supply("VNB", "gnd", "pwell"),
-    ]
-
-    def model_lines(self, corner):
-        return []
-
-    def model_files(self, corner):
-        return []
-
-    def spiceinit(self):
-        return None
-
-
-CORNER = Corner("toykit", "tt", "tt", VDD, 25.0)
-
-
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     root = tmp_path_factory.mktemp("toy")
     netlist = root / "toy_ebufn.spice"
     netlist.write_text(TOY.format(c_pin=C_PIN, vt=VDD / 2, r_up=R_UP / 2, r_down=R_DOWN / 2))
-    info = CellInfo(name="toy_ebufn", netlist=netlist, ports=["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"],
-                    inputs=["A", "TE_B"], output="Z",
-                    supplies={supply.name: supply.rail for supply in ToyKit.supplies})
+    setup, function, three_state = toy_setup("toy_ebufn", netlist, root)
+    r_high, r_low = setup.r_high, setup.r_low
     kit = ToyKit()
-
-    deck, measure = dc.dc_deck(kit, CORNER, [info])
-    rows = run_one(deck, measure, root=root)["toy_ebufn"]
-    logic, function, three_state = dc.derive_logic(info, rows)
-    r_high, r_low = dc.on_resistance(info, logic, rows, VDD)
-
-    setup = Setup(info, logic, r_high, r_low, DISABLE_RATIO, DISABLE_CRITERION)
     deck, measure = tran_deck(kit, CORNER, setup, [Row(SLEW, LOADS)], "toy", with_zcap=True)
     tran = run_one(deck, measure, root=root)
     results = {}

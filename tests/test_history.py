@@ -3,19 +3,14 @@
 import numpy as np
 import pytest
 
-from mebus.char import dc
-from mebus.char.bench import CellInfo
-from mebus.char.flow import DISABLE_CRITERION, DISABLE_RATIO
 from mebus.char import tran
-from mebus.char.tran import Setup, history_deck
+from mebus.char.tran import history_deck
 from mebus.check.heldout import CheckError, Point, compare_history
-from mebus.kits import Supply
-from mebus.model import Corner
 from mebus.spice.runner import run_one
+from toykit import CORNER, VDD, ToyKit, toy_setup
 
 PS = 1e-12
 FF = 1e-15
-VDD = 1.8
 R_UP = 10e3
 R_DOWN = 6e3
 C_PIN = 5 * FF
@@ -42,42 +37,13 @@ cp Z VGND {c_pin:g}
 """
 
 
-class ToyKit:
-    name = "toykit"
-    supplies = [
-        Supply("VPWR", "vdd", "primary_power"),
-        Supply("VGND", "gnd", "primary_ground"),
-        Supply("VPB", "vdd", "nwell"),
-        Supply("VNB", "gnd", "pwell"),
-    ]
-
-    def model_lines(self, corner):
-        return []
-
-    def model_files(self, corner):
-        return []
-
-    def spiceinit(self):
-        return None
-
-
-CORNER = Corner("toykit", "tt", "tt", VDD, 25.0)
-
-
 @pytest.fixture(scope="module")
 def history(tmp_path_factory):
     root = tmp_path_factory.mktemp("share")
     netlist = root / "toy_share.spice"
     netlist.write_text(TOY.format(c_pin=C_PIN, c_inner=C_INNER, vt=VDD / 2, r_up=R_UP / 2, r_down=R_DOWN / 2))
-    info = CellInfo(name="toy_share", netlist=netlist, ports=["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"],
-                    inputs=["A", "TE_B"], output="Z",
-                    supplies={supply.name: supply.rail for supply in ToyKit.supplies})
+    setup, _, _ = toy_setup("toy_share", netlist, root)
     kit = ToyKit()
-    deck, measure = dc.dc_deck(kit, CORNER, [info])
-    rows = run_one(deck, measure, root=root)["toy_share"]
-    logic, _, _ = dc.derive_logic(info, rows)
-    r_high, r_low = dc.on_resistance(info, logic, rows, VDD)
-    setup = Setup(info, logic, r_high, r_low, DISABLE_RATIO, DISABLE_CRITERION)
     found = {}
     for hold in ("default", "short"):
         # the short hold lets go before the data pin moves, so the output floats then

@@ -27,6 +27,17 @@ def _write(out_dir: Path, name: str, report: dict) -> None:
     (out_dir / f"{name}.json").write_text(json.dumps(report, indent=1))
 
 
+def starts_text(item: dict) -> str:
+    """One enable point: the table beside both starts, in delay and in slew."""
+    delay, slew = item["delay"], item["slew_out"]
+    return (f"at {item['slew'] * 1e12:.1f} ps, {item['load'] * 1e15:.3f} fF: "
+            f"delay table {delay['table'] * 1e12:.2f}, DC start {delay['dc'] * 1e12:.2f}, driven "
+            f"{delay['driven'] * 1e12:.2f} ps; slew table {slew['table'] * 1e12:.2f}, DC start "
+            f"{slew['dc'] * 1e12:.2f}, driven {slew['driven'] * 1e12:.2f} ps; output "
+            f"{item['v_out_at_edge']:.3f} V before the edge"
+            f"{' SLOWER DELAY' if delay['slower'] else ''}{' SLOWER SLEW' if slew['slower'] else ''}")
+
+
 def print_heldout(report: dict) -> None:
     worst = report["worst"]
     print(f"heldout {report['kit']} {report['corner']}: {report['points']} points, worst "
@@ -47,13 +58,7 @@ def print_heldout(report: dict) -> None:
               f"and input slew {item['slew'] * 1e12:.1f} ps, must be {side} max_transition "
               f"{item['max_transition'] * 1e12:.1f} ps (5% or 2 ps)")
     for item in report["history"]:
-        delay, slew = item["delay"], item["slew_out"]
-        print(f"  enable {item['cell']} {item['kind']} at {item['slew'] * 1e12:.1f} ps, {item['load'] * 1e15:.3f} fF: "
-              f"delay table {delay['table'] * 1e12:.2f}, DC start {delay['dc'] * 1e12:.2f}, driven "
-              f"{delay['driven'] * 1e12:.2f} ps; slew table {slew['table'] * 1e12:.2f}, DC start "
-              f"{slew['dc'] * 1e12:.2f}, driven {slew['driven'] * 1e12:.2f} ps; output "
-              f"{item['v_out_at_edge']:.3f} V before the edge"
-              f"{' SLOWER DELAY' if delay['slower'] else ''}{' SLOWER SLEW' if slew['slower'] else ''}")
+        print(f"  enable {item['cell']} {item['kind']} {starts_text(item)}")
     for key, item in sorted(report["left_out"].items()):
         worst = item["worst"]
         slower = [entry for entry in item["history"] if entry["delay"]["slower"] or entry["slew_out"]["slower"]]
@@ -62,11 +67,7 @@ def print_heldout(report: dict) -> None:
         print(f"  left out of the library, measured from its JSON: {key}: {text}; "
               f"{len(slower)} of {len(item['history'])} driven-history points slower than the table")
         for entry in item["history"]:
-            delay, slew = entry["delay"], entry["slew_out"]
-            print(f"    at {entry['slew'] * 1e12:.1f} ps, {entry['load'] * 1e15:.3f} fF: delay table "
-                  f"{delay['table'] * 1e12:.2f}, DC start {delay['dc'] * 1e12:.2f}, driven {delay['driven'] * 1e12:.2f} ps; "
-                  f"slew table {slew['table'] * 1e12:.2f}, DC start {slew['dc'] * 1e12:.2f}, driven "
-                  f"{slew['driven'] * 1e12:.2f} ps")
+            print(f"    {starts_text(entry)}")
     if not report["passed"]:
         print(f"heldout {report['kit']} {report['corner']}: numbers outside the bound: {report['points_outside']} "
               f"table points, {len(report['max_capacitance_misses'])} max_capacitance points, "
