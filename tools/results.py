@@ -135,16 +135,18 @@ def main(argv: list[str]) -> int:
               "| corner | cell | rule | external load (fF) | input slew (ps) | simulated slew (ps) | "
               "max_transition (ps) |", "|---|---|---|---|---|---|---|"] + limit_rows
     lines += ["", "### Enable arcs from two starts", "",
-              "Each enable table at three points on its diagonal, and einvp_2 at the points where signoff's "
-              "arcs bench disagreed with it, from the DC start the tables use and from a driven history "
+              "Each enable table that the libraries keep, at three points on its diagonal and at the slowest "
+              "input slew with the smallest load, from the DC start the tables use and from a driven history "
               "(README, check). The figures are table / DC start / driven history, in ps. The driven "
-              "history may be faster than the table but not slower by more than 5% or 2 ps.", "",
+              "history may be faster than the table but not slower by more than 5% or 2 ps. The arcs left out "
+              "follow below, with einvp_2 at the points where signoff's arcs bench disagreed with it.", "",
               "| corner | arc | input slew (ps) | external load (fF) | delay | slew | Z before the edge (V) | "
               "slower |", "|---|---|---|---|---|---|---|---|"] + history_rows
     lines += ["", "### Arcs left out", "",
-              "These arcs miss the driven-history comparison, so the libraries leave them out and "
-              "signoff/pending lists them. The held-out check still measures them against the cells' JSON. "
-              "Worst slew is table / driven history.", "",
+              "These arcs miss the driven-history comparison in slew, so the libraries leave them out and "
+              "signoff/pending lists them with their figures, those at signoff's disputed points included. "
+              "The held-out check still measures them against the cells' JSON and keeps them out of the table "
+              "above. Worst slew is table / driven history.", "",
               "| corner | arc | held-out points | worst table error from the DC start | driven history slower | "
               "worst slew |", "|---|---|---|---|---|---|"] + (left_rows or ["| none | | | | | |"])
 
