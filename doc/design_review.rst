@@ -172,8 +172,8 @@ or the work it waits for.
        library outside CI, and Results reports that run. A
        cell-corner must first come down to a quarter of today's CPU time,
        measured before the second kit joins the sample. Not built yet.
-     - Performance, Whole CI runs (today's CI took 109.7 min on two cores);
-       ``mebus:budget:ci-time``
+     - Performance, Whole CI runs (the clean-clone run at 8436613 took
+       109.9 min on two cores); ``mebus:budget:ci-time``
    * - S2
      - With a full and a sample signoff configuration, the full run's
        ``tool:`` rows for ebufn_1 name a stand-in that CI never runs, so
@@ -211,11 +211,13 @@ or the work it waits for.
        fails when that run is slower than the table by more than the bound,
        in delay or in slew. The history holds the output at the old level
        through the cell's own on-resistance while the data pin moves, as
-       another bus driver would; a floating output kept up to 0.35 V of
-       charge from the disable edge past the rail at 0.7 fF. With the hold,
-       the history reproduced signoff's disputed einvp_2 figures within
-       1 ps. Its delays were faster than the tables at every point run, but
-       its slews were slower at slow input slews and small loads (up to
+       another bus driver would; in scratch runs without the hold, a
+       floating output kept up to 0.35 V of charge from the disable edge
+       past the rail at 0.7 fF. With the hold, the history came within 1 ps
+       of signoff's disputed einvp_2 figures (signoff's from its run at
+       4b3b1fd, ours from the clean-clone CI run at 8436613 in Results).
+       In that run its delays were faster than the tables at every point,
+       but its slews were slower at slow input slews and small loads (up to
        13.4% at sleep), so the DC start is not the slower start for slew.
        The eight enable arcs that miss by this are left out of the
        libraries and listed as ``mebus:omitted:...`` rows until the tables

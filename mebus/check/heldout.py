@@ -297,8 +297,8 @@ def check_corner(kit, corner_name: str, cells: list[str], library: Path, jobs: i
 
 def history_points(slews: list[float], loads: list[float]) -> list[tuple[float, float]]:
     """The first, middle and last off-grid points on the diagonal of a table, and the point
-    of the slowest input slew at the smallest load, where a shared inner node moves the
-    output most before the enable edge."""
+    of the slowest input slew at the smallest load, where the driven history's slew has
+    differed most from the table's."""
     picks = sorted({0, len(slews) // 2, len(slews) - 1})
     points = [(slews[i], loads[min(i, len(loads) - 1)]) for i in picks]
     return points + [point for point in [(slews[-1], loads[0])] if point not in points]

@@ -64,11 +64,13 @@ The per-cell files are merged with `python3 -m mebus.liberty.merge OUT.lib IN1.l
 
 | check | what it compares | bound |
 |---|---|---|
-| heldout | every output table at points off the grid in both axes and in the last interval, disable arcs included, against direct ngspice runs of a fresh `signoff extract` netlist, with external load = index less C_pin of that edge; the output slew at max_capacitance against max_transition (both sides, or from above only where max_capacitance is the last index point); and every enable table at three points on its diagonal, plus the points listed in `DISPUTED` in mebus/check/heldout.py, from two starts (below) | 5% or 2 ps, whichever is larger, worst case; the driven start may be faster than the table but not slower by more than the bound |
+| heldout | every output table at points off the grid in both axes and in the last interval, disable arcs included, against direct ngspice runs of a fresh `signoff extract` netlist, with external load = index less C_pin of that edge; the output slew at max_capacitance against max_transition (both sides, or from above only where max_capacitance is the last index point); and every enable table at four points (three on its diagonal, and the slowest input slew with the smallest load), plus the points listed in `DISPUTED` in mebus/check/heldout.py, from two starts (below) | 5% or 2 ps, whichever is larger, worst case; the driven start may be faster than the table but not slower, in delay or in slew, by more than the bound |
 | cpin_ac | the output capacitance from the charge method against the AC admittance of the disabled output, averaged over nine biases across the swing (the output capacitance is far from linear, so the mid-rail figure alone differs more; doc/results.md gives both) | 10% |
 | kit-median (tt only) | our tables against the kit's at equal external load | median 10% |
 
-An enable arc's delay depends on what the cell did before, because the off stack has an inner node that floats while the driver is off. The tables start from the DC operating point with the output held at the opposite rail, which holds that node at the output's rail through the on data device. The held-out check runs each enable point from that start and from a driven history as well: the cell drives the opposite level, is disabled 100 ps in, the data pin moves at 500 ps, and the enable edge comes 2.7 ns later. In the driven history the inner node has been charged to the other rail and shares its charge onto the floating output, so the edge starts early and is faster. tests/test_history.py shows both on a toy stack against the closed form of its RC ladder. The check prints the table value and both starts for every point, and the output voltage just before the edge.
+An enable arc's delay depends on what the cell did before, because the off stack has an inner node that floats while the driver is off. The tables start from the DC operating point with the output held at the opposite rail, which holds that node at the output's rail through the on data device. The held-out check runs each enable point from that start and from a driven history as well: the cell drives the opposite level, is disabled 100 ps in, the data pin moves at 500 ps, and the enable edge comes 2.7 ns later. From 300 ps until 0.7 ns before the edge the output is held at the old level through the cell's own on-resistance, as another bus driver would hold the bus; without that hold, the charge the disable edge injects into a floating output stays there and makes the history slower for that reason alone. tests/test_history.py shows, on a toy stack, an inner node sharing its charge onto a floating output and the holding driver taking that charge, against the closed form of its RC ladder. The check prints the table value and both starts for every point, and the output voltage just before the edge.
+
+On the sky130A cells the driven history is faster in delay than the tables at every point run, but slower in output slew at slow input slews and small loads, where its edge starts with a foot. The enable arcs that miss by this are left out of the libraries (see Pending list), and doc/results.md gives the figures of the run it reports.
 
 When the held-out check fails on its numbers it prints `heldout KIT CORNER: numbers outside the bound` with the counts; a check that cannot run prints `heldout KIT CORNER: FAIL:` and the reason.
 
