@@ -18,6 +18,7 @@
 set num_threads=1
 op
 write deck.raw all
+rusage netloadtime netparsetime
 quit
 .endc
 .end

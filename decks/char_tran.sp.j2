@@ -22,12 +22,14 @@ set num_threads=1
 {% endfor %}
 save {{ row.save|join(" ") }}
 tran {{ row.tstep }} {{ row.tstop }} 0 {{ row.tmax }}
+rusage trantime tranpoints
 {% if not loop.first %}
 set appendwrite
 {% endif %}
 write deck.raw {{ row.save|join(" ") }}
 destroy all
 {% endfor %}
+rusage netloadtime netparsetime
 quit
 .endc
 .end

@@ -26,6 +26,7 @@ set appendwrite
 write deck.raw {{ save|join(" ") }}
 destroy all
 {% endfor %}
+rusage netloadtime netparsetime
 quit
 .endc
 .end

@@ -41,9 +41,10 @@ or the work it waits for.
        netlist hit the clean cache.
      - high
      - The key is the SHA-256 of the deck, the bytes of every file it
-       includes (netlist and the whole closure of the model library section),
-       the ngspice version, a measurement-code version and the measurement's
-       arguments. Failed runs are never cached.
+       includes or has copied into its run folder (netlist and the model
+       section cut to the devices in use), the ngspice version, a
+       measurement-code version and the measurement's arguments. Failed runs
+       are never cached.
      - ``tests/test_runner.py``
    * - R3
      - Both the AC and the stage references were to be built from the SPEF
@@ -75,9 +76,10 @@ or the work it waits for.
      - About 1,000 transients per cell and corner and serial searches put CI
        near 105 minutes on two cores.
      - high
-     - One transient carries a whole table row, one instance per load and
-       edge kind. Decks are split by cell and by four rows so the pool keeps
-       every core busy. max_capacitance comes from the slew tables by inverse
+     - One transient carries up to four loads of a row and the kinds of one
+       output edge, and the disable edges run in transients of their own.
+       Decks are split by cell and by four rows so the pool keeps every core
+       busy. max_capacitance comes from the slew tables by inverse
        interpolation and one confirming run in the held-back deck. The probe
        rounds are capped at two (see R7).
      - ``doc/results.md`` (transients, model loads and wall time per corner)
@@ -171,9 +173,12 @@ or the work it waits for.
        corners, as the specification allows. ``make`` builds the full
        library outside CI, and Results reports that run. A
        cell-corner must first come down to a quarter of today's CPU time,
-       measured before the second kit joins the sample. Not built yet.
-     - Performance, Whole CI runs (the clean-clone run at 8436613 took
-       109.9 min on two cores); ``mebus:budget:ci-time``
+       measured before the second kit joins the sample. Built: ``SAMPLE``
+       and ``CELLS`` in the Makefile (both the same two cells today),
+       ``signoff/sky130a_sample.toml`` for CI and ``signoff/sky130a.toml``
+       for the full build, and the cuts of S5 and S6.
+     - Performance (the cost of a cell-corner before and after, and the
+       2-core CI run)
    * - S2
      - With a full and a sample signoff configuration, the full run's
        ``tool:`` rows for ebufn_1 name a stand-in that CI never runs, so
@@ -183,8 +188,11 @@ or the work it waits for.
      - A pending row is judged only by a run of its own configuration. CI
        judges the rows of ``KIT_sample`` and ``make signoff`` judges those of
        the full ``KIT`` configuration and records its verdict in Results.
-       Not built yet.
-     - none yet, it waits for the sample configuration
+       Built: the gate takes ``--config`` and judges that configuration's
+       rows and our own, and lists the other configuration's rows as not
+       judged.
+     - ``tests/test_pending.py``; Results (the full configuration's
+       verdicts)
    * - S3
      - If ebufn_8 misses the held-out bound at the fault's corner, it is left
        out of the library. Signoff's TE_B capacitance item then disappears
@@ -234,11 +242,13 @@ or the work it waits for.
        comparison.
      - medium
      - Rows are packed by a fixed count per cell and phase (four rows a
-       deck). Model loads are to be made cheap instead, by including only
-       the model files of the devices the netlists use. That part is not
-       built yet.
-     - signoff's rebuilt items passed in both CI runs of Performance, Whole
-       CI runs (2 and 6 cores); ``mebus:budget:ci-time`` (model loads)
+       deck, four loads a transient). Model loads are made cheap instead:
+       each deck reads the corner's model section cut to the subcircuits,
+       models and parameters its netlists reach (``mebus models``).
+     - ``tests/test_packing.py`` (identical tables with two and eight
+       workers), ``tests/test_models.py`` (one deck both ways gives
+       identical results, a device with no model is an ngspice error);
+       signoff's rebuilt items in CI
    * - S6
      - The 2-core budget rested on a fourfold saving that had not been
        shown. Seven sky130 cell-corners at 21 CPU-min plus six IHP ones come
@@ -247,8 +257,11 @@ or the work it waits for.
      - The saving is measured first, phase by phase, and ``.ci/run`` is
        timed on two cores before IHP joins the sample. The fallback sample
        is named in advance, one cell per kit (sky130_fd_sc_hd__ebufn_8 and
-       sg13g2_ebufn_2) at three corners. Not built yet.
-     - ``mebus:budget:ci-time``
+       sg13g2_ebufn_2) at three corners. The saving is measured now for the
+       six sky130A cell-corners, before and after, side by side on one
+       machine.
+     - ``bench/profile``; Performance (the cost of a cell-corner, and the
+       2-core CI run)
    * - S7
      - max_capacitance was to use the kit's max_transition. Sleep has no
        shipped corner, so the library at 1.20 V and -40 C carried the

@@ -28,13 +28,23 @@ def cmd_char(args) -> int:
     return 0
 
 
+def cmd_models(args) -> int:
+    kit = get_kit(args.kit)
+    corner = kit.corner(args.corner)
+    path = kit.models(corner, [kit.netlist(name) for name in args.cells])
+    print(f"wrote {path}")
+    return 0
+
+
 def cmd_liberty(args) -> int:
     from mebus.check.pending import PendingError, omitted_arcs
     from mebus.liberty.writer import write_cells
     kit = get_kit(args.kit)
     out_dir = ROOT / "build" / "lib" / kit.name / args.corner
     try:
-        omitted = omitted_arcs(Path(args.pending), kit.name, args.corner)
+        # rows of cells that this call does not write belong to another cell set
+        omitted = {cell: kinds for cell, kinds in omitted_arcs(Path(args.pending), kit.name, args.corner).items()
+                   if cell in args.cells}
         written = write_cells(kit, args.corner, args.cells, out_dir, omitted)
     except (OSError, ValueError, KeyError, TypeError, PendingError) as error:
         print(f"mebus liberty: {error}", file=sys.stderr)
@@ -49,11 +59,14 @@ def cmd_check(args) -> int:
     if not args.corner and not args.nets:
         print("mebus check: give --corner, --nets or both", file=sys.stderr)
         return 2
+    if args.library and not args.corner:
+        print("mebus check: --library needs --corner", file=sys.stderr)
+        return 2
     status = 0
     if args.corner:
-        status |= run_checks(get_kit(args.kit), args.corner, args.jobs)
+        status |= run_checks(get_kit(args.kit), args.corner, args.jobs, args.library, args.results)
     if args.nets:
-        status |= run_net_checks(args.jobs)
+        status |= run_net_checks(args.jobs, results=args.results)
     return status
 
 
@@ -86,6 +99,12 @@ def main(argv: list[str] | None = None) -> int:
     char.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     char.set_defaults(func=cmd_char)
 
+    models = sub.add_parser("models", help="cut a corner's model section to the devices the cells use")
+    models.add_argument("--kit", required=True)
+    models.add_argument("--corner", required=True)
+    models.add_argument("--cells", required=True, type=_cells)
+    models.set_defaults(func=cmd_models)
+
     liberty = sub.add_parser("liberty", help="write Liberty from the characterised cells of one corner")
     liberty.add_argument("--kit", required=True)
     liberty.add_argument("--corner", required=True)
@@ -98,6 +117,10 @@ def main(argv: list[str] | None = None) -> int:
     check.add_argument("--kit", default="sky130A")
     check.add_argument("--corner")
     check.add_argument("--nets", action="store_true", help="the case nets of tests/cases")
+    check.add_argument("--library", type=Path,
+                       help="the merged library to check (default: build/lib/KIT/CORNER/mebus_KIT_CORNER.lib)")
+    check.add_argument("--results", type=Path,
+                       help="results go to RESULTS/KIT/CORNER and RESULTS/nets (default: build/check)")
     check.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     check.set_defaults(func=cmd_check)
 

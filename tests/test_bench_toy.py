@@ -6,7 +6,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from mebus.char.flow import DISABLE_CRITERION, DISABLE_RATIO
-from mebus.char.tran import Row, tran_deck
+from mebus.char.tran import Row, pack, tran_deck
 from mebus.liberty.header import read_header
 from mebus.liberty.writer import render_cell
 from mebus.model import Cell, Leakage, Pin, Table, Timing
@@ -45,13 +45,16 @@ def bench(tmp_path_factory):
     setup, function, three_state = toy_setup("toy_ebufn", netlist, root)
     r_high, r_low = setup.r_high, setup.r_low
     kit = ToyKit()
-    deck, measure = tran_deck(kit, CORNER, setup, [Row(SLEW, LOADS)], "toy", with_zcap=True)
-    tran = run_one(deck, measure, root=root)
-    results = {}
-    for entry in tran["rows"][0]["results"]:
-        results[(entry["kind"], entry["load"])] = entry
+    results, zcap = {}, []
+    for number, group in enumerate(pack([Row(SLEW, LOADS)], 4)):
+        deck, measure = tran_deck(kit, CORNER, setup, group, f"toy.{number}", with_zcap=number == 0)
+        tran = run_one(deck, measure, root=root)
+        zcap += tran["zcap"]
+        for row in tran["rows"]:
+            for entry in row["results"]:
+                results[(entry["kind"], entry["load"])] = entry
     return {"function": function, "three_state": three_state, "r_high": r_high, "r_low": r_low,
-            "results": results, "zcap": tran["zcap"]}
+            "results": results, "zcap": zcap}
 
 
 def test_dc_logic_and_on_resistance(bench):

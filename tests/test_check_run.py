@@ -25,3 +25,19 @@ def test_a_library_with_no_cell_fails(tmp_path):
         assert "no cell" in str(error)
     else:
         raise AssertionError("an empty library passed")
+
+
+def test_results_go_to_the_given_folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(run, "ROOT", tmp_path)
+    library = tmp_path / "build" / "sample" / "lib" / "sky130A" / "tt" / "mebus_sky130A_tt.lib"
+    results = tmp_path / "build" / "sample" / "check"
+    assert run.run_checks(get_kit("sky130A"), "tt", 1, library, results) == 1
+    report = json.loads((results / "sky130A" / "tt" / "heldout.json").read_text())
+    assert report["passed"] is False and report["error"]
+    assert not (tmp_path / "build" / "check").exists()
+
+
+def test_library_without_corner_is_refused(capsys):
+    from mebus import cli
+    assert cli.main(["check", "--nets", "--library", "some.lib"]) == 2
+    assert "--library needs --corner" in capsys.readouterr().err

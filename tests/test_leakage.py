@@ -151,12 +151,12 @@ def test_off_devices_add_up_to_the_leakage(cells, operating_points, name, state)
 
     text = "\n".join([
         f"* leakage hand sum: {name} {when}, {kit.name} {corner.name}",
-        *kit.model_lines(corner),
+        *kit.section_lines(corner),
         f".temp {corner.temp}",
         f".option gmin={dc.LEAKAGE_GMIN:g} abstol={dc.LEAKAGE_ABSTOL:g}",
         *lines,
         ".control", "set num_threads=1", "op", "write deck.raw all", "quit", ".endc", ".end", ""])
-    deck = Deck(name="leakage-hand-sum", text=text, includes=kit.model_files(corner))
+    deck = Deck(name="leakage-hand-sum", text=text, includes=kit.section_files(corner))
     currents = run_one(deck, functools.partial(off_device_currents, sources), root=root / "hand")["currents"]
     hand = vdd * sum(currents.values())
 

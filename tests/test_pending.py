@@ -22,8 +22,22 @@ def write_result(tmp_path, corner, passed, kit="sky130A", check="heldout"):
     (folder / f"{check}.json").write_text(json.dumps({"check": check, "passed": passed}))
 
 
-def run(tmp_path, path):
-    return pending.main([str(path), "--results", str(tmp_path / "check")])
+CONFIGS = ("sky130a", "sky130a_sample")
+
+
+def write_configs(tmp_path, *names):
+    folder = tmp_path / "signoff"
+    folder.mkdir(exist_ok=True)
+    for name in names or CONFIGS:
+        (folder / f"{name}.toml").write_text(f'name = "{name}-$rendering"\n')
+    (folder / "sky130a.limits.toml").write_text('kind = "models"\n')
+    return folder
+
+
+def run(tmp_path, path, config="sky130a", results="check"):
+    folder = write_configs(tmp_path)
+    return pending.main([str(path), "--config", str(folder / f"{config}.toml"),
+                         "--results", str(tmp_path / results)])
 
 
 # stand-in results
@@ -100,11 +114,18 @@ def test_config_variant_takes_kit_results(tmp_path):
     assert run(tmp_path, write_pending(tmp_path, row)) == 0
 
 
-def test_wrong_kit_name_finds_no_results(tmp_path, capsys):
+def test_row_of_no_configuration_fails(tmp_path, capsys):
     write_result(tmp_path, "tt", True)
     row = TABLE_ROW.replace("sky130a:", "nokit:", 1)
     assert run(tmp_path, write_pending(tmp_path, row)) == 1
-    assert "no result for nokit at tt" in capsys.readouterr().out
+    assert "'nokit' names no signoff configuration" in capsys.readouterr().out
+
+
+def test_configuration_name_is_case_sensitive(tmp_path, capsys):
+    write_result(tmp_path, "tt", True)
+    row = TABLE_ROW.replace("sky130a:", "SKY130A:", 1)
+    assert run(tmp_path, write_pending(tmp_path, row)) == 1
+    assert "'SKY130A' names no signoff configuration" in capsys.readouterr().out
 
 
 def test_result_without_passed_fails(tmp_path, capsys):
@@ -127,6 +148,108 @@ def test_missing_results_folder_fails(tmp_path, capsys):
     row = "mebus:unbuilt:timed-paths  whole timed paths not built yet"
     assert run(tmp_path, write_pending(tmp_path, row)) == 1
     assert "no results folder" in capsys.readouterr().out
+
+
+def test_missing_results_folder_fails_without_accuracy_rows(tmp_path, capsys):
+    assert run(tmp_path, write_pending(tmp_path, "mebus:wire:moments  not built yet")) == 1
+    assert "no results folder" in capsys.readouterr().out
+
+
+# rows judged by their own configuration's run
+
+SAMPLE_ROW = TABLE_ROW.replace("sky130a:", "sky130a_sample:", 1)
+
+
+def test_full_row_is_not_judged_by_sample_run(tmp_path, capsys):
+    (tmp_path / "sample" / "check").mkdir(parents=True)
+    path = write_pending(tmp_path, TABLE_ROW)
+    assert run(tmp_path, path, config="sky130a_sample", results="sample/check") == 0
+    out = capsys.readouterr().out
+    assert "not judged  sky130a:arcs:" in out
+    assert "a row of sky130a, judged by the gate after that configuration's own run" in out
+    assert "1 rows of other configurations not judged in this run" in out
+
+
+@pytest.mark.parametrize("corner, passed, says", [("tt", False, "says the check failed"),
+                                                  ("sleep", True, "no result for sky130a_sample at tt")])
+def test_sample_row_without_passing_stand_in_in_sample_results_fails(tmp_path, capsys, corner, passed, says):
+    write_result(tmp_path, "tt", True)
+    write_result(tmp_path / "sample", corner, passed)
+    path = write_pending(tmp_path, SAMPLE_ROW)
+    assert run(tmp_path, path, config="sky130a_sample", results="sample/check") == 1
+    out = capsys.readouterr().out
+    assert "FAIL  sky130a_sample:arcs:" in out
+    assert says in out
+
+
+def test_sample_row_with_passing_stand_in_passes(tmp_path, capsys):
+    write_result(tmp_path / "sample", "tt", True)
+    path = write_pending(tmp_path, SAMPLE_ROW)
+    assert run(tmp_path, path, config="sky130a_sample", results="sample/check") == 0
+    assert "stand-in passed: sky130A/tt/heldout" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("config, judged, other", [("sky130a", "sky130a", "sky130a_sample"),
+                                                    ("sky130a_sample", "sky130a_sample", "sky130a")])
+def test_each_run_judges_its_own_rows(tmp_path, capsys, config, judged, other):
+    write_result(tmp_path, "tt", False)
+    rows = [TABLE_ROW.replace("sky130a:", f"{name}{variant}:", 1)
+            for name in (judged, other) for variant in ("", "-total", "-external")]
+    assert run(tmp_path, write_pending(tmp_path, *rows), config=config) == 1
+    out = capsys.readouterr().out
+    for variant in ("", "-total", "-external"):
+        assert f"FAIL  {judged}{variant}:arcs:" in out
+        assert f"not judged  {other}{variant}:arcs:" in out
+    assert "3 of 3 accuracy rows cannot stand on the list; 3 rows of other configurations" in out
+
+
+def test_own_rows_are_judged_in_every_run_on_its_results(tmp_path):
+    write_result(tmp_path, "sleep", True)
+    write_result(tmp_path / "sample", "sleep", True, check="timed-paths")
+    path = write_pending(tmp_path, UNBUILT_ROW)
+    assert run(tmp_path, path, config="sky130a") == 0
+    assert run(tmp_path, path, config="sky130a_sample", results="sample/check") == 1
+
+
+def test_missing_configuration_fails(tmp_path, capsys):
+    (tmp_path / "check").mkdir()
+    path = write_pending(tmp_path, "mebus:wire:moments  not built yet")
+    assert pending.main([str(path), "--config", str(tmp_path / "nokit.toml"),
+                         "--results", str(tmp_path / "check")]) == 1
+    assert "no such configuration" in capsys.readouterr().out
+
+
+def test_garbled_configuration_fails(tmp_path, capsys):
+    (tmp_path / "check").mkdir()
+    config = tmp_path / "sky130a.toml"
+    config.write_text('name = "sky130a-$rendering\n')
+    path = write_pending(tmp_path, "mebus:wire:moments  not built yet")
+    assert pending.main([str(path), "--config", str(config), "--results", str(tmp_path / "check")]) == 1
+    assert "cannot be read" in capsys.readouterr().out
+
+
+def test_configuration_named_apart_from_its_file_fails(tmp_path, capsys):
+    (tmp_path / "check").mkdir()
+    config = tmp_path / "sky130a.toml"
+    config.write_text('name = "sky130a_sample-$rendering"\n')
+    path = write_pending(tmp_path, "mebus:wire:moments  not built yet")
+    assert pending.main([str(path), "--config", str(config), "--results", str(tmp_path / "check")]) == 1
+    assert "does not start with 'sky130a-'" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("configs", [["sky130a", "sky130a_sample", "sky130a-fast"],
+                                     ["sky130a-fast", "sky130a_sample", "sky130a"]])
+def test_row_goes_to_the_longest_matching_configuration(configs):
+    assert pending.config_of("sky130a", configs) == "sky130a"
+    assert pending.config_of("sky130a-total", configs) == "sky130a"
+    assert pending.config_of("sky130a_sample-external", configs) == "sky130a_sample"
+    assert pending.config_of("sky130a-fast-total", configs) == "sky130a-fast"
+    assert pending.config_of("sky130a_", configs) is None
+    assert pending.config_of("sky130", configs) is None
+
+
+def test_limits_files_are_no_configurations(tmp_path):
+    assert pending.configurations(write_configs(tmp_path)) == ["sky130a", "sky130a_sample"]
 
 
 # stand-ins fixed per kind
@@ -234,11 +357,12 @@ def test_net_results_count_for_every_kit(tmp_path):
 
 
 def test_gate_results_of_another_kit_do_not_count(tmp_path):
+    write_configs(tmp_path, "ihp_sg13g2")
     write_result(tmp_path, "tt", True, kit="sky130A")
-    row = "ihp-sg13g2:unbuilt:heldout  held-out check not built for this kit"
-    assert run(tmp_path, write_pending(tmp_path, row)) == 0
+    row = "ihp_sg13g2:unbuilt:heldout  held-out check not built for this kit"
+    assert run(tmp_path, write_pending(tmp_path, row), config="ihp_sg13g2") == 0
     write_result(tmp_path, "tt", True, kit="ihp-sg13g2")
-    assert run(tmp_path, write_pending(tmp_path, row)) == 1
+    assert run(tmp_path, write_pending(tmp_path, row), config="ihp_sg13g2") == 1
 
 
 def test_gate_outside_unbuilt_fails(tmp_path, capsys):
@@ -290,6 +414,7 @@ def test_tool_row_without_stand_in_fails(tmp_path):
 
 
 def test_non_accuracy_row_passes(tmp_path, capsys):
+    (tmp_path / "check").mkdir()
     assert run(tmp_path, write_pending(tmp_path, "mebus:wire:moments  not built yet")) == 0
     out = capsys.readouterr().out
     assert "mebus:wire:moments  not built yet" in out

@@ -23,11 +23,14 @@ class ToyKit:
         Supply("VNB", "gnd", "pwell"),
     ]
 
-    def model_lines(self, corner):
+    def model_lines(self, corner, netlists=()):
         return []
 
-    def model_files(self, corner):
+    def model_files(self, corner, netlists=()):
         return []
+
+    def model_copies(self, corner, netlists=()):
+        return {}
 
     def spiceinit(self):
         return None

@@ -99,10 +99,12 @@ def measure_dc(plan: dict, vdd: float, run_dir: Path) -> dict:
 def dc_deck(kit, corner, cells: list[CellInfo]) -> tuple[Deck, functools.partial]:
     circuit, plan = build_dc(cells, corner.vdd)
     netlists = sorted({deck_path(cell.netlist) for cell in cells})
-    text = render("char_op.sp.j2", kit=kit.name, corner=corner, model_lines=kit.model_lines(corner),
+    files = [cell.netlist for cell in cells]
+    text = render("char_op.sp.j2", kit=kit.name, corner=corner, model_lines=kit.model_lines(corner, files),
                   netlists=netlists, circuit=circuit.lines)
     deck = Deck(name=f"dc-{kit.name}-{corner.name}", text=text,
-                includes=kit.model_files(corner) + [cell.netlist for cell in cells], spiceinit=kit.spiceinit())
+                includes=kit.model_files(corner, files) + files, spiceinit=kit.spiceinit(),
+                copies=kit.model_copies(corner, files))
     return deck, functools.partial(measure_dc, plan, corner.vdd)
 
 
@@ -111,10 +113,11 @@ def leakage_deck(kit, corner, cell: CellInfo, vector: dict[str, int], gmin: floa
     circuit, plan = build_leakage(cell, vector, corner.vdd)
     options = f"gmin={gmin:g} abstol={abstol:g} itl1=5000 gminsteps=200 srcsteps=200"
     text = render("char_leakage.sp.j2", kit=kit.name, corner=corner, cell=cell.name, when=when_string(vector),
-                  model_lines=kit.model_lines(corner), netlist=deck_path(cell.netlist),
+                  model_lines=kit.model_lines(corner, [cell.netlist]), netlist=deck_path(cell.netlist),
                   circuit=circuit.lines, options=options)
     deck = Deck(name=f"leakage-{kit.name}-{corner.name}-{cell.name}-{when_string(vector)}", text=text,
-                includes=kit.model_files(corner) + [cell.netlist], spiceinit=kit.spiceinit())
+                includes=kit.model_files(corner, [cell.netlist]) + [cell.netlist], spiceinit=kit.spiceinit(),
+                copies=kit.model_copies(corner, [cell.netlist]))
     return deck, functools.partial(measure_leakage, plan, corner.vdd)
 
 

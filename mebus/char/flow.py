@@ -10,7 +10,7 @@ from pathlib import Path
 
 from mebus.char import dc, measure
 from mebus.char.bench import CellInfo
-from mebus.char.tran import DISABLE, DRIVEN, Row, Setup, Thresholds, tran_deck
+from mebus.char.tran import DISABLE, DRIVEN, Row, Setup, Thresholds, pack, tran_deck
 from mebus.liberty.header import read_cell, read_header
 from mebus.model import (Cell, DisableLoad, InternalPower, Leakage, Pin, Table, Timing,
                          save_cell)
@@ -121,7 +121,8 @@ class Points:
         for row in result["rows"]:
             if not all(entry["settled"] for entry in row["results"]):
                 spec = row["row"]
-                unsettled.append(Row(spec["slew"], spec["loads"], 2 * spec["stretch"]))
+                unsettled.append(Row(spec["slew"], spec["loads"], 2 * spec["stretch"], spec["edge"],
+                                     spec["disable"], spec["tag"]))
                 continue
             for entry in row["results"]:
                 if entry["kind"] in DRIVEN:
@@ -139,15 +140,17 @@ def _probes(axis: list[float]) -> list[tuple[float, float, float]]:
     return [(snap(low + PROBE_AT * (high - low)), low, high) for low, high in zip(axis, axis[1:])]
 
 
-def probe_rows(slews: list[float], loads: list[float], done: set) -> tuple[list[Row], list[tuple]]:
+def probe_rows(slews: list[float], loads: list[float], done: set,
+               full: tuple[bool, bool] = (False, False)) -> tuple[list[Row], list[tuple]]:
     """Rows for the probes of intervals not probed yet; probe points as (slew, load, axis).
 
     Each new interval is probed near t = 0.3 on the grid lines of the other axis, where
     bilinear interpolation of a convex curve misses most, and every table cell of a new
-    slew interval at its centre.
+    slew interval at its centre. An axis that is full (slew, load) gets no probe, because
+    a miss there could add no point.
     """
-    slew_probes = [p for p in _probes(slews) if ("s", p[1], p[2]) not in done]
-    load_probes = [p for p in _probes(loads) if ("l", p[1], p[2]) not in done]
+    slew_probes = [] if full[0] else [p for p in _probes(slews) if ("s", p[1], p[2]) not in done]
+    load_probes = [] if full[1] else [p for p in _probes(loads) if ("l", p[1], p[2]) not in done]
     load_centres = [snap((a + b) / 2) for a, b in zip(loads, loads[1:])]
     rows, points = [], []
     for value, low, high in slew_probes:
@@ -170,8 +173,9 @@ def missing_rows(points: Points, slews: list[float], loads: list[float]) -> list
     rows = []
     for slew in slews:
         need = [load for load in loads if not points.has(slew, load)]
-        if need or any(slew not in points.disable[kind] for kind in DISABLE):
-            rows.append(Row(slew, need or [loads[0]]))
+        disable = any(slew not in points.disable[kind] for kind in DISABLE)
+        if need or disable:
+            rows.append(Row(slew, need, disable=disable))
     return rows
 
 
@@ -291,11 +295,9 @@ def _run_rows(kit, corner, runs: list[CellRun], rows_by_cell: dict, phase: str, 
             if run.info.name not in pending:
                 continue
             label = phase if attempt == 0 else f"{phase}-rerun{attempt}"
-            rows = pending[run.info.name]
-            for start in range(0, len(rows), ROWS_PER_DECK):
-                zcap = phase == "grid" and attempt == 0 and start == 0
-                jobs_list.append(tran_deck(kit, corner, run.setup, rows[start:start + ROWS_PER_DECK],
-                                           f"{label}.{start // ROWS_PER_DECK}", with_zcap=zcap))
+            for number, group in enumerate(pack(pending[run.info.name], ROWS_PER_DECK)):
+                zcap = phase == "grid" and attempt == 0 and number == 0
+                jobs_list.append(tran_deck(kit, corner, run.setup, group, f"{label}.{number}", with_zcap=zcap))
                 order.append(run)
         results = run_many(jobs_list, jobs)
         pending, decks = {}, []
@@ -350,7 +352,8 @@ def characterise(kit, corner_name: str, cell_names: list[str], jobs: int, out_di
     for iteration in range(1, MAX_REFINE + 1):
         plans = {}
         for run in runs:
-            rows, probes = probe_rows(run.slews, run.loads, run.probed)
+            full = (run.added["slew"] >= MAX_ADDED, run.added["load"] >= MAX_ADDED)
+            rows, probes = probe_rows(run.slews, run.loads, run.probed, full)
             plans[run.info.name] = (rows, probes)
         if not any(rows for rows, _ in plans.values()):
             break
@@ -413,7 +416,7 @@ def refine_disable(kit, corner, runs: list[CellRun], jobs: int, counters: Counte
                 found += [value, snap((low + high) / 2)]
             probes[run.info.name] = found
             need = [slew for slew in found if any(slew not in run.points.disable[kind] for kind in DISABLE)]
-            rows[run.info.name] = [Row(slew, [run.loads[0]]) for slew in need]
+            rows[run.info.name] = [Row(slew, []) for slew in need]
         if not any(probes.values()):
             return
         # the main refinement has often simulated these slews already

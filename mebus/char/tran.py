@@ -23,6 +23,9 @@ SETTLE_RC = 7.0
 SETTLE_MARGIN = 200e-12
 EXTRA_CAP = 10e-15
 SETTLE_TOL = 0.02
+# Step cap as a fraction of the stop time. Truncation error still sets the step on the edges,
+# and the cap bounds the settling tail.
+STEPS = 200
 
 
 @dataclass
@@ -39,6 +42,47 @@ class Row:
     slew: float
     loads: list[float]
     stretch: float = 1.0            # multiplies the estimated stop time
+    edge: str = ""                  # output edge, rise or fall; empty for both
+    disable: bool = True            # measure the disable edge at this slew
+    tag: str = ""                   # carried into the results for the caller
+
+
+# Output edge of each kind. A transient carries the kinds of one edge only, so its stop time
+# follows that edge's own on-resistance.
+EDGE_KINDS = {"rise": ("comb_rise", "en_rise", "dis_low"), "fall": ("comb_fall", "en_fall", "dis_high")}
+# Loads per transient. Solve time grows faster than the instance count, and a fixed count
+# keeps every table independent of the machine (the instances of a transient share its steps).
+MAX_LOADS = 4
+# A disable edge runs in a transient of its own, which stops this many times the pull resistor
+# and EXTRA_CAP after the ramp. The output has left its level by 10% of VDD after about 0.12 of
+# that time constant, and EXTRA_CAP is twice the largest output capacitance seen on sky130A.
+DEPART_RC = 0.25
+
+
+def split_rows(rows: list[Row]) -> list[Row]:
+    """Each row as transients of one edge and at most MAX_LOADS loads, and a transient of the
+    disable edge alone."""
+    found = []
+    for row in rows:
+        for edge in ([row.edge] if row.edge else list(EDGE_KINDS)):
+            for start in range(0, len(row.loads), MAX_LOADS):
+                found.append(Row(row.slew, list(row.loads[start:start + MAX_LOADS]), row.stretch, edge,
+                                 False, row.tag))
+            if row.disable:
+                found.append(Row(row.slew, [], row.stretch, edge, True, row.tag))
+    return found
+
+
+def pack(rows: list[Row], per_deck: int) -> list[list[Row]]:
+    """Split rows and group them into decks of one edge and one sort (driven or disable),
+    a fixed count a deck."""
+    split = split_rows(rows)
+    decks = []
+    for edge in EDGE_KINDS:
+        for disable in (False, True):
+            same = [row for row in split if row.edge == edge and bool(row.loads) != disable]
+            decks += [same[start:start + per_deck] for start in range(0, len(same), per_deck)]
+    return decks
 
 
 @dataclass
@@ -73,20 +117,36 @@ def _levels(setup: Setup, kind: str, vdd: float) -> dict:
 
 
 def stop_time(setup: Setup, row: Row) -> float:
-    r_max = max(setup.r_high, setup.r_low)
+    if row.edge not in EDGE_KINDS:
+        raise ValueError(f"a transient row needs an output edge, not {row.edge!r}")
     ramp = full_swing(row.slew, setup.thresholds.lower_pct, setup.thresholds.upper_pct)
-    settle = SETTLE_RC * r_max * (max(row.loads) + EXTRA_CAP)
+    if row.loads:
+        resistance = setup.r_high if row.edge == "rise" else setup.r_low
+        settle = SETTLE_RC * resistance * (max(row.loads) + EXTRA_CAP)
+    else:
+        # the rising disable edge leaves a low output that the pull-down held
+        held_by = setup.r_low if row.edge == "rise" else setup.r_high
+        settle = DEPART_RC * setup.disable_ratio * held_by * EXTRA_CAP
     return row.stretch * (T_START + ramp + settle + SETTLE_MARGIN)
 
 
-def build(setup: Setup, rows: list[Row], vdd: float, with_zcap: bool) -> tuple[Circuit, dict, list[dict]]:
+def build(setup: Setup, rows: list[Row], vdd: float, with_zcap: bool,
+          steps: int = STEPS) -> tuple[Circuit, dict, list[dict]]:
     """Place the instances for the widest row; every row then alters loads and edges."""
     th = setup.thresholds
+    edges = {row.edge for row in rows}
+    if len(edges) != 1 or not edges <= set(EDGE_KINDS):
+        raise ValueError(f"the rows of a deck must share one output edge, not {sorted(edges)}")
+    kinds = EDGE_KINDS[edges.pop()]
+    if len({bool(row.loads) for row in rows}) != 1:
+        raise ValueError("a deck holds either driven rows or disable rows")
     slots = max(len(row.loads) for row in rows)
     circuit = Circuit(vdd)
     first = rows[0]
     plan = {"slots": {}, "zcap": []}
-    for kind in DRIVEN + DISABLE:
+    for kind in kinds:
+        if (kind in DISABLE) == bool(slots):
+            continue
         levels = _levels(setup, kind, vdd)
         count = slots if kind in DRIVEN else 1
         placed = []
@@ -112,10 +172,10 @@ def build(setup: Setup, rows: list[Row], vdd: float, with_zcap: bool) -> tuple[C
             drives = {logic.enable_pin: vdd * (1 - logic.enable_active), logic.data_pin: vdd * data}
             inst = circuit.add(setup.cell, drives, output_source=ramp)
             plan["zcap"].append({"data": data, "dir": direction, "i": inst.i(setup.cell.output)})
-    return circuit, plan, [_row_plan(setup, plan, row, vdd) for row in rows]
+    return circuit, plan, [_row_plan(setup, plan, row, vdd, steps) for row in rows]
 
 
-def _row_plan(setup: Setup, plan: dict, row: Row, vdd: float) -> dict:
+def _row_plan(setup: Setup, plan: dict, row: Row, vdd: float, steps: int) -> dict:
     th = setup.thresholds
     alters, save = [], set()
     instances = []
@@ -134,10 +194,11 @@ def _row_plan(setup: Setup, plan: dict, row: Row, vdd: float) -> dict:
         save.add(item["i"])
     tstop = stop_time(setup, row)
     # PWL corners are breakpoints, so the step cap only has to bound the settling tail
-    tmax = tstop / 1000
-    return {"label": f"slew {number(row.slew)}", "alters": alters, "save": sorted(save),
+    tmax = tstop / steps
+    return {"label": f"slew {number(row.slew)}, output {row.edge}", "alters": alters, "save": sorted(save),
             "tstop": number(tstop), "tmax": number(tmax), "tstep": number(tmax),
-            "instances": instances, "row": {"slew": row.slew, "loads": row.loads, "stretch": row.stretch}}
+            "instances": instances, "row": {"slew": row.slew, "loads": row.loads, "stretch": row.stretch,
+                                            "edge": row.edge, "disable": row.disable, "tag": row.tag}}
 
 
 def measure_rows(rows: list[dict], zcap: list[dict], vdd: float, thresholds: dict, criterion: float,
@@ -159,9 +220,11 @@ def measure_rows(rows: list[dict], zcap: list[dict], vdd: float, thresholds: dic
                      "pin": inst["pin"], "in_dir": inst["in_dir"]}
             if inst["kind"] in DISABLE:
                 level = float(v_out[0])
-                entry["delay"] = measure.departure(t, v_out, level, criterion * vdd, after=0.0) - t_in
                 entry["level"] = level
-                entry["settled"] = True
+                # an output that has not left its level yet is re-run for longer, as a slow edge is
+                entry["settled"] = bool(np.any(np.abs(v_out - level) >= criterion * vdd))
+                if entry["settled"]:
+                    entry["delay"] = measure.departure(t, v_out, level, criterion * vdd, after=0.0) - t_in
             else:
                 target = vdd if inst["out_dir"] == "rise" else 0.0
                 entry["settled"] = bool(measure.settled(t, v_out, target, SETTLE_TOL * vdd))
@@ -189,14 +252,15 @@ def measure_rows(rows: list[dict], zcap: list[dict], vdd: float, thresholds: dic
 
 
 def tran_deck(kit, corner, setup: Setup, rows: list[Row], phase: str, netlist: Path | None = None,
-              with_zcap: bool = False) -> tuple[Deck, functools.partial]:
-    circuit, plan, row_plans = build(setup, rows, corner.vdd, with_zcap)
+              with_zcap: bool = False, steps: int | None = None) -> tuple[Deck, functools.partial]:
+    circuit, plan, row_plans = build(setup, rows, corner.vdd, with_zcap, steps or STEPS)
     netlist = netlist or setup.cell.netlist
     text = render("char_tran.sp.j2", kit=kit.name, corner=corner, phase=phase,
-                  model_lines=kit.model_lines(corner), netlists=[deck_path(netlist)],
+                  model_lines=kit.model_lines(corner, [netlist]), netlists=[deck_path(netlist)],
                   circuit=circuit.lines, rows=row_plans, reltol="1e-4")
     deck = Deck(name=f"{phase}-{kit.name}-{corner.name}-{setup.cell.name}", text=text,
-                includes=kit.model_files(corner) + [netlist], spiceinit=kit.spiceinit())
+                includes=kit.model_files(corner, [netlist]) + [netlist], spiceinit=kit.spiceinit(),
+                copies=kit.model_copies(corner, [netlist]))
     th = setup.thresholds
     measure_fn = functools.partial(measure_rows, [{"instances": r["instances"], "row": r["row"]} for r in row_plans],
                                    plan["zcap"], corner.vdd, th.__dict__, setup.criterion)
@@ -301,8 +365,9 @@ def history_deck(kit, corner, setup: Setup, points: list[tuple[str, float, float
     row = {"label": "enable edges after both starts", "alters": [], "save": save,
            "tstop": number(tstop), "tmax": number(tmax), "tstep": number(tmax)}
     text = render("char_tran.sp.j2", kit=kit.name, corner=corner, phase=phase,
-                  model_lines=kit.model_lines(corner), netlists=[deck_path(netlist)],
+                  model_lines=kit.model_lines(corner, [netlist]), netlists=[deck_path(netlist)],
                   circuit=circuit.lines, rows=[row], reltol="1e-4")
     deck = Deck(name=f"{phase}-{kit.name}-{corner.name}-{setup.cell.name}", text=text,
-                includes=kit.model_files(corner) + [netlist], spiceinit=kit.spiceinit())
+                includes=kit.model_files(corner, [netlist]) + [netlist], spiceinit=kit.spiceinit(),
+                copies=kit.model_copies(corner, [netlist]))
     return deck, functools.partial(measure_history, instances, corner.vdd, setup.thresholds.__dict__)

@@ -67,11 +67,13 @@ def ac_deck(kit, corner, infos, logics) -> tuple[Deck, functools.partial]:
         plan[info.name] = entries
     biases = [round(corner.vdd * k / (BIASES - 1), 6) for k in range(BIASES)]
     save = [entry["i"] for entries in plan.values() for entry in entries]
-    text = render("cpin_ac.sp.j2", kit=kit.name, corner=corner, model_lines=kit.model_lines(corner),
+    files = [info.netlist for info in infos]
+    text = render("cpin_ac.sp.j2", kit=kit.name, corner=corner, model_lines=kit.model_lines(corner, files),
                   netlists=sorted({deck_path(info.netlist) for info in infos}), circuit=circuit.lines,
                   frequency=f"{FREQUENCY:g}", save=save, biases=biases, sources=sources)
     deck = Deck(name=f"cpin-{kit.name}-{corner.name}", text=text,
-                includes=kit.model_files(corner) + [info.netlist for info in infos], spiceinit=kit.spiceinit())
+                includes=kit.model_files(corner, files) + files, spiceinit=kit.spiceinit(),
+                copies=kit.model_copies(corner, files))
     return deck, functools.partial(measure_ac, plan, biases)
 
 

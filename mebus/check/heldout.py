@@ -7,11 +7,11 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from mebus.char import dc, measure
+from mebus.char import dc, measure, tran
 from mebus.char.bench import Logic
 from mebus.char.flow import (DISABLE_CRITERION, DISABLE_RATIO, ROWS_PER_DECK, cell_info,
                              thresholds_of)
-from mebus.char.tran import DISABLE, DRIVEN, Row, Setup, history_deck, tran_deck
+from mebus.char.tran import DISABLE, DRIVEN, Row, Setup, history_deck, pack, tran_deck
 from mebus.liberty.header import read_cell, read_header
 from mebus.model import load_cell
 from mebus.spice.runner import run_many
@@ -29,7 +29,10 @@ DISPUTED = {
     ("sky130A", "tt", "sky130_fd_sc_hd__einvp_2", "en_fall"): [(756.9e-12, 0.693e-15)],
     ("sky130A", "sense", "sky130_fd_sc_hd__einvp_2", "en_fall"): [(863.1e-12, 5.838e-15)],
 }
-HISTORY_PER_DECK = 4
+HISTORY_PER_DECK = 2
+# The direct runs take a step cap four times finer than the tables', so the check also sees
+# what the tables' own step cap costs.
+STEPS = 4 * tran.STEPS
 ENABLE = ("en_rise", "en_fall")
 
 # edge kind -> (timing_type, delay table, transition table)
@@ -226,20 +229,20 @@ def check_corner(kit, corner_name: str, cells: list[str], library: Path, jobs: i
         loads = [value - c_rise for value in off_grid(reference.index_2_si, LOAD_FRACTION)]
         if min(loads) <= 0:
             raise CheckError(f"{name}: an off-grid index less C_pin is not positive")
-        rows = [Row(slew, loads) for slew in slews]
+        rows = [Row(slew, loads, disable=False, tag="table") for slew in slews]
 
         # disable tables carry a slew index of their own, flat over load
         disable_slews = sorted({value for kind in DISABLE
                                 for value in off_grid(getattr(arcs[kind], ARCS[kind][1]).index_1_si, SLEW_FRACTION)})
-        rows += [Row(slew, [loads[0]]) for slew in disable_slews]
+        rows += [Row(slew, [], tag="disable") for slew in disable_slews]
 
         # max_capacitance, at the input slew whose output slew is largest there
         c_max = out_pin.max_capacitance - max(c_rise, c_fall)
         limit_slew, reached = limit_point(arcs, c_rise, c_fall, c_max, out_pin.max_capacitance)
-        rows.append(Row(limit_slew, [c_max]))
-        for start in range(0, len(rows), ROWS_PER_DECK):
-            jobs_list.append(tran_deck(kit, corner, setup, rows[start:start + ROWS_PER_DECK],
-                                       f"heldout.{start // ROWS_PER_DECK}", netlist=info.netlist))
+        rows.append(Row(limit_slew, [c_max], disable=False, tag="limit"))
+        for number, group in enumerate(pack(rows, ROWS_PER_DECK)):
+            jobs_list.append(tran_deck(kit, corner, setup, group, f"heldout.{number}", netlist=info.netlist,
+                                       steps=STEPS))
             contexts.append((name, "rows"))
 
         # enable edges from the DC start and from a driven history
@@ -255,6 +258,7 @@ def check_corner(kit, corner_name: str, cells: list[str], library: Path, jobs: i
     results = run_many(jobs_list, jobs)
     points: list[Point] = []
     limits, history = [], []
+    transitions: dict[tuple[str, float], dict] = {}
     for (name, deck_kind), result in zip(contexts, results):
         info, setup, arcs, c_rise, c_fall, out_pin, c_max, disable_slews, reached = context[name]
         if deck_kind == "history":
@@ -263,9 +267,10 @@ def check_corner(kit, corner_name: str, cells: list[str], library: Path, jobs: i
         for row in result["rows"]:
             # three kinds of row: off-grid slews with off-grid loads, the max_capacitance
             # row, and disable rows at one load
-            limit_row = row["row"]["loads"] == [c_max]
-            disable_row = row["row"]["slew"] in disable_slews and len(row["row"]["loads"]) == 1 and not limit_row
-            transitions = {}
+            tag = row["row"]["tag"]
+            if tag not in ("table", "disable", "limit"):
+                raise CheckError(f"{name}: a held-back row has no known role ({tag!r})")
+            limit_row, disable_row = tag == "limit", tag == "disable"
             for entry in row["results"]:
                 kind = entry["kind"]
                 if (kind in DISABLE) != disable_row and not (limit_row and kind in DRIVEN):
@@ -276,7 +281,7 @@ def check_corner(kit, corner_name: str, cells: list[str], library: Path, jobs: i
                 own = c_rise if delay_name == "cell_rise" else c_fall
                 load = entry["load"]
                 if limit_row:
-                    transitions[kind] = entry["slew_out"]
+                    transitions.setdefault((name, row["row"]["slew"]), {})[kind] = entry["slew_out"]
                     continue
                 arc = arcs[kind]
                 table = getattr(arc, delay_name)
@@ -288,9 +293,11 @@ def check_corner(kit, corner_name: str, cells: list[str], library: Path, jobs: i
                     value = measure.bilinear(table.index_1_si, table.index_2_si, table.values_si,
                                              entry["slew"], load + own)
                     points.append(Point(name, kind, "slew", entry["slew"], load, value, entry["slew_out"]))
-            if limit_row:
-                limits.append({"cell": name, "load": c_max, "slew": row["row"]["slew"], "transitions": transitions,
-                               "max_transition": out_pin.max_transition, "reached": reached})
+    # the limit row runs as a rise and a fall transient
+    for (name, slew), found in transitions.items():
+        info, setup, arcs, c_rise, c_fall, out_pin, c_max, disable_slews, reached = context[name]
+        limits.append({"cell": name, "load": c_max, "slew": slew, "transitions": found,
+                       "max_transition": out_pin.max_transition, "reached": reached})
     left = {(cell, kind) for cell, kinds in omitted.items() for kind in kinds}
     return summarise(kit.name, corner_name, points, limits, history, left)
 

@@ -6,6 +6,7 @@ import argparse
 import json
 import re
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -46,6 +47,7 @@ class Verdict:
     passed: bool
     text: str
     unbuilt: bool = False
+    judged: bool = True
 
 
 def read_rows(path: Path) -> list[Row]:
@@ -160,11 +162,51 @@ def corners_of(row: Row) -> tuple[str, ...]:
     return named or CORNERS
 
 
+def own_key(row: Row) -> bool:
+    return fold(row.name) == "mebus" or fold(row.name) in map(fold, GATES)
+
+
 def kit_of(row: Row) -> str | None:
     """The signoff configuration a key names, folded; None for our own keys, a wildcard or a gate's name."""
-    if fold(row.name) == "mebus" or "*" in row.name or fold(row.name) in map(fold, GATES):
+    if own_key(row) or "*" in row.name:
         return None
     return fold(row.name)
+
+
+# Configurations
+
+def read_config(path: Path) -> str:
+    """The configuration's file name, which signoff matches against the NAME of a row."""
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"{path}: no such configuration")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise PendingError(f"{path} cannot be read ({error})") from error
+    stem = path.name.removesuffix(".toml")
+    # signoff gives a row NAME-VARIANT to the run whose name is exactly that, so the
+    # variants must carry the file's name for rows to be sorted by file.
+    name = data.get("name", stem)
+    if not isinstance(name, str) or not (name == stem or name.startswith(stem + "-")):
+        raise PendingError(f"{path}: its name {name!r} does not start with '{stem}-', "
+                           "so its rows cannot be told from another configuration's")
+    return stem
+
+
+def configurations(folder: Path) -> list[str]:
+    """The configurations in a folder. Limits files are only ever included, so they are left out."""
+    return sorted(path.name.removesuffix(".toml") for path in Path(folder).glob("*.toml")
+                  if not path.name.endswith(".limits.toml"))
+
+
+def config_of(name: str, configs: list[str]) -> str | None:
+    """The configuration whose run sees a row. As in signoff, the file's name covers every
+    variant (sky130a covers sky130a-total), and case matters."""
+    for config in sorted(configs, key=len, reverse=True):
+        if name == config or name.startswith(config + "-"):
+            return config
+    return None
 
 
 def kit_folder(path: Path) -> str | None:
@@ -248,12 +290,21 @@ def judge_gate(row: Row, name: str, results: Path) -> tuple[bool, str]:
     return True, f"not built: no {name} results{where} under {results}"
 
 
-def judge(row: Row, results: Path) -> Verdict:
+def judge(row: Row, results: Path, config: str, configs: list[str]) -> Verdict:
     kinds, gates = signoff_kinds(row), gates_named(row)
     covers = ", ".join(covered(row))
     if "*" in row.name:
         return Verdict(row, covers, False, "an accuracy row must not have '*' in its NAME, "
                                            "since another kit's results would then count")
+
+    if not own_key(row):
+        owner = config_of(row.name, configs)
+        if owner is None:
+            return Verdict(row, covers, False, f"'{row.name}' names no signoff configuration "
+                                               f"({', '.join(configs)}), so no run judges it")
+        if owner != config:
+            return Verdict(row, covers, True, f"a row of {owner}, judged by the gate after that "
+                                              f"configuration's own run", judged=False)
 
     texts = []
     for kind in kinds:
@@ -269,18 +320,24 @@ def judge(row: Row, results: Path) -> Verdict:
     return Verdict(row, covers, True, "; ".join(texts), unbuilt=not kinds)
 
 
-def gate(path: Path, results: Path) -> list[Verdict]:
-    results = Path(results)
+def gate(path: Path, results: Path, config: Path) -> list[Verdict]:
+    """Judge the accuracy rows of one configuration, and our own, on that configuration's results."""
     rows = [row for row in read_rows(path) if covered(row)]
-    if rows and not results.is_dir():
+    name = read_config(config)
+    configs = configurations(Path(config).parent)
+    results = Path(results)
+    if not results.is_dir():
         raise PendingError(f"{results}: no results folder, so no accuracy row can be judged")
-    return [judge(row, results) for row in rows]
+    return [judge(row, results, name, configs) for row in rows]
 
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m mebus.check.pending")
     parser.add_argument("pending", type=Path)
-    parser.add_argument("--results", type=Path, default=Path("build/check"))
+    parser.add_argument("--config", type=Path, required=True,
+                        help="the signoff configuration whose rows are judged, as signoff/sky130a_sample.toml")
+    parser.add_argument("--results", type=Path, default=Path("build/check"),
+                        help="the results folder of that configuration's checks")
     args = parser.parse_args(argv)
 
     # The list is shown as written. read_rows reports a file it cannot read.
@@ -291,21 +348,25 @@ def main(argv: list[str] | None = None) -> int:
         pass
 
     try:
-        verdicts = gate(args.pending, args.results)
+        verdicts = gate(args.pending, args.results, args.config)
     except PendingError as error:
         print(f"pending gate FAIL: {error}")
         return 1
 
+    print(f"== accuracy rows of {args.config} and the project's own, on {args.results}")
     for verdict in verdicts:
-        mark = "pass" if verdict.passed else "FAIL"
+        mark = "not judged" if not verdict.judged else "pass" if verdict.passed else "FAIL"
         print(f"{mark}  {verdict.row.key}  covers {verdict.covers}: {verdict.text}")
-    failed = sum(not verdict.passed for verdict in verdicts)
+    judged = [verdict for verdict in verdicts if verdict.judged]
+    others = len(verdicts) - len(judged)
+    skipped = f"; {others} rows of other configurations not judged in this run" if others else ""
+    failed = sum(not verdict.passed for verdict in judged)
     if failed:
-        print(f"pending gate FAIL: {failed} of {len(verdicts)} accuracy rows cannot stand on the list")
+        print(f"pending gate FAIL: {failed} of {len(judged)} accuracy rows cannot stand on the list{skipped}")
         return 1
-    unbuilt = sum(verdict.unbuilt for verdict in verdicts)
-    print(f"pending gate PASS: {len(verdicts)} accuracy rows, {len(verdicts) - unbuilt} on a passing "
-          f"stand-in and {unbuilt} for gates not built yet")
+    unbuilt = sum(verdict.unbuilt for verdict in judged)
+    print(f"pending gate PASS: {len(judged)} accuracy rows, {len(judged) - unbuilt} on a passing "
+          f"stand-in and {unbuilt} for gates not built yet{skipped}")
     return 0
 
 

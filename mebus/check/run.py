@@ -107,18 +107,25 @@ def guarded(name: str, kit, corner: str, out_dir: Path, body, show) -> dict:
     return report
 
 
-def run_checks(kit, corner: str, jobs: int) -> int:
-    out_dir = ROOT / "build" / "check" / kit.name / corner
-    library = ROOT / "build" / "lib" / kit.name / corner / f"mebus_{kit.name}_{corner}.lib"
-    netlist_dir = ROOT / "build" / "check" / "netlists" / kit.name / corner
+def run_checks(kit, corner: str, jobs: int, library: Path | None = None, results: Path | None = None) -> int:
+    # The cells' JSON stays in build/lib whichever merged library is checked, because
+    # every cell set shares the per-cell files.
+    cell_dir = ROOT / "build" / "lib" / kit.name / corner
+    library = Path(library) if library else cell_dir / f"mebus_{kit.name}_{corner}.lib"
+    results = Path(results) if results else ROOT / "build" / "check"
+    out_dir = results / kit.name / corner
+    netlist_dir = results / "netlists" / kit.name / corner
     reports = []
 
     def cells() -> list[str]:
         return library_cells(library)
 
     def heldout_body():
-        omitted = omitted_arcs(ROOT / "signoff" / "pending", kit.name, corner)
-        return heldout.check_corner(kit, corner, cells(), library, jobs, netlist_dir, omitted, library.parent)
+        # rows of cells outside this library (a sample, one profiled cell) are not its concern
+        names = cells()
+        omitted = {cell: kinds for cell, kinds in omitted_arcs(ROOT / "signoff" / "pending", kit.name,
+                                                               corner).items() if cell in names}
+        return heldout.check_corner(kit, corner, names, library, jobs, netlist_dir, omitted, cell_dir)
 
     reports.append(guarded("heldout", kit, corner, out_dir, heldout_body, print_heldout))
 
@@ -148,14 +155,14 @@ def run_checks(kit, corner: str, jobs: int) -> int:
 CASES = ROOT / "tests" / "cases" / "cases.json"
 
 
-def run_net_checks(jobs: int, cases: Path = CASES) -> int:
+def run_net_checks(jobs: int, cases: Path = CASES, results: Path | None = None) -> int:
     """The case nets: moments against ngspice AC, capacitance and Elmore against OpenSTA."""
     from mebus.check import acmoments, nets
 
-    out_dir = ROOT / "build" / "check" / "nets"
+    out_dir = (Path(results) if results else ROOT / "build" / "check") / "nets"
     reports = []
     for name, body, show in (("ac-moments", lambda: acmoments.check(cases, jobs), acmoments.print_report),
-                             ("net-check", lambda: nets.check(cases), nets.print_report)):
+                             ("net-check", lambda: nets.check(cases, log_dir=out_dir), nets.print_report)):
         try:
             report = body()
             report["check"] = name

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from mebus.kits import ROOT, KitError, Supply, include_closure, pdk_root, read_corners
 from mebus.model import Corner
+from mebus.spice.models import ModelError, devices_of, trimmed
 
 NAME = "sky130A"
 LIBRARY = "sky130_fd_sc_hd"
@@ -42,11 +43,31 @@ class Kit:
     def model_library(self) -> Path:
         return self.pdk / "libs.tech/combined/sky130.lib.spice"
 
-    def model_lines(self, corner: Corner) -> list[str]:
+    def section_lines(self, corner: Corner) -> list[str]:
         return [f'.lib "{self.model_library()}" {corner.process}']
 
-    def model_files(self, corner: Corner) -> list[Path]:
+    def section_files(self, corner: Corner) -> list[Path]:
         return include_closure(self.model_library(), corner.process)
+
+    def models(self, corner: Corner, netlists) -> Path:
+        """The corner's section cut to the devices the netlists instantiate."""
+        try:
+            devices = devices_of(netlists)
+            return trimmed(self.model_library(), corner.process, devices,
+                           self.root / "build" / "models" / NAME, "sky130A combined library")
+        except ModelError as error:
+            raise KitError(str(error)) from error
+
+    # The cut section is copied into each run folder, so a deck reads it by a local name
+    # wherever the run folder lies.
+    def model_lines(self, corner: Corner, netlists) -> list[str]:
+        return ['.include "models.spice"']
+
+    def model_files(self, corner: Corner, netlists) -> list[Path]:
+        return []
+
+    def model_copies(self, corner: Corner, netlists) -> dict[str, Path]:
+        return {"models.spice": self.models(corner, netlists)}
 
     def spiceinit(self) -> Path | None:
         return None

@@ -36,6 +36,7 @@ class Deck:
     text: str
     includes: list[Path] = field(default_factory=list)
     spiceinit: Path | None = None
+    copies: dict[str, Path] = field(default_factory=dict)     # run-folder name -> file
 
 
 @dataclass
@@ -86,6 +87,11 @@ def deck_key(deck: Deck, measure_id: str) -> str:
         if not path.is_file():
             raise SpiceError(f"deck {deck.name} includes {path}, which is missing")
         digest.update(deck_path(path).encode())
+        digest.update(path.read_bytes())
+    for name, path in sorted(deck.copies.items()):
+        if not path.is_file():
+            raise SpiceError(f"deck {deck.name} copies {path}, which is missing")
+        digest.update(name.encode())
         digest.update(path.read_bytes())
     digest.update(ngspice_version().encode())
     digest.update(MEASURE_VERSION.encode())
@@ -140,6 +146,8 @@ def _run_locked(deck: Deck, measure: Callable, root: Path, key: str, keep_raw: b
     (run_dir / "deck.sp").write_text(deck.text)
     if deck.spiceinit:
         shutil.copyfile(deck.spiceinit, run_dir / ".spiceinit")
+    for name, path in deck.copies.items():
+        shutil.copyfile(path, run_dir / name)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, env=env,
                           capture_output=True, text=True)
@@ -158,13 +166,16 @@ def _run_locked(deck: Deck, measure: Callable, root: Path, key: str, keep_raw: b
     if not keep_raw:
         for raw in run_dir.glob("*.raw"):
             raw.unlink()
+        for name in deck.copies:
+            (run_dir / name).unlink()
     result["_cached"] = False
     return result
 
 
-def run_many(jobs: list[tuple[Deck, Callable]], workers: int, keep_raw: bool = False) -> list[dict]:
+def run_many(jobs: list[tuple[Deck, Callable]], workers: int, keep_raw: bool = False,
+             root: Path = ROOT) -> list[dict]:
     if workers <= 1 or len(jobs) <= 1:
-        return [run_one(deck, measure, keep_raw=keep_raw) for deck, measure in jobs]
+        return [run_one(deck, measure, root, keep_raw) for deck, measure in jobs]
     with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
-        futures = [pool.submit(run_one, deck, measure, ROOT, keep_raw) for deck, measure in jobs]
+        futures = [pool.submit(run_one, deck, measure, root, keep_raw) for deck, measure in jobs]
         return [future.result() for future in futures]

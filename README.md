@@ -15,9 +15,20 @@ What is not met or not built yet is listed in `signoff/pending` (see below).
 ## Getting started
 
 ```
-make          # install what is missing, then characterise the default library
-make test     # everything CI runs
+make                                        # install what is missing, then characterise every cell
+make check signoff signoff-external pending # our checks, signoff and the pending gate on that build
+make test                                   # everything CI runs, on the sample
 ```
+
+The Makefile knows two cell sets. `CELLS` is the full library, which `make` characterises at every corner. `SAMPLE` is the fixed sample that CI characterises from an empty cache. Today both hold the same two cells, but the sample stays small as the library grows. Every target works on the full set unless it is given `SET=sample` (`make lib SET=sample`), and `make test` passes that to each of its steps. A cell's own files (`CELL.json`, `CELL.lib`, `CELL.external.lib` in `build/lib/sky130A/CORNER/`) do not depend on the set that asked for them, so both sets share them. Everything else is kept apart, so a full build and a sample build can stand side by side:
+
+| | full (`make`) | sample (`SET=sample`) |
+|---|---|---|
+| cells | `CELLS` | `SAMPLE` |
+| merged libraries | `build/lib/sky130A/CORNER/` | `build/sample/lib/sky130A/CORNER/` |
+| check results | `build/check/` | `build/sample/check/` |
+| signoff configuration | signoff/sky130a.toml | signoff/sky130a_sample.toml |
+| logs of signoff and the pending gate | `build/` | `build/sample/` |
 
 `make` leaves one library per corner in `build/lib/sky130A/CORNER/mebus_sky130A_CORNER.lib`, with its external-load twin beside it (`mebus_sky130A_CORNER.external.lib`). Each corner is its own make target, and `make -j3` runs the corners in parallel. Every char call gets `--jobs $(JOBS)`, which defaults to the core count. With `-j3` a smaller value (`make -j3 JOBS=2`) keeps the number of ngspice processes near the number of cores.
 
@@ -35,7 +46,7 @@ The Makefile sets `PYTHONPATH` to the repository, so the package does not have t
 | Magic | extracting the sky130 cell layouts |
 | signoff | sign-off of the written libraries |
 
-`signoff run signoff/sky130a.toml` is the project's sign-off. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. `make test` fails when signoff exits non-zero or ends on any other line.
+`signoff run signoff/sky130a.toml` is the project's sign-off of the full library (`make signoff`). `signoff/sky130a_sample.toml` signs off the sample that CI builds. It also compares the committed libraries in lib/ with the sample build ([[rebuilt]]) and holds every planted fault, whose build and check steps (`make lib SET=sample`, `make check-tt SET=sample`) work on the sample. The full configuration has neither, because the committed libraries hold the sample's cells and could not equal a full build once `CELLS` grows. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. `make signoff` fails when signoff exits non-zero or ends on any other line.
 
 liberty-parser reads the kit's Liberty header (units, thresholds and index grids). Only slices of the kit file are parsed, because the whole sky130_fd_sc_hd tt file took 11 to 21 s in liberty-parser in three runs on our machine.
 
@@ -49,7 +60,7 @@ python3 -m mebus.cli net tests/cases/bus3.spef --driver sky130_fd_sc_hd__ebufn_8
 python3 -m mebus.cli check --nets --jobs 4
 ```
 
-`char` runs the simulations and writes the measured cell data in SI units to `build/lib/sky130A/CORNER/CELL.json`. `liberty` writes Liberty from those files without running ngspice, so a change to the writer only rewrites the Liberty (make knows this, and `make lib` after a writer change takes seconds). Every cell gets two files in the same folder:
+`char` runs the simulations and writes the measured cell data in SI units to `build/lib/sky130A/CORNER/CELL.json`. `python3 -m mebus.cli models --kit sky130A --corner tt --cells A,B` writes the corner's model section cut to the devices the cells' netlists use (see "How a deck runs" below); `char` and `check` make the same file themselves. `liberty` writes Liberty from those files without running ngspice, so a change to the writer only rewrites the Liberty (make knows this, and `make lib` after a writer change takes seconds). Every cell gets two files in the same folder:
 
 | file | content |
 |---|---|
@@ -60,7 +71,7 @@ No limit comes from the kit's Liberty. An output's max_transition is the largest
 
 The per-cell files are merged with `python3 -m mebus.liberty.merge OUT.lib IN1.lib IN2.lib ...`.
 
-`check` runs the project's own checks at one corner and writes one result per check to `build/check/sky130A/CORNER/`. Each result holds at least the check's name (`check`) and `passed`, and the command exits non-zero when a check fails.
+`check` runs the project's own checks at one corner and writes one result per check to `build/check/sky130A/CORNER/`. `--library` names another merged library to check and `--results` another results folder (the sample's are `build/sample/lib/sky130A/CORNER/mebus_sky130A_CORNER.lib` and `build/sample/check`). The cells' JSON is always read from `build/lib`. Each result holds at least the check's name (`check`) and `passed`, and the command exits non-zero when a check fails.
 
 | check | what it compares | bound |
 |---|---|---|
@@ -74,7 +85,7 @@ On the sky130A cells the driven history is faster in delay than the tables at ev
 
 When the held-out check fails on its numbers it prints `heldout KIT CORNER: numbers outside the bound` with the counts; a check that cannot run prints `heldout KIT CORNER: FAIL:` and the reason.
 
-`check --nets` runs two checks on the case nets of tests/cases and writes them to `build/check/nets/`. It needs no library.
+`check --nets` runs two checks on the case nets of tests/cases and writes them to `build/check/nets/` (or `RESULTS/nets/` with `--results`). It needs no library.
 
 | check | what it compares | bound |
 |---|---|---|
@@ -92,7 +103,20 @@ The case nets are written by `tests/cases/generate.py` (`--check` compares the c
 | thesis_random | the interconnect-delay thesis's random 10-segment line, ten draws from a fixed seed |
 | thesis_two_load, thesis_three_load, thesis_four_load | the thesis's trees of tables 3.2, 3.4 and 3.6, with the topologies stated as assumptions in tests/cases/cases.json |
 
-The library is written twice from the same measurements. `mebus_sky130A_CORNER.lib` indexes every output table by total net capacitance, which is what OpenSTA looks up and what the kit's tables do. `mebus_sky130A_CORNER.external.lib` indexes the same tables by external load alone. Signoff's arcs bench applies a table's index as the external capacitor, so `make test` also runs signoff's arcs check on the external rendering (`make signoff-external`).
+The library is written twice from the same measurements. `mebus_sky130A_CORNER.lib` indexes every output table by total net capacitance, which is what OpenSTA looks up and what the kit's tables do. `mebus_sky130A_CORNER.external.lib` indexes the same tables by external load alone. Signoff's arcs bench applies a table's index as the external capacitor, so `make test` also runs signoff's arcs check on the external rendering (`make signoff-external`, here on the sample).
+
+## How a deck runs
+
+Each deck runs in its own folder under `build/runs/` on one worker, single-threaded, and its numbers are cached by the hash of the deck and of every file it reads. Four settings decide what a cell-corner costs. They were measured on sky130_fd_sc_hd__einvp_2 at tt (doc/performance.md names the runs):
+
+| setting | value | why |
+|---|---|---|
+| models | the `tt` section of the combined sky130 library cut to the subcircuits, models and parameters the netlists reach (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt), written to `build/models/` and copied into each run folder as `models.spice` | the whole section took 8.3 s to load, the cut one 0.1 s; one deck gives identical results both ways (tests/test_models.py) and a device with no model is an ngspice error |
+| loads a transient | at most 4, each transient one output edge (the combinational and enable kinds of that edge, and the disable kind of the opposite level in the first transient of a slew) | solve time grows faster than the instance count, and the stop time follows the edge's own on-resistance; the packing is a fixed count, so tables do not depend on the worker count |
+| step cap | tstop/200 for the tables, tstop/800 for the held-out check | truncation error sets the step on the edges, the cap only bounds the settling tail; the held-out check runs finer, so it also sees what the tables' cap costs |
+| refinement | no probe on an axis that already has its twelve added points | a miss there could add nothing |
+
+`bench/profile` characterises one cell-corner from an empty cache in a scratch copy and prints ngspice's CPU by phase (see bench/README.md). `bench/compare_settings.py` runs a cell-corner's whole grid under two step caps or load counts and prints the largest change of every table. `bench/one_per_point.py` runs the same points of one table one deck a point and through our batched decks.
 
 ## Pending list
 
@@ -102,11 +126,13 @@ The library is written twice from the same measurements. `mebus_sky130A_CORNER.l
 mebus:wire:moments  not built yet
 ```
 
-The pending gate (`python3 -m mebus.check.pending signoff/pending`) prints the list and fails when any row is garbled or the file is missing. It also judges every row that covers an accuracy check:
+A signoff row belongs to one configuration, matched as signoff matches it. The configuration's file name covers all its variants (`sky130a:` covers the runs sky130a-total and sky130a-external), `NAME-VARIANT` covers that run alone, and case matters. So a run of signoff/sky130a_sample.toml never sees a `sky130a:` row, and it does not complain about one either. While both configurations carry the same cells, every signoff row stands twice, once as `sky130a` and once as `sky130a_sample`, with the same figures.
+
+The pending gate (`python3 -m mebus.check.pending signoff/pending --config signoff/sky130a_sample.toml --results build/sample/check`) prints the list and fails when any row is garbled or when the list, the configuration or the results folder is missing. It judges the rows of the configuration it is given, on that configuration's results, and our own `mebus:` rows in every run. A row of another configuration in signoff/ is printed as `not judged` and counted, and is judged after its own configuration's run (`make pending` for the full set, `make pending SET=sample` in CI). A signoff row whose NAME matches no configuration fails. The gate judges every row of its configuration that covers an accuracy check:
 
 | accuracy check | how a row may cover it |
 |---|---|
-| signoff's `reference` check | only under a reason that starts with `tool:` and names `stand-in: kit-median`, whose result `build/check/KIT/CORNER/kit-median.json` must say `"passed": true` at every corner the row covers |
+| signoff's `reference` check | only under a reason that starts with `tool:` and names `stand-in: kit-median`, whose result `RESULTS/KIT/CORNER/kit-median.json` must say `"passed": true` at every corner the row covers |
 | signoff's `arcs` items for delay and slew tables | the same, with `stand-in: heldout` |
 | our own gates (heldout, kit-median, cpin_ac, ac-moments, net-check, timed-paths, stage-check, pi-driver, stage-two-pole) | never while the gate writes results; a row in area `unbuilt` may list a gate that has no results yet |
 
@@ -116,17 +142,17 @@ A gate is found wherever its name appears in a key, in any field and in any `/` 
 
 ## CI
 
-`.ci/run` runs `make test` from the repository root with a fresh empty `HOME` and `OMP_NUM_THREADS=1`. The steps run in this order and each one's wall time goes to `build/times.txt`:
+`.ci/run` runs `make test` from the repository root with a fresh empty `HOME` and `OMP_NUM_THREADS=1`. Every step runs on the sample (`SET=sample`). The steps run in this order and each one's wall time goes to `build/times.txt`:
 
 | step | what runs |
 |---|---|
 | install | tools/install.sh |
 | pytest | `python3 -m pytest -q tests` (no test collected is a failure) |
-| fresh-lib | the default library, after build/cache, build/runs, build/lib and build/check are removed |
-| check | `mebus check` at every corner, and `mebus check --nets` |
-| signoff | `signoff run` for every configuration in `SIGNOFF_RUNS` (now signoff/sky130a.toml), whole |
+| fresh-lib | the sample library, after build/cache, build/runs, build/netlists, build/sample/check, the sample cells' files and the sample's merged libraries are removed (a full build's other files stay) |
+| check | `mebus check` on the sample library at every corner, and `mebus check --nets`, both into build/sample/check |
+| signoff | `signoff run signoff/sky130a_sample.toml`, whole |
 | signoff-external | signoff's arcs check alone on the external rendering; its arcs line must read PASS or OPEN |
-| pending | the pending gate |
+| pending | the pending gate on the rows of sky130a_sample and our own, with build/sample/check |
 
 At the end `make test` prints `signoff/pending` and the step times. `make lock` copies the locked files from the shared folder next to the repository into it. It is a developer's step, and CI never runs it.
 
@@ -134,17 +160,18 @@ At the end `make test` prints `signoff/pending` and the step times. `make lock` 
 
 | path | content |
 |---|---|
-| mebus/cli.py | `char`, `liberty`, `check` and `net` |
+| mebus/cli.py | `char`, `models`, `liberty`, `check` and `net` |
 | mebus/model.py | characterised cell data, shared by char, the Liberty writer and the checks |
 | mebus/kits/ | one module per kit (corners, model lines, netlist source, supply pins) |
-| mebus/spice/ | deck rendering, ngspice batch runs, result cache, raw file reader |
+| mebus/spice/ | deck rendering, ngspice batch runs, result cache, raw file reader, the cut model section |
 | mebus/char/ | testbench, DC points, transient rows, measurements, the flow of one corner |
 | mebus/liberty/ | kit header reader, writer, merge |
 | mebus/wire/ | SPEF reader, RC tree, moments, pi model, Elmore delays, `mebus net` |
 | mebus/check/ | our own checks and the pending gate |
 | doc/ | the design review table, the wire models (wire_models.rst), the results of the last recorded run and the CI times (performance.md) |
 | tools/ | the install script and the generator of doc/results.md |
+| bench/ | the CPU profile of a cell-corner and the step, packing and one-deck-a-point comparisons |
 | decks/ | Jinja2 SPICE templates |
 | sta/ | Tcl for OpenSTA |
-| signoff/ | the signoff configuration, the locked limits files, pending |
+| signoff/ | the signoff configurations (full and sample), the locked limits files, pending |
 | tests/ | pytest tests; cases/ holds the case nets and their generator, faults/ the planted fault patches |
