@@ -7,7 +7,6 @@ Usage: python3 tools/results.py ["a sentence about the run"]
 from __future__ import annotations
 
 import json
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -33,9 +32,8 @@ def run_name() -> str:
                             text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
-    cores = len(os.sched_getaffinity(0))
     return (f"the full build at commit {commit}{' with local changes' if dirty else ''} (`make`, then "
-            f"`make check signoff signoff-external pending`), on {cores} cores")
+            f"`make check signoff signoff-external pending`)")
 
 
 def last_line(path: Path) -> str:
@@ -63,7 +61,7 @@ def verdicts() -> list[str]:
     rows.append(f"| make signoff | signoff run signoff/sky130a.toml | "
                 f"{last_line(ROOT / 'build/signoff.sky130a.log')} |")
     external = ROOT / "build/signoff.sky130a.external.log"
-    arcs = [line.strip() for line in external.read_text().splitlines()
+    arcs = [" ".join(line.split()) for line in external.read_text().splitlines()
             if line.split()[:2] in (["PASS", "arcs"], ["OPEN", "arcs"], ["FAIL", "arcs"])] \
         if external.is_file() else []
     if not arcs:
