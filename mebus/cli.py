@@ -42,9 +42,7 @@ def cmd_liberty(args) -> int:
     kit = get_kit(args.kit)
     out_dir = ROOT / "build" / "lib" / kit.name / args.corner
     try:
-        # rows of cells that this call does not write belong to another cell set
-        omitted = {cell: kinds for cell, kinds in omitted_arcs(Path(args.pending), kit.name, args.corner).items()
-                   if cell in args.cells}
+        omitted = omitted_arcs(Path(args.pending), kit.name, args.corner, args.cells)
         written = write_cells(kit, args.corner, args.cells, out_dir, omitted)
     except (OSError, ValueError, KeyError, TypeError, PendingError) as error:
         print(f"mebus liberty: {error}", file=sys.stderr)

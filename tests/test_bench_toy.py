@@ -37,12 +37,17 @@ cp Z VGND {c_pin:g}
 """
 
 
+def toy_ebufn(root: Path):
+    """The toy cell's netlist in `root`, and its setup and function strings as char finds them."""
+    netlist = root / "toy_ebufn.spice"
+    netlist.write_text(TOY.format(c_pin=C_PIN, vt=VDD / 2, r_up=R_UP / 2, r_down=R_DOWN / 2))
+    return toy_setup("toy_ebufn", netlist, root)
+
+
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     root = tmp_path_factory.mktemp("toy")
-    netlist = root / "toy_ebufn.spice"
-    netlist.write_text(TOY.format(c_pin=C_PIN, vt=VDD / 2, r_up=R_UP / 2, r_down=R_DOWN / 2))
-    setup, function, three_state = toy_setup("toy_ebufn", netlist, root)
+    setup, function, three_state = toy_ebufn(root)
     r_high, r_low = setup.r_high, setup.r_low
     kit = ToyKit()
     results, zcap = {}, []

@@ -6,8 +6,8 @@ from mebus.char.flow import ROWS_PER_DECK, Points, probe_rows
 from mebus.char.tran import (DEPART_RC, EDGE_KINDS, EXTRA_CAP, MAX_LOADS, SETTLE_MARGIN, Row, pack, split_rows,
                              stop_time, tran_deck)
 from mebus.spice.runner import run_many, run_one
-from test_bench_toy import C_PIN, R_DOWN, R_UP, TOY, VDD
-from toykit import CORNER, ToyKit, toy_setup
+from test_bench_toy import toy_ebufn
+from toykit import CORNER, ToyKit
 
 FF = 1e-15
 PS = 1e-12
@@ -56,10 +56,7 @@ def test_full_axis_gets_no_probe():
 
 @pytest.fixture(scope="module")
 def toy(tmp_path_factory):
-    root = tmp_path_factory.mktemp("toy")
-    netlist = root / "toy_ebufn.spice"
-    netlist.write_text(TOY.format(c_pin=C_PIN, vt=VDD / 2, r_up=R_UP / 2, r_down=R_DOWN / 2))
-    setup, _, _ = toy_setup("toy_ebufn", netlist, root)
+    setup, _, _ = toy_ebufn(tmp_path_factory.mktemp("toy"))
     return setup
 
 

@@ -526,6 +526,16 @@ def test_omitted_arcs_by_corner(tmp_path):
     assert omitted_arcs(path, "nokit", "tt") == {}
 
 
+def test_omitted_arcs_of_the_cells_asked_for(tmp_path):
+    from mebus.check.pending import omitted_arcs
+    path = tmp_path / "pending"
+    path.write_text("mebus:omitted:sky130A/tt/cell_a/en_rise  slew table faster than the driven history\n"
+                    "mebus:omitted:sky130A/tt/cell_b/en_fall  slew table faster than the driven history\n")
+    assert omitted_arcs(path, "sky130A", "tt", ["cell_b"]) == {"cell_b": {"en_fall"}}
+    assert omitted_arcs(path, "sky130A", "tt", ["cell_c"]) == {}
+    assert omitted_arcs(path, "sky130A", "tt", ["cell_b", "cell_a"]) == {"cell_a": {"en_rise"}, "cell_b": {"en_fall"}}
+
+
 @pytest.mark.parametrize("item", ["sky130A/tt/cell_a", "sky130A/tt/cell_a/comb_rise", "sky130A/noon/cell_a/en_rise",
                                   "sky130A/tt/*/en_rise", "sky130A//cell_a/en_rise"])
 def test_omitted_row_garbled_fails(tmp_path, item):

@@ -380,8 +380,9 @@ OMITTED_AREA = "omitted"
 OMITTABLE = ("en_rise", "en_fall", "dis_high", "dis_low")
 
 
-def omitted_arcs(path: Path, kit: str, corner: str) -> dict[str, set[str]]:
-    """Cell -> edge kinds that rows mebus:omitted:KIT/CORNER/CELL/KIND leave out at one corner."""
+def omitted_arcs(path: Path, kit: str, corner: str, cells: list[str] | None = None) -> dict[str, set[str]]:
+    """Cell -> edge kinds that rows mebus:omitted:KIT/CORNER/CELL/KIND leave out at one corner,
+    for the given cells only when they are named (rows of other cells belong to another set)."""
     found: dict[str, set[str]] = {}
     for row in read_rows(path):
         if row.name != "mebus" or row.check != OMITTED_AREA:
@@ -394,6 +395,6 @@ def omitted_arcs(path: Path, kit: str, corner: str) -> dict[str, set[str]]:
             raise PendingError(f"{path}: line {row.line}: {kind} is not one of {', '.join(OMITTABLE)}")
         if row_corner not in CORNERS:
             raise PendingError(f"{path}: line {row.line}: {row_corner} is not a corner")
-        if row_kit == kit and row_corner == corner:
+        if row_kit == kit and row_corner == corner and (cells is None or cell in cells):
             found.setdefault(cell, set()).add(kind)
     return found

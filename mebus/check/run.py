@@ -121,10 +121,8 @@ def run_checks(kit, corner: str, jobs: int, library: Path | None = None, results
         return library_cells(library)
 
     def heldout_body():
-        # rows of cells outside this library (a sample, one profiled cell) are not its concern
         names = cells()
-        omitted = {cell: kinds for cell, kinds in omitted_arcs(ROOT / "signoff" / "pending", kit.name,
-                                                               corner).items() if cell in names}
+        omitted = omitted_arcs(ROOT / "signoff" / "pending", kit.name, corner, names)
         return heldout.check_corner(kit, corner, names, library, jobs, netlist_dir, omitted, cell_dir)
 
     reports.append(guarded("heldout", kit, corner, out_dir, heldout_body, print_heldout))

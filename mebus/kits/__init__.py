@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import os
-import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -47,51 +46,13 @@ def read_corners(limits: Path, kit: str) -> dict[str, Corner]:
     return corners
 
 
-_INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+\"?([^\s\"]+)\"?(?:\s+(\S+))?", re.IGNORECASE)
-
-
-def include_closure(path: Path, section: str | None = None) -> list[Path]:
-    """Every file a .lib section or .include pulls in, the file itself first."""
-    seen: list[Path] = []
-
-    def visit(file: Path, wanted: str | None):
-        if not file.is_file():
-            raise KitError(f"{file}: included file is missing")
-        if wanted is None and file in seen:
-            return
-        if file not in seen:
-            seen.append(file)
-        inside = wanted is None
-        found = wanted is None
-        for line in file.read_text(errors="replace").splitlines():
-            stripped = line.strip()
-            lower = stripped.lower()
-            if wanted is not None:
-                if lower.startswith(".lib") and len(stripped.split()) == 2:
-                    inside = stripped.split()[1] == wanted
-                    found = found or inside
-                    continue
-                if lower.startswith(".endl"):
-                    inside = False
-                    continue
-            if not inside:
-                continue
-            match = _INCLUDE.match(stripped)
-            if not match:
-                continue
-            keyword, name, sub = match.groups()
-            target = (file.parent / name).resolve()
-            if keyword.lower() == "lib":
-                if sub is None:
-                    continue
-                visit(target, sub)
-            else:
-                visit(target, None)
-        if not found:
-            raise KitError(f"{file}: no .lib section {wanted}")
-
-    visit(path.resolve(), section)
-    return seen
+def include_closure(path: Path, section: str) -> list[Path]:
+    """Every file a .lib section pulls in, the file itself first."""
+    from mebus.spice.models import ModelError, read_section
+    try:
+        return read_section(path, section).files
+    except ModelError as error:
+        raise KitError(str(error)) from error
 
 
 def get_kit(name: str):

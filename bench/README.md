@@ -14,7 +14,7 @@ A wrapper named `ngspice` is placed first on `PATH`. In a folder that holds deck
 
 ```
 taskset -c 5,6,7 bench/profile --commit 04d428e --cell sky130_fd_sc_hd__einvp_2 --corner tt --jobs 3 \
-    --workdir /var/tmp/profile/einvp_2-tt --json /var/tmp/profile/einvp_2-tt.json
+    --workdir $TMPDIR/profile/einvp_2-tt --json $TMPDIR/profile/einvp_2-tt.json
 ```
 
 `--worktree` profiles the working tree instead of a commit. The work folder must be new or empty, and it is kept. It holds the copy (`project/`), the wrapper (`bin/`) and make's output (`make.log`). Without `--workdir` a new temporary folder is made and printed. `--jobs` defaults to the cores the process may use.
