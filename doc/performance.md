@@ -1,33 +1,85 @@
 # Performance
 
-CI time is set by the characterisation of the sample cells and the held-back check. The wire checks add little.
+CI time is set by the characterisation of the sample cells and the held-out check. The wire checks add little.
+
+## Cost of a cell-corner
+
+`bench/profile` characterises one cell at one corner from an empty cache in a scratch copy of the project and runs `mebus check` there (held-out check, cpin_ac and, at tt, the kit comparison), with three ngspice processes pinned to three cores. A wrapper times every ngspice process, so the table below is ngspice's CPU by phase plus the CPU of the whole make command. The "before" runs profile commit 04d428e, the "after" runs the tree of commit 47f5ee9, copied before it was committed. All twelve ran on one 8-core machine within two hours, and none of them had it alone. The six after runs (cores 2 to 4) ran one after another beside a 2-core `.ci/run` of the same tree on cores 0 and 1. The before run of einvp_2 at tt (cores 5 to 7) ran beside scratch runs of the new code, and the other five before runs ran two at a time on cores 2 to 4 and 5 to 7, beside the 2-core clean-clone run of 47f5ee9 below. Ratios compare better than seconds: 04d428e's einvp_2 at tt took 30.2 CPU-min on the machine where the issue was profiled and 69.2 min here.
+
+| cell | corner | before: make CPU | ngspice (char + check) | wall | after: make CPU | ngspice (char + check) | wall | before / after |
+|---|---|---|---|---|---|---|---|---|
+| einvp_2 | tt | 69.2 min | 57.6 + 11.1 min | 26.8 min | 7.9 min | 4.7 + 2.7 min | 2.9 min | 8.8 |
+| einvp_2 | sleep | 44.2 min | 34.3 + 9.4 min | 18.4 min | 6.1 min | 3.5 + 2.2 min | 2.3 min | 7.3 |
+| einvp_2 | sense | 75.1 min | 62.2 + 12.3 min | 29.0 min | 9.2 min | 5.2 + 3.5 min | 3.3 min | 8.2 |
+| ebufn_1 | tt | 19.3 min | 15.4 + 3.6 min | 9.0 min | 3.8 min | 2.5 + 0.9 min | 1.5 min | 5.1 |
+| ebufn_1 | sleep | 16.0 min | 12.6 + 3.0 min | 8.5 min | 3.0 min | 1.9 + 0.8 min | 1.3 min | 5.2 |
+| ebufn_1 | sense | 32.0 min | 24.9 + 6.6 min | 14.8 min | 6.1 min | 3.8 + 1.8 min | 2.3 min | 5.3 |
+| all six | | 255.8 min | | | 36.1 min | | | 7.1 |
+
+Where it went for einvp_2 at tt (ngspice CPU in s; instances are cell instances per transient):
+
+| stage | phase | before: decks | transients | instances | CPU s | after: decks | transients | instances | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| characterisation | dc | 1 | 0 |  | 10.7 | 1 | 0 |  | 1.2 |
+| characterisation | leakage | 4 | 0 |  | 37.0 | 4 | 0 |  | 0.5 |
+| characterisation | grid | 2 | 7 | 32.3 | 101.2 | 12 | 42 | 6.0 | 16.9 |
+| characterisation | refine1 | 5 | 19 | 28.5 | 294.0 | 30 | 114 | 5.7 | 33.7 |
+| characterisation | fill1 | 3 | 12 | 30.0 | 214.1 | 12 | 48 | 8.0 | 22.7 |
+| characterisation | refine2 | 8 | 32 | 52.5 | 925.5 | 70 | 276 | 6.4 | 114.4 |
+| characterisation | fill2 | 5 | 19 | 46.4 | 505.6 | 20 | 80 | 8.0 | 45.7 |
+| characterisation | refine3 | 12 | 47 | 55.4 | 1355.3 | 30 | 114 | 5.7 | 45.2 |
+| characterisation | disable1 |  |  |  |  | 14 | 56 | 1.0 | 3.9 |
+| characterisation | disable2 | 1 | 4 | 6.0 | 10.4 | 2 | 8 | 1.0 | 0.6 |
+| check | dc | 1 | 0 |  | 10.1 | 1 | 0 |  | 1.3 |
+| check | heldout | 10 | 38 | 37.6 | 647.5 | 48 | 184 | 6.5 | 153.1 |
+| check | history |  |  |  |  | 5 | 5 | 3.6 | 7.3 |
+| check | cpin_ac | 1 | 0 |  | 9.8 | 1 | 0 |  | 0.2 |
+| characterisation | all | 41 | 140 | 45.1 | 3453.8 | 195 | 738 | 6.0 | 284.6 |
+| check | all | 12 | 38 | 37.6 | 667.3 | 55 | 189 | 6.4 | 161.9 |
+| total | all | 53 | 178 | 43.5 | 4121.2 | 250 | 927 | 6.0 | 446.5 |
+
+04d428e had no driven-history decks (they came with 8436613), and its first disable round needed no new rows. A transient took about 1100 time points before and about 270 after in characterisation, and about 830 in the held-out decks, which run at tstop/800.
+
+Five changes make the difference, each measured on einvp_2 at tt:
+
+| change | effect |
+|---|---|
+| model section cut to the devices the netlists use (`mebus models`) | a deck of one einvp_2 instance took 8.47 s to load and parse the whole `tt` section and 0.07 s for the cut one (ngspice's `rusage` netlist loading and parsing times, one scratch run each on this machine); over the 250 decks of einvp_2 at tt, loading took 50 s in all; one deck gives identical results both ways (tests/test_models.py) |
+| at most 4 loads a transient, one output edge a transient, disable edges on their own | 6 cell instances a transient on average instead of 43; the whole grid run with all 17 loads in one transient and with 4 moved no delay by more than 0.33 ps and no slew by more than 1.23 ps, every point within 0.5 ps or 0.5% (`bench/compare_settings.py --max-loads 17 4`, a scratch run of the tree before the disable edges moved to their own transients) |
+| step cap tstop/200 for the tables (was tstop/1000) | the whole grid (19 slews by 17 loads, 20 disable slews) at tstop/800 and at tstop/200 differs by at most 0.24 ps in delay, 1.73 ps in slew and 0.42 ps in a disable delay, and no point by more than 0.5 ps and 0.5% together (`bench/compare_settings.py --steps 800 200` on the tree of 47f5ee9). The reference ran at tstop/800 because tstop/1000 stopped one deck with ngspice's "timestep too small". The held-out check runs at tstop/800, so it also sees this |
+| stop time of each transient from its own edge's on-resistance, or from the disable pull resistor | at tt the fall transients of einvp_2 stop at a third to a half of the time of the rise ones (0.48 against 1.34 ns at 10 ps of input slew and the first four loads) |
+| no probe row on an axis that already has its twelve added points | refine3 ran 114 transients, load probes only |
+
+`bench/one_per_point.py` runs the same 20 points of einvp_2's cell_rise table at tt (5 slews by 4 loads) once a deck a point, as the open characterisers do, and once through our batched decks, both on the cut model section. On the tree of 47f5ee9, one core (`taskset -c 0`): 20 decks and 20 model loads took 6.84 s of ngspice CPU, our 2 decks with 5 transients 3.32 s, a ratio of 2.06, and the delays of the two ways differ by at most 0.021 ps (an earlier run of the same decks gave 5.54 against 3.10 s, a ratio of 1.79). With the whole section, each of the 20 model loads of the first way would take about the 8.47 s above.
 
 ## Whole CI runs
 
-Both runs below are `.ci/run` on a clean clone of commit 8436613, with an empty HOME and the environment cut down to PATH, PDK_ROOT, FLOW_HOME and CI. They ran at the same time on one 8-core machine, each pinned with `taskset`, so for its first 45 minutes the 2-core run shared memory bandwidth with the 6-core one. Both passed, and both wrote libraries identical to the committed samples.
+Each run below is `.ci/run` on a clean clone, with an empty HOME and the environment cut down to PATH, PDK_ROOT, FLOW_HOME and CI. CI builds the sample (ebufn_1 and einvp_2 at three corners) from an empty cache.
 
-| run | cores | JOBS | wall time | CPU time (user + system) |
-|---|---|---|---|---|
-| `taskset -c 0,1` | 2 | 2 | 109.9 min | 205 min |
-| `taskset -c 2-7` | 6 | 6 | 45.4 min | 196 min |
+| run | commit | cores | JOBS | wall time | CPU time (user + system) |
+|---|---|---|---|---|---|
+| `taskset -c 0,1`, beside the profiles above on cores 2 to 7 | 47f5ee9 | 2 | 2 | 22.3 min | 38.2 min |
+| all 8 cores, with a 2-minute pytest run on one of them | d4cd3c9 | 8 | 8 | 9.0 min | 43.0 min |
+| `taskset -c 0,1`, beside a 6-core run | 8436613 | 2 | 2 | 109.9 min | 205 min |
+| `taskset -c 2-7` | 8436613 | 6 | 6 | 45.4 min | 196 min |
+
+The runs at 47f5ee9 and d4cd3c9 passed (d4cd3c9 adds a pending row and the results generator to 47f5ee9, nothing that CI simulates). The libraries they wrote were identical to the committed samples, signoff's verdict on the sample configuration was SIGNOFF OPEN with every failed item on signoff/pending, and the pending gate passed. The 2-core run is within the specification's 60 minutes, so `mebus:budget:ci-time` is off the list.
 
 Wall time of each step of `make test` (s):
 
-| step | 2 cores | 6 cores |
-|---|---|---|
-| install | 3.2 | 3.3 |
-| pytest | 93.8 | 67.1 |
-| fresh-lib | 4979.4 | 2038.2 |
-| check | 1428.4 | 567.4 |
-| signoff | 78.0 | 45.2 |
-| signoff-external | 10.0 | 4.9 |
-| pending | 0.3 | 0.3 |
-
-The 2-core run is past the specification's 60 minutes, and this stands on signoff/pending as `mebus:budget:ci-time`. The same pair of runs at commit 098f1fb took 109.7 and 49.3 minutes.
+| step | 47f5ee9, 2 cores | d4cd3c9, 8 cores | 8436613, 2 cores |
+|---|---|---|---|
+| install | 6.3 | 3.8 | 3.2 |
+| pytest | 112.5 | 89.0 | 93.8 |
+| fresh-lib | 740.8 | 261.8 | 4979.4 |
+| check | 382.9 | 130.3 | 1428.4 |
+| signoff | 86.9 | 51.3 | 78.0 |
+| signoff-external | 9.2 | 5.3 | 10.0 |
+| pending | 0.4 | 0.4 | 0.3 |
 
 ## Faults
 
-Signoff plants each [[fault]] in a copy of the project with its build folder. A fault in the Liberty writer now only rewrites the Liberty files from the cells' JSON (`mebus liberty`), so its build step runs no ngspice. The faults whose command is `make check-tt` run the held-out check at tt, and signoff also runs that command once on a clean copy. From an empty cache, `make check-tt JOBS=1` on one core (`taskset -c 2`, a copy of the 6-core run's build with build/cache, build/runs and build/check/sky130A removed) took 13.3 min of wall time and 13.1 min of CPU time. With the cache the copies carry, the whole faults check took 60 s in the 2-core run and 35 s in the 6-core run.
+Signoff plants each [[fault]] of the sample configuration in a copy of the project with its build folder. A fault in the Liberty writer only rewrites the Liberty files from the cells' JSON (`mebus liberty`), so its build step runs no ngspice. The faults whose command is `make check-tt SET=sample` run the held-out check at tt, and signoff also runs that command once on a clean copy. At 8436613, from an empty cache, `make check-tt JOBS=1` on one core took 13.3 min of wall time and 13.1 min of CPU time; its share is now the check rows of the profiles above (2.7 CPU-min for einvp_2 at tt). With the cache the copies carry, the whole faults check took 69 s in the 2-core run at 47f5ee9.
 
 ## Wire checks
 
