@@ -253,20 +253,20 @@ def check_corner(kit, corner_name: str, cells: list[str], library: Path, jobs: i
             jobs_list.append(history_deck(kit, corner, setup, enable_points[start:start + HISTORY_PER_DECK],
                                           f"history.{start // HISTORY_PER_DECK}", netlist=info.netlist))
             contexts.append((name, "history"))
-        context[name] = (info, setup, arcs, c_rise, c_fall, out_pin, c_max, set(disable_slews), reached)
+        context[name] = (info, setup, arcs, c_rise, c_fall, out_pin, c_max, reached)
 
     results = run_many(jobs_list, jobs)
     points: list[Point] = []
     limits, history = [], []
     transitions: dict[tuple[str, float], dict] = {}
     for (name, deck_kind), result in zip(contexts, results):
-        info, setup, arcs, c_rise, c_fall, out_pin, c_max, disable_slews, reached = context[name]
+        info, setup, arcs, c_rise, c_fall, out_pin, c_max, reached = context[name]
         if deck_kind == "history":
             history += compare_history(name, arcs, c_rise, c_fall, result["history"], points)
             continue
         for row in result["rows"]:
             # three kinds of row: off-grid slews with off-grid loads, the max_capacitance
-            # row, and disable rows at one load
+            # row, and disable rows, which carry the disable edge alone
             tag = row["row"]["tag"]
             if tag not in ("table", "disable", "limit"):
                 raise CheckError(f"{name}: a held-back row has no known role ({tag!r})")
@@ -295,7 +295,7 @@ def check_corner(kit, corner_name: str, cells: list[str], library: Path, jobs: i
                     points.append(Point(name, kind, "slew", entry["slew"], load, value, entry["slew_out"]))
     # the limit row runs as a rise and a fall transient
     for (name, slew), found in transitions.items():
-        info, setup, arcs, c_rise, c_fall, out_pin, c_max, disable_slews, reached = context[name]
+        info, setup, arcs, c_rise, c_fall, out_pin, c_max, reached = context[name]
         limits.append({"cell": name, "load": c_max, "slew": slew, "transitions": found,
                        "max_transition": out_pin.max_transition, "reached": reached})
     left = {(cell, kind) for cell, kinds in omitted.items() for kind in kinds}
