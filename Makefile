@@ -14,32 +14,34 @@ CHAR_JOBS := $(shell echo $$(( ($(JOBS) + 2) / 3 )))
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 export OMP_NUM_THREADS ?= 1
 
-KIT := sky130A
+KITS := sky130A ihp-sg13g2
 CORNERS := tt sleep sense
-CELLS := sky130_fd_sc_hd__ebufn_1 sky130_fd_sc_hd__einvp_2
+CELLS_sky130A := sky130_fd_sc_hd__ebufn_1 sky130_fd_sc_hd__einvp_2
+CELLS_ihp-sg13g2 := sg13g2_ebufn_2 sg13g2_einvn_2
 # CI characterises only these, from an empty cache
-SAMPLE := sky130_fd_sc_hd__ebufn_1 sky130_fd_sc_hd__einvp_2
+SAMPLE_sky130A := sky130_fd_sc_hd__ebufn_1 sky130_fd_sc_hd__einvp_2
+SAMPLE_ihp-sg13g2 := sg13g2_ebufn_2
+CONFIG_sky130A := signoff/sky130a
+CONFIG_ihp-sg13g2 := signoff/ihp_sg13g2
 
 # Cell sets
-# SET=full builds CELLS and SET=sample builds SAMPLE. Each set has its own merged
-# libraries, check results, logs and signoff configuration, so the two builds can
-# stand side by side. Only the per-cell files in build/lib are shared.
+# SET=full builds CELLS_KIT and SET=sample builds SAMPLE_KIT. Each set has its own
+# merged libraries, check results, logs and signoff configurations, so the two builds
+# can stand side by side. Only the per-cell files in build/lib are shared.
 SET := full
 ifeq ($(SET),full)
-SET_CELLS := $(CELLS)
+set_cells = $(CELLS_$(1))
 OUT := build
-CONFIG := signoff/sky130a.toml
+config = $(CONFIG_$(1)).toml
 else ifeq ($(SET),sample)
-SET_CELLS := $(SAMPLE)
+set_cells = $(SAMPLE_$(1))
 OUT := build/sample
-CONFIG := signoff/sky130a_sample.toml
+config = $(CONFIG_$(1))_sample.toml
 else
 $(error SET is full or sample, not '$(SET)')
 endif
-CONFIG_NAME := $(basename $(notdir $(CONFIG)))
+CONFIGS := $(foreach kit,$(KITS),$(call config,$(kit)))
 
-LIB := build/lib/$(KIT)
-MERGED := $(OUT)/lib/$(KIT)
 CHECKS := $(OUT)/check
 TIMES := build/times.txt
 MEBUS := $(PYTHON) -m mebus.cli
@@ -50,16 +52,22 @@ CHAR_SOURCES := $(shell find mebus decks -type f -not -path '*/__pycache__/*' -n
 
 comma := ,
 space := $(subst ,, )
-CELL_LIST := $(subst $(space),$(comma),$(strip $(SET_CELLS)))
+cell_list = $(subst $(space),$(comma),$(strip $(call set_cells,$(1))))
 
-library = $(MERGED)/$(1)/mebus_$(KIT)_$(1).lib
-external = $(MERGED)/$(1)/mebus_$(KIT)_$(1).external.lib
-LIBRARIES := $(foreach corner,$(CORNERS),$(call library,$(corner)) $(call external,$(corner)))
-CELL_FILES := $(strip $(foreach corner,$(CORNERS),$(foreach cell,$(SET_CELLS),\
-	$(LIB)/$(corner)/$(cell).json $(LIB)/$(corner)/$(cell).lib $(LIB)/$(corner)/$(cell).external.lib)))
+# $(1) kit, $(2) corner
+cell_dir = build/lib/$(1)/$(2)
+library = $(OUT)/lib/$(1)/$(2)/mebus_$(1)_$(2).lib
+external = $(OUT)/lib/$(1)/$(2)/mebus_$(1)_$(2).external.lib
+cell_jsons = $(foreach cell,$(call set_cells,$(1)),$(call cell_dir,$(1),$(2))/$(cell).json)
+cell_libs = $(foreach cell,$(call set_cells,$(1)),$(call cell_dir,$(1),$(2))/$(cell).lib)
+cell_externals = $(foreach cell,$(call set_cells,$(1)),$(call cell_dir,$(1),$(2))/$(cell).external.lib)
+LIBRARIES := $(foreach kit,$(KITS),$(foreach corner,$(CORNERS),$(call library,$(kit),$(corner)) $(call external,$(kit),$(corner))))
+CELL_FILES := $(strip $(foreach kit,$(KITS),$(foreach corner,$(CORNERS),\
+	$(call cell_jsons,$(kit),$(corner)) $(call cell_libs,$(kit),$(corner)) $(call cell_externals,$(kit),$(corner)))))
+CHECK_TARGETS := $(foreach kit,$(KITS),$(foreach corner,$(CORNERS),check-$(kit)-$(corner)))
 
 .PHONY: all install lib check check-nets test pytest fresh-lib signoff signoff-external pending lock clean \
-	$(addprefix check-,$(CORNERS))
+	$(addprefix check-,$(CORNERS)) $(CHECK_TARGETS)
 
 all: install
 	@$(MAKE) --no-print-directory lib
@@ -69,36 +77,39 @@ install:
 
 lib: $(LIBRARIES)
 
-# One char call per corner writes every cell of the set, so corners run in parallel
-# under make -j. A cell's files do not depend on the set that asked for them.
+# One char call per kit and corner writes every cell of the set, so corners run in
+# parallel under make -j. A cell's files do not depend on the set that asked for them.
 define corner_rules
-$(foreach cell,$(SET_CELLS),$(LIB)/$(1)/$(cell).json) &: $(CHAR_SOURCES)
-	$(MEBUS) char --kit $(KIT) --corner $(1) --cells $(CELL_LIST) --jobs $(CHAR_JOBS)
+$(call cell_jsons,$(1),$(2)) &: $(CHAR_SOURCES)
+	$(MEBUS) char --kit $(1) --corner $(2) --cells $(call cell_list,$(1)) --jobs $(CHAR_JOBS)
 
 # Rows mebus:omitted:... of signoff/pending name arcs the files leave out.
-$(foreach cell,$(SET_CELLS),$(LIB)/$(1)/$(cell).lib $(LIB)/$(1)/$(cell).external.lib) &: \
-		$(foreach cell,$(SET_CELLS),$(LIB)/$(1)/$(cell).json) $(LIBERTY_SOURCES) signoff/pending
-	$(MEBUS) liberty --kit $(KIT) --corner $(1) --cells $(CELL_LIST)
+$(call cell_libs,$(1),$(2)) $(call cell_externals,$(1),$(2)) &: \
+		$(call cell_jsons,$(1),$(2)) $(LIBERTY_SOURCES) signoff/pending
+	$(MEBUS) liberty --kit $(1) --corner $(2) --cells $(call cell_list,$(1))
 
-$(call library,$(1)): $(foreach cell,$(SET_CELLS),$(LIB)/$(1)/$(cell).lib)
+$(call library,$(1),$(2)): $(call cell_libs,$(1),$(2))
 	$(PYTHON) -m mebus.liberty.merge $$@ $$^
 
-$(call external,$(1)): $(foreach cell,$(SET_CELLS),$(LIB)/$(1)/$(cell).external.lib)
+$(call external,$(1),$(2)): $(call cell_externals,$(1),$(2))
 	$(PYTHON) -m mebus.liberty.merge $$@ $$^
 
-check-$(1): $(call library,$(1)) $(call external,$(1))
-	$(MEBUS) check --kit $(KIT) --corner $(1) --library $(call library,$(1)) --results $(CHECKS) --jobs $(CHAR_JOBS)
+check-$(1)-$(2): $(call library,$(1),$(2)) $(call external,$(1),$(2))
+	$(MEBUS) check --kit $(1) --corner $(2) --library $(call library,$(1),$(2)) --results $(CHECKS) --jobs $(CHAR_JOBS)
 endef
-$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
+$(foreach kit,$(KITS),$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(kit),$(corner)))))
+
+# check-tt and the like run every kit at that corner
+$(foreach corner,$(CORNERS),$(eval check-$(corner): $(foreach kit,$(KITS),check-$(kit)-$(corner))))
 
 # The case nets of tests/cases need no library: moments against ngspice AC,
 # capacitance and Elmore delays against OpenSTA.
 check-nets:
 	$(MEBUS) check --nets --results $(CHECKS) --jobs $(CHAR_JOBS)
 
-# Every corner is checked even after one fails, so one log shows them all.
+# Every kit and corner is checked even after one fails, so one log shows them all.
 check:
-	@$(MAKE) --no-print-directory --keep-going -j3 $(addprefix check-,$(CORNERS)) check-nets
+	@$(MAKE) --no-print-directory --keep-going -j3 $(CHECK_TARGETS) check-nets
 
 # CI steps
 # make test runs every step on the sample. Each step is timed into build/times.txt,
@@ -131,34 +142,43 @@ fresh-lib:
 	rm -f $(CELL_FILES) $(LIBRARIES)
 	@$(MAKE) --no-print-directory -j3 lib
 
-# The set's configuration, whole. Only a last line of SIGNOFF PASS is signed off.
-# SIGNOFF OPEN is accepted here because everything that failed then stands on
-# signoff/pending.
+# Each kit's configuration of the set, whole. Only a last line of SIGNOFF PASS is
+# signed off. SIGNOFF OPEN is accepted here because everything that failed then
+# stands on signoff/pending.
 signoff:
 	@mkdir -p $(OUT)
-	@log=$(OUT)/signoff.$(CONFIG_NAME).log; \
-	echo "== signoff run $(CONFIG)"; \
-	signoff run $(CONFIG) 2>&1 | tee $$log || { echo "signoff run $(CONFIG) exited non-zero"; exit 1; }; \
-	verdict=$$(grep -v '^[[:space:]]*$$' $$log | tail -n 1 || true); \
-	case "$$verdict" in \
-		"SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) ;; \
-		*) echo "signoff run $(CONFIG) ended with '$$verdict'"; exit 1 ;; \
-	esac
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); log=$(OUT)/signoff.$$name.log; \
+		echo "== signoff run $$config"; \
+		signoff run $$config 2>&1 | tee $$log || { echo "signoff run $$config exited non-zero"; exit 1; }; \
+		verdict=$$(grep -v '^[[:space:]]*$$' $$log | tail -n 1 || true); \
+		case "$$verdict" in \
+			"SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) ;; \
+			*) echo "signoff run $$config ended with '$$verdict'"; exit 1 ;; \
+		esac; \
+	done
 
 # The same tables indexed by external load, for signoff's arcs bench, which applies
 # the index as the external capacitor. Only the arcs check is asked for here. The
 # kit comparison and the rest belong to the shipped rendering above.
 signoff-external:
 	@mkdir -p $(OUT)
-	@log=$(OUT)/signoff.$(CONFIG_NAME).external.log; \
-	signoff run $(CONFIG) -D rendering=external -D suffix=.external --only arcs 2>&1 | tee $$log \
-		|| { echo "signoff arcs on the external rendering exited non-zero"; exit 1; }; \
-	grep -qE '^(PASS|OPEN) +arcs' $$log || { echo "signoff arcs on the external rendering failed"; exit 1; }
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); log=$(OUT)/signoff.$$name.external.log; \
+		echo "== signoff run $$config, external rendering, arcs"; \
+		signoff run $$config -D rendering=external -D suffix=.external --only arcs 2>&1 | tee $$log \
+			|| { echo "signoff arcs on the external rendering of $$config exited non-zero"; exit 1; }; \
+		grep -qE '^(PASS|OPEN) +arcs' $$log || { echo "signoff arcs on the external rendering of $$config failed"; exit 1; }; \
+	done
 
-# Rows of the set's configuration and our own, judged on the set's check results
+# Rows of each kit's configuration of the set and our own, judged on the set's check results
 pending:
 	@mkdir -p $(OUT)
-	$(PYTHON) -m mebus.check.pending signoff/pending --config $(CONFIG) --results $(CHECKS) 2>&1 | tee $(OUT)/pending.log
+	@: > $(OUT)/pending.log
+	@for config in $(CONFIGS); do \
+		echo "== pending gate, $$config"; \
+		$(PYTHON) -m mebus.check.pending signoff/pending --config $$config --results $(CHECKS) 2>&1 | tee -a $(OUT)/pending.log; \
+	done
 
 # Developers only: CI never reads ../shared.
 lock:

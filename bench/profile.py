@@ -384,7 +384,8 @@ def prepare_workdir(path: str | None) -> Path:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="CPU profile of one cell at one corner from an empty cache: "
-                                                 "make check-CORNER in a scratch copy, ngspice timed per deck.")
+                                                 "make check-KIT-CORNER in a scratch copy, ngspice timed per deck.")
+    parser.add_argument("--kit", default="sky130A")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--corner", required=True)
     source = parser.add_mutually_exclusive_group()
@@ -416,8 +417,8 @@ def main(argv: list[str] | None = None) -> int:
         version = subprocess.run([real, "--version"], capture_output=True, text=True).stdout
         version = next((line.strip("* ").strip() for line in version.splitlines() if "ngspice-" in line), "")
 
-        command = ["make", f"JOBS={3 * args.jobs}", f"CELLS={args.cell}", f"CORNERS={args.corner}",
-                   f"check-{args.corner}"]
+        command = ["make", f"JOBS={3 * args.jobs}", f"KITS={args.kit}", f"CELLS_{args.kit}={args.cell}",
+                   f"CORNERS={args.corner}", f"check-{args.kit}-{args.corner}"]
         print(f"{revision}: {' '.join(command)} (log {log})", flush=True)
         make_cpu, make_wall = run_make(project, wrapper, command, log)
         result = profile(read_runs(project), make_cpu, make_wall)
@@ -425,7 +426,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"profile: FAIL: {error}", file=sys.stderr)
         return 1
 
-    result = {"cell": args.cell, "corner": args.corner, "revision": revision, "jobs": args.jobs,
+    result = {"kit": args.kit, "cell": args.cell, "corner": args.corner, "revision": revision, "jobs": args.jobs,
               "command": command, "cores": sorted(os.sched_getaffinity(0)), "ngspice": version,
               "workdir": str(workdir)} | result
     print(f"{args.cell} {args.corner}, {revision}, {args.jobs} jobs on cores "

@@ -42,7 +42,9 @@ or the work it waits for.
      - high
      - The key is the SHA-256 of the deck, the bytes of every file it
        includes or has copied into its run folder (netlist and the model
-       section cut to the devices in use), the ngspice version, a
+       section cut to the devices in use; on IHP SG13G2 also the kit's
+       .spiceinit, the OSDI binaries it loads and the variables it expands),
+       the ngspice version, a
        measurement-code version and the measurement's arguments. Failed runs
        are never cached.
      - ``tests/test_runner.py``
@@ -68,10 +70,12 @@ or the work it waits for.
      - medium
      - The external grid is the kit's index less the kit's capacitance for
        that edge, and the written index adds our measured C_pin of that edge.
-       Built for sky130A. IHP is not built yet.
+       Built for both kits. On IHP SG13G2 the rise and fall offsets of
+       sg13g2_ebufn_2 (4.4993 and 7.40361 fF) fold onto one external grid
+       that starts at 1 fF.
      - ``tests/test_flow.py`` (kit grid), ``tests/test_liberty_writer.py``
-       (index shift per edge), ``tests/test_bench_toy.py`` (hand case);
-       ``mebus:unbuilt:ihp-sg13g2``
+       (index shift per edge), ``tests/test_bench_toy.py`` (hand case),
+       ``tests/test_kits_ihp.py`` (the kit's sg13g2_ebufn_2 numbers)
    * - R6
      - About 1,000 transients per cell and corner and serial searches put CI
        near 105 minutes on two cores.
@@ -259,7 +263,10 @@ or the work it waits for.
        is named in advance, one cell per kit (sky130_fd_sc_hd__ebufn_8 and
        sg13g2_ebufn_2) at three corners. The saving is measured now for the
        six sky130A cell-corners, before and after, side by side on one
-       machine.
+       machine. The IHP cell-corners were profiled when IHP came in, and
+       both IHP cells would have taken the sample past the hour, so the IHP
+       part of the fallback applies: CI characterises sg13g2_ebufn_2 alone,
+       and ``make`` builds both IHP cells.
      - ``bench/profile``; Performance (the cost of a cell-corner, and the
        2-core CI run)
    * - S7

@@ -253,3 +253,22 @@ def test_left_out_arc_reads_the_json_with_a_total_index(tmp_path):
                        Logic("TE_B", 0, "A", False))
     assert arc.cell_fall.index_2_si == pytest.approx([5 * FF, 13 * FF])
     assert arc.cell_rise is None
+
+
+# Disable resistors of a left-out arc
+
+def test_json_disable_reads_both_resistors(tmp_path):
+    from mebus.check.heldout import json_disable
+    path = tmp_path / "cell.json"
+    path.write_text('{"disable": {"resistance_high": 60823.1, "resistance_low": 51150.9, "ratio": 10.0}}')
+    assert json_disable(path) == {"resistance_high": 60823.1, "resistance_low": 51150.9}
+
+
+@pytest.mark.parametrize("text", [None, "{", '{"disable": {"resistance_high": 1.0}}', '{"disable": {"resistance_high": "x", "resistance_low": 1}}'])
+def test_json_disable_fails_on_a_missing_or_garbled_file(tmp_path, text):
+    from mebus.check.heldout import CheckError, json_disable
+    path = tmp_path / "cell.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(CheckError, match="disable resistors"):
+        json_disable(path)

@@ -58,10 +58,57 @@ def test_a_ten_percent_offset_sits_on_the_limit(scale, over):
     assert (min(e["external_pct"] for e in entries) > 10) == over
 
 
-def test_missing_kit_table_fails():
-    kit = pin(2 * FF)
+def enable_arc(timing_type: str, pin_cap: float, scale: float = 1.0, names=("cell_rise", "cell_fall")) -> KitTiming:
+    arc = KitTiming(related_pin="TE_B", timing_type=timing_type, timing_sense="negative_unate", when=None)
+    for name in names:
+        setattr(arc, name, table(pin_cap, scale))
+    return arc
+
+
+def renamed(kit: KitPin):
     kit.timing[0].timing_type = "three_state_enable"
-    with pytest.raises(CheckError):
+
+
+def without_fall(kit: KitPin):
+    kit.timing[0].cell_fall = None
+
+
+@pytest.mark.parametrize("damage, listed", [
+    (renamed, ["A/combinational/cell_fall", "A/combinational/cell_rise"]),
+    (without_fall, ["A/combinational/cell_fall"]),
+], ids=["renamed", "without fall"])
+def test_missing_kit_table_fails(damage, listed):
+    kit = pin(2 * FF)
+    damage(kit)
+    with pytest.raises(CheckError, match="cell_fall"):
+        compare_pin(pin(4 * FF), kit)
+
+    missing = []
+    entries = compare_pin(pin(4 * FF), kit, missing)
+    assert missing == listed
+    compared = {"A/combinational/cell_fall", "A/combinational/cell_rise"} - set(listed)
+    assert {entry["table"] for entry in entries} == compared
+    assert len(entries) == 9 * len(compared)
+
+
+def test_enable_arcs_with_the_edge_in_the_type_are_compared():
+    ours = pin(4 * FF)
+    ours.timing.append(enable_arc("three_state_enable", 4 * FF, 1.05))
+    kit = pin(2 * FF)
+    kit.timing += [enable_arc("three_state_enable_rise", 2 * FF, names=["cell_rise"]),
+                   enable_arc("three_state_enable_fall", 2 * FF, names=["cell_fall"])]
+    entries = compare_pin(ours, kit)
+    enable = [entry for entry in entries if entry["table"].startswith("TE_B/")]
+    assert {entry["table"] for entry in enable} == {"TE_B/three_state_enable/cell_rise",
+                                                   "TE_B/three_state_enable/cell_fall"}
+    assert len(enable) == 18
+    assert [entry["external_pct"] for entry in enable] == pytest.approx([5.0] * 18)
+
+
+def test_two_kit_enable_tables_of_one_edge_fail():
+    kit = pin(2 * FF)
+    kit.timing += [enable_arc("three_state_enable", 2 * FF), enable_arc("three_state_enable_rise", 2 * FF)]
+    with pytest.raises(CheckError, match="two three_state_enable cell_rise"):
         compare_pin(pin(4 * FF), kit)
 
 
@@ -162,6 +209,47 @@ def test_the_pooled_median_sits_on_the_limit(tmp_path, spread, passed):
     assert report["median_external_pct"] == pytest.approx(spread[1], abs=1e-6)
     assert report["passed"] is passed
     assert report["entries"] == report["cells"]["a"]["entries"] == 36
+
+
+# a has 48 entries and b 36, so the pooled median is a's own
+@pytest.mark.parametrize("a_pct, b_pct, passed", [(25.1, 24.9, False), (24.9, 25.1, True)])
+def test_the_ihp_limit_in_both_orders(tmp_path, a_pct, b_pct, passed):
+    a = (offsets(0.5, a_pct, 60.0), [0.001, 0.003, 0.008, 0.02])
+    b = (offsets(0.5, b_pct, 60.0), PF_EXTERNAL)
+    ours = our_library(tmp_path, {"a": a, "b": b})
+    kit = kit_library(tmp_path, ["a", "b"], [0.001, 0.003, 0.005, 0.008, 0.02])
+    forward = check(ours, kit, ["a", "b"], "Z", 25.0)
+    backward = check(ours, kit, ["b", "a"], "Z", 25.0)
+    for report in (forward, backward):
+        assert report["median_external_pct"] == pytest.approx(a_pct, abs=1e-6)
+        assert report["cells"]["b"]["median_external_pct"] == pytest.approx(b_pct, abs=1e-6)
+        assert (report["passed"], report["limit_pct"]) == (passed, 25.0)
+    assert forward == backward
+    assert check(ours, kit, ["a", "b"], "Z")["passed"] is False
+
+
+def drop_table(path, name: str):
+    text, count = re.subn(rf"\n {{8}}{name} \(delay\) \{{.*?\n {{8}}\}}", "", path.read_text(), flags=re.S)
+    assert count == 1
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("name", ["cell_rise", "cell_fall"])
+def test_a_kit_without_the_combinational_delay_fails(tmp_path, name):
+    ours = our_library(tmp_path, {"a": (dict.fromkeys(EDGES, 1.0), PF_EXTERNAL)})
+    kit = drop_table(kit_library(tmp_path, ["a"]), name)
+    with pytest.raises(CheckError, match="combinational delay table of a"):
+        check(ours, kit, ["a"], "Z")
+
+
+def test_a_kit_without_a_transition_lists_it(tmp_path):
+    ours = our_library(tmp_path, {"a": (dict.fromkeys(EDGES, 1.02), PF_EXTERNAL)})
+    kit = drop_table(kit_library(tmp_path, ["a"]), "rise_transition")
+    report = check(ours, kit, ["a"], "Z")
+    assert report["not_in_kit"] == {"a": ["A/combinational/rise_transition"]}
+    assert report["entries"] == 27
+    assert report["median_external_pct"] == pytest.approx(2.0)
 
 
 def test_per_cell_medians_do_not_depend_on_the_order(tmp_path):

@@ -24,6 +24,20 @@ quit
 """
 
 
+ENV_DECK = """* mebus runner test: environment of ngspice
+v1 in 0 dc 1.8
+r1 in 0 1k
+
+.control
+echo probe=$MEBUS_PROBE
+op
+write deck.raw all
+quit
+.endc
+.end
+"""
+
+
 def output_voltage(run_dir: Path, scale: float = 1.0) -> dict:
     plot = read_raw(run_dir / "deck.raw")[0]
     return {"out": scale * float(plot["v(out)"][0].real)}
@@ -31,6 +45,13 @@ def output_voltage(run_dir: Path, scale: float = 1.0) -> dict:
 
 def broken_measure(run_dir: Path) -> dict:
     raise ValueError("no crossing in this waveform")
+
+
+def echoed(run_dir: Path) -> dict:
+    for line in (run_dir / "deck.log").read_text().splitlines():
+        if line.startswith("probe="):
+            return {"probe": line.removeprefix("probe=")}
+    raise ValueError("ngspice echoed no probe line")
 
 
 def rc_deck(tmp_path: Path, r2: str = "2k") -> Deck:
@@ -67,6 +88,17 @@ def test_key_follows_measure_version(tmp_path, monkeypatch):
     before = deck_key(deck, "m")
     monkeypatch.setattr(runner, "MEASURE_VERSION", runner.MEASURE_VERSION + "-next")
     assert deck_key(deck, "m") != before
+
+
+def test_key_follows_environment(tmp_path):
+    deck = rc_deck(tmp_path)
+    keys = set()
+    for env in ({}, {"PDK_ROOT": "a"}, {"PDK_ROOT": "b"}, {"PDK_ROOT": "a", "PDK": "b"}):
+        deck.env = env
+        keys.add(deck_key(deck, "m"))
+    assert len(keys) == 4
+    deck.env = {"PDK": "b", "PDK_ROOT": "a"}
+    assert deck_key(deck, "m") in keys
 
 
 def test_missing_include_raises(tmp_path):
@@ -125,3 +157,20 @@ def test_changed_deck_runs_again(tmp_path):
     assert second["_cached"] is False
     assert (first["out"], second["out"]) == (pytest.approx(1.2, rel=1e-6), pytest.approx(0.9, rel=1e-6))
     assert len(cache_files(tmp_path)) == 2
+
+
+def test_deck_environment_reaches_ngspice(tmp_path, monkeypatch):
+    monkeypatch.delenv("MEBUS_PROBE", raising=False)
+    with pytest.raises(SpiceError, match="MEBUS_PROBE: no such variable"):
+        run_one(Deck("env", ENV_DECK), echoed, root=tmp_path)
+    assert run_one(Deck("env", ENV_DECK, env={"MEBUS_PROBE": "inner"}), echoed, root=tmp_path)["probe"] == "inner"
+
+    # the deck's own value wins over the caller's
+    monkeypatch.setenv("MEBUS_PROBE", "outer")
+    result = run_one(Deck("env", ENV_DECK, env={"MEBUS_PROBE": "inner"}), echoed, root=tmp_path / "outer")
+    assert (result["probe"], result["_cached"]) == ("inner", False)
+
+
+def test_deck_environment_cannot_lift_the_thread_count(tmp_path):
+    deck = Deck("env", ENV_DECK.replace("$MEBUS_PROBE", "$OMP_NUM_THREADS"), env={"OMP_NUM_THREADS": "4"})
+    assert run_one(deck, echoed, root=tmp_path)["probe"] == "1"

@@ -35,6 +35,9 @@ class ToyKit:
     def spiceinit(self):
         return None
 
+    def environment(self):
+        return {}
+
 
 CORNER = Corner("toykit", "tt", "tt", VDD, 25.0)
 

@@ -1,285 +1,587 @@
-"""Write doc/results.md from the full build in build/ (`make`, then `make check signoff
-signoff-external pending`).
+"""Write doc/results.md from the full build (`make`, then `make check signoff signoff-external pending`).
 
-Usage: python3 tools/results.py ["a sentence about the run"]
+Usage: python3 tools/results.py [--build DIR] [--out FILE] [--profiles DIR] ["a sentence about the run"]
 """
 
 from __future__ import annotations
 
+import argparse
 import json
+import math
+import re
 import subprocess
 import sys
+import tomllib
+from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from mebus.kits import get_kit  # noqa: E402
-from mebus.liberty.header import read_cell  # noqa: E402
+from mebus.kits import KitError, get_kit  # noqa: E402
+from mebus.liberty.header import LibertyError, read_cell  # noqa: E402
 
-KIT = "sky130A"
+# kit name: title and signoff configuration
+KITS = {"sky130A": ("sky130A", "sky130a"), "ihp-sg13g2": ("IHP SG13G2", "ihp_sg13g2")}
 CORNERS = ["tt", "sleep", "sense"]
+ARC_TYPES = {"comb": "combinational", "en": "three_state_enable", "dis": "three_state_disable"}
+# The IHP kit puts the enable edge into some disable arcs' type
+DISABLE_TYPES = ("three_state_disable", "three_state_disable_rise", "three_state_disable_fall")
+DISABLE_TABLES = ("cell_rise", "cell_fall")
+SIGNOFF_FIGURE = re.compile(r"kit_median_error_tt_(\w+)_pct")
+PENDING_HEADER = re.compile(r"== pending gate, (\S+)\s*")
+# relative distance at which a kit slew counts as a point of our index
+SLEW_MATCH = 1e-6
 
 
-def load(path: Path) -> dict:
+# Reading the build
+
+def fail(message: str):
+    raise SystemExit(f"results: {message}")
+
+
+class Fields(dict):
+    """A JSON object whose missing key fails with the file it came from."""
+
+    def __init__(self, path: Path, pairs: dict):
+        super().__init__(pairs)
+        self.path = path
+
+    def __missing__(self, key):
+        fail(f"{self.path} has no {key!r}")
+
+
+def load(path: Path) -> Fields:
     if not path.is_file():
-        raise SystemExit(f"results: {path} is missing, so the run is incomplete")
-    return json.loads(path.read_text())
+        fail(f"{path} is missing, so the run is incomplete")
+    try:
+        data = json.loads(path.read_text(), object_hook=lambda pairs: Fields(path, pairs))
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        fail(f"{path} cannot be read as JSON ({error})")
+    if not isinstance(data, Fields):
+        fail(f"{path} does not hold a JSON object")
+    return data
 
 
-def run_name() -> str:
+def number(value, path: Path, what: str) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        fail(f"{path}: {what} is {value!r}, not a number")
+    return value
+
+
+def nonblank_lines(path: Path) -> list[str]:
+    if not path.is_file():
+        fail(f"{path} is missing, so the run is incomplete")
+    return [line.strip() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+
+
+def last_line(path: Path) -> str:
+    lines = nonblank_lines(path)
+    if not lines:
+        fail(f"{path} is empty")
+    return lines[-1]
+
+
+def pending_sections(path: Path) -> dict[str, list[str]]:
+    """The lines of each gate run in build/pending.log, by configuration."""
+    sections, current = {}, None
+    for line in nonblank_lines(path):
+        header = PENDING_HEADER.fullmatch(line)
+        if header:
+            current = header.group(1)
+            if current in sections:
+                fail(f"{path} holds two gate runs of {current}")
+            sections[current] = []
+        elif current is None:
+            fail(f"{path} has output before its first '== pending gate' header")
+        else:
+            sections[current].append(line)
+    return sections
+
+
+def pending_verdict(path: Path, config: str) -> str:
+    sections = pending_sections(path)
+    if config not in sections:
+        fail(f"{path} holds no gate run of {config}")
+    if not sections[config]:
+        fail(f"{path}: the gate run of {config} printed nothing")
+    return sections[config][-1]
+
+
+def external_arcs(path: Path) -> str:
+    arcs = [" ".join(line.split()) for line in nonblank_lines(path)
+            if line.split()[:2] in (["PASS", "arcs"], ["OPEN", "arcs"], ["FAIL", "arcs"])]
+    if not arcs:
+        fail(f"{path} holds no arcs verdict")
+    return arcs[0]
+
+
+def signoff_figure(figures: dict, path: Path) -> tuple[str, float]:
+    """The netlist kind and value of signoff's one kit median figure at tt."""
+    found = [(match.group(1), key) for key in figures if (match := SIGNOFF_FIGURE.fullmatch(key))]
+    if not found:
+        fail(f"{path} gives no kit_median_error_tt_*_pct figure")
+    if len(found) > 1:
+        fail(f"{path} gives {len(found)} kit median figures at tt ({', '.join(key for _, key in found)})")
+    kind, key = found[0]
+    return kind, number(figures[key], path, key)
+
+
+def signoff_limit(report: dict, kind: str, path: Path) -> float:
+    """Signoff states its limit only in the text of the reference item, "(at most 10)"."""
+    for item in report["checks"]["reference"]["items"]:
+        if item.get("name") == f"tt/{kind}":
+            match = re.search(r"\(at most ([0-9.]+)\)", item.get("text", ""))
+            if match:
+                return float(match.group(1))
+    fail(f"{path}: the reference item tt/{kind} states no limit")
+
+
+def run_name(build: Path) -> str:
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
-    return (f"the full build at commit {commit}{' with local changes' if dirty else ''} (`make`, then "
-            f"`make check signoff signoff-external pending`)")
+    state = f"commit {commit}{' with local changes' if dirty else ''}"
+    if build.resolve() != (ROOT / "build").resolve():
+        return f"the build folder {build.name}/ given with --build, read by the checkout at {state}"
+    return f"the full build at {state} (`make`, then `make check signoff signoff-external pending`)"
 
 
-def last_line(path: Path) -> str:
+def short(cell: str) -> str:
+    return cell.split("__")[-1]
+
+
+def listed(names: list[str]) -> str:
+    names = [short(name) for name in names]
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def text(value) -> str:
+    """A log line or reason as a table cell."""
+    return str(value).replace("|", "\\|")
+
+
+def verdict(report: dict) -> str:
+    if report["passed"]:
+        return "pass"
+    return f"FAIL: {text(report['error'])}" if "error" in report else "FAIL"
+
+
+def config_cells(name: str) -> list[str]:
+    path = ROOT / "signoff" / f"{name}.toml"
     if not path.is_file():
-        raise SystemExit(f"results: {path} is missing, so the run is incomplete")
-    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise SystemExit(f"results: {path} is empty")
-    return lines[-1]
+        fail(f"{path} is missing")
+    return tomllib.loads(path.read_text())["library"]["cells"]
 
 
-def verdicts() -> list[str]:
-    """What each step of the full run concluded, from its own reports and logs."""
+# Verdicts
+
+def verdict_rows(build: Path, kit_name: str) -> list[str]:
+    config = KITS[kit_name][1]
     rows = []
     for corner in CORNERS:
-        for check in ("heldout", "cpin_ac", "kit-median"):
-            path = ROOT / f"build/check/{KIT}/{corner}/{check}.json"
-            if check == "kit-median" and not path.is_file():
-                continue
-            report = load(path)
-            rows.append(f"| make check | {check} at {corner} | {'pass' if report['passed'] else 'FAIL'} |")
-    for check in ("ac-moments", "net-check"):
-        report = load(ROOT / f"build/check/nets/{check}.json")
-        rows.append(f"| make check | {check} | {'pass' if report['passed'] else 'FAIL'} |")
-    rows.append(f"| make signoff | signoff run signoff/sky130a.toml | "
-                f"{last_line(ROOT / 'build/signoff.sky130a.log')} |")
-    external = ROOT / "build/signoff.sky130a.external.log"
-    arcs = [" ".join(line.split()) for line in external.read_text().splitlines()
-            if line.split()[:2] in (["PASS", "arcs"], ["OPEN", "arcs"], ["FAIL", "arcs"])] \
-        if external.is_file() else []
-    if not arcs:
-        raise SystemExit(f"results: {external} holds no arcs verdict")
-    rows.append(f"| make signoff-external | arcs on the external rendering | {arcs[0]} |")
-    rows.append(f"| make pending | the gate on the rows of sky130a and our own | "
-                f"{last_line(ROOT / 'build/pending.log')} |")
+        checks = ["heldout", "cpin_ac"] + (["kit-median"] if corner == "tt" else [])
+        for check in checks:
+            report = load(build / f"check/{kit_name}/{corner}/{check}.json")
+            rows.append(f"| make check | {check} at {corner} | {verdict(report)} |")
+    rows.append(f"| make signoff | signoff run signoff/{config}.toml | "
+                f"{text(last_line(build / f'signoff.{config}.log'))} |")
+    rows.append(f"| make signoff-external | arcs on the external rendering | "
+                f"{text(external_arcs(build / f'signoff.{config}.external.log'))} |")
+    rows.append(f"| make pending | the gate on the rows of signoff/{config}.toml and our own | "
+                f"{text(pending_verdict(build / 'pending.log', f'signoff/{config}.toml'))} |")
     return rows
 
 
+# Against the kit at tt
+
+def against_kit(build: Path, kit_name: str, kit) -> list[str]:
+    config = KITS[kit_name][1]
+    shipped = kit.nearest_liberty(kit.corner("tt")).name
+    path = build / f"signoff/{config}-total/report.json"
+    report = load(path)
+    kind, median = signoff_figure(report["figures"], path)
+    limit = signoff_limit(report, kind, path)
+    outcome = report["verdict"]
+    lines = ["### Against the kit at tt", "",
+             f"Signoff's reference check simulates the {kind} netlists and puts the median error of our tt "
+             f"delays and slews against the tables of {shipped} at {median:.2f}% (limit {limit:g}%), comparing "
+             f"at equal index. Its verdict was SIGNOFF {outcome}"
+             + (", so every failed item stands on signoff/pending." if outcome == "OPEN" else "."), ""]
+
+    kit_median = load(build / f"check/{kit_name}/tt/kit-median.json")
+    lines += ["Signoff compares the two libraries at equal index. Both index by total net capacitance, each "
+              "with its own output capacitance."]
+    if "median_external_pct" not in kit_median:
+        return lines + ["", f"Our own check at equal external load did not run: {kit_median['error']}"]
+    if kit_median["kit_library"] != shipped:
+        fail(f"{kit_median.path} compared against {kit_median['kit_library']}, but the kit's Liberty "
+             f"nearest to tt is {shipped}")
+    capacitance = kit_median["pin_capacitance"]
+    larger = all(ours > theirs for item in capacitance.values()
+                 for ours, theirs in zip(item["ours_fF"], item["kit_fF"]))
+    lines[-1] += (" Ours (measured with the driver off) is the larger for every cell and edge here, so equal "
+                  "index means less external load in ours." if larger else
+                  " The two differ (table below), so equal index means unequal external load.")
+    lines[-1] += " Our own check compares at equal external load instead."
+    lines += ["", f"The limit of {kit_median['limit_pct']:g}% holds the median over the entries of all cells "
+              f"pooled, and each cell's own median is given beside it. Verdict: {verdict(kit_median)}.", "",
+              "| cell | entries | median at equal external load | median at equal index | "
+              "our C_pin rise/fall (fF) | kit C_pin rise/fall (fF) |",
+              "|---|---|---|---|---|---|"]
+    for name, item in sorted(kit_median["cells"].items()):
+        ours, theirs = capacitance[name]["ours_fF"], capacitance[name]["kit_fF"]
+        lines.append(f"| {short(name)} | {item['entries']} | {item['median_external_pct']:.2f}% | "
+                     f"{item['median_index_pct']:.2f}% | {ours[0]:.2f} / {ours[1]:.2f} | "
+                     f"{theirs[0]:.2f} / {theirs[1]:.2f} |")
+    lines.append(f"| all, pooled | {kit_median['entries']} | {kit_median['median_external_pct']:.2f}% | "
+                 f"{kit_median['median_index_pct']:.2f}% | | |")
+
+    missing = kit_median["not_in_kit"]
+    if not missing:
+        lines += ["", "Every table of ours has its counterpart in the kit."]
+    else:
+        lines += ["", "These tables of ours have no counterpart in the kit, so they are not compared:", ""]
+        for name, keys in sorted(missing.items()):
+            tables = []
+            for key in keys:
+                related, arc, table = key.split("/")
+                tables.append(f"{arc} {table} from {related}")
+            lines.append(f"- {short(name)}: {', '.join(tables)}")
+    return lines
+
+
+# Disable tables at tt
+
+@dataclass
+class DisableComparison:
+    rows: list[tuple[str, float, float, float]] = field(default_factory=list)   # table, slew, ours, kit
+    unmatched: int = 0          # kit slews with no equal point in our index
+    kit_slews: int = 0
+    ours_only: list[str] = field(default_factory=list)
+    kit_only: list[str] = field(default_factory=list)
+
+
 def disable_tables(lib_cell) -> dict:
-    """A cell's three_state_disable tables by name (cell_rise, cell_fall)."""
+    """A cell's disable tables by name (cell_rise, cell_fall), whichever disable type carries them."""
     found = {}
     for pin in lib_cell.pins.values():
         for arc in pin.timing:
-            if arc.timing_type != "three_state_disable":
+            if arc.timing_type not in DISABLE_TYPES:
                 continue
-            for name in ("cell_rise", "cell_fall"):
+            for name in DISABLE_TABLES:
                 table = getattr(arc, name)
-                if table is not None:
-                    found[name] = table
+                if table is None:
+                    continue
+                if name in found:
+                    fail(f"{lib_cell.name} has two disable {name} tables")
+                found[name] = table
     return found
 
 
-def main(argv: list[str]) -> int:
-    kit = get_kit(KIT)
-    note = f" {argv[0]}" if argv else ""
-    lines = ["# Results", "",
-             f"Generated by tools/results.py from {run_name()}.{note} Every figure below comes from that run.", ""]
+def compare_disable(ours: dict, theirs: dict) -> DisableComparison:
+    """Our first load point against the kit's, at the kit's slews that our index holds."""
+    result = DisableComparison(ours_only=sorted(set(ours) - set(theirs)),
+                               kit_only=sorted(set(theirs) - set(ours)))
+    for name in sorted(set(ours) & set(theirs)):
+        table, reference = ours[name], theirs[name]
+        for slew, row in zip(reference.index_1_si, reference.values_si):
+            result.kit_slews += 1
+            index = next((i for i, value in enumerate(table.index_1_si)
+                          if math.isclose(value, slew, rel_tol=SLEW_MATCH)), None)
+            if index is None:
+                result.unmatched += 1
+                continue
+            result.rows.append((name, slew, table.values_si[index][0], row[0]))
+    return result
 
-    lines += ["## Verdicts", "",
-              "The full configuration is signoff/sky130a.toml. CI signs off the sample instead "
-              "(signoff/sky130a_sample.toml), and both hold the same cells today.", "",
-              "| step | what | verdict |", "|---|---|---|"] + verdicts() + [""]
 
-    # signoff
-    report = load(ROOT / "build/signoff/sky130a-total/report.json")
-    median = report["figures"].get("kit_median_error_tt_extracted_pct")
-    if median is None:
-        raise SystemExit("results: signoff's report gives no kit median at tt")
-    lines += ["## Against the kit at tt", "",
-              f"Signoff's reference check puts the median error of our tt delays and slews against the "
-              f"kit's sky130_fd_sc_hd tt tables at {median:.2f}% (limit 10%), comparing at equal index. Its "
-              f"verdict was SIGNOFF {report['verdict']}, with every failed item on signoff/pending.", ""]
+def disable_section(build: Path, kit_name: str, kit) -> list[str]:
+    shipped = kit.nearest_liberty(kit.corner("tt"))
+    library = build / f"lib/{kit_name}/tt/mebus_{kit_name}_tt.lib"
+    lines = ["### Disable tables at tt beside the kit's", "",
+             "Our disable arcs are loaded by ten times the cell's own on-resistance, with no external "
+             "capacitance, and timed to a 10% move. The kit does not state its definition. Both columns are "
+             "the first load point of their table, at the kit's slews that our own slew index holds.", "",
+             "| cell | edge | slew (ps) | ours (ps) | kit (ps) |", "|---|---|---|---|---|"]
+    notes, unmatched, kit_slews = [], 0, 0
+    for cell in sorted(load(build / f"lib/{kit_name}/tt/char_summary.json")["cells"]):
+        comparison = compare_disable(disable_tables(read_cell(library, cell)),
+                                     disable_tables(read_cell(shipped, cell)))
+        for name, slew, ours, theirs in comparison.rows:
+            lines.append(f"| {short(cell)} | {name} | {slew * 1e12:.1f} | {ours * 1e12:.1f} | {theirs * 1e12:.1f} |")
+        unmatched += comparison.unmatched
+        kit_slews += comparison.kit_slews
+        for name in comparison.ours_only:
+            notes.append(f"The kit has no disable {name} table for {short(cell)}, so ours is not shown.")
+        for name in comparison.kit_only:
+            notes.append(f"Our {short(cell)} has no disable {name} table, so the kit's is not shown.")
+    if kit_slews == 0:
+        fail(f"no disable table of {library} has a counterpart in {shipped.name}")
+    lines += ["", f"Of the kit's {kit_slews} table slews, {unmatched} have no equal point in our index and are "
+              "not shown." if unmatched else f"All {kit_slews} of the kit's table slews are points of our index."]
+    return lines + notes
 
-    # held-back check
-    lines += ["## Held-back table check", "",
-              "Every output table at points off the grid in both axes and in the last interval, against "
-              "direct ngspice runs of a fresh `signoff extract` netlist. The bound is 5% or 2 ps, "
-              "whichever is larger.", "",
-              "| corner | points | worst error | at | ratio to bound | cpin_ac (charge against AC) |",
-              "|---|---|---|---|---|---|"]
-    per_arc_rows = []
+
+# Held-back table check
+
+def arc_key(key: str) -> tuple[str, str]:
+    """Arc type and table of a per_arc key (cell/comb_rise/delay)."""
+    _, kind, table = key.split("/")
+    return ARC_TYPES[kind.split("_")[0]], table
+
+
+def worst_per_type(per_arc: dict) -> dict:
+    """The item of largest ratio to the bound for each arc type and table."""
+    worst = {}
+    for key, item in per_arc.items():
+        group = arc_key(key)
+        if group not in worst or item["ratio"] > worst[group]["ratio"]:
+            worst[group] = item
+    return worst
+
+
+def held_back(build: Path, kit_name: str) -> list[str]:
+    reports = {}
     for corner in CORNERS:
-        held = load(ROOT / f"build/check/{KIT}/{corner}/heldout.json")
-        cpin = load(ROOT / f"build/check/{KIT}/{corner}/cpin_ac.json")
-        if "worst" not in held:
-            lines.append(f"| {corner} | did not run: {held.get('error', 'no report')} | | | | |")
+        reports[corner] = (load(build / f"check/{kit_name}/{corner}/heldout.json"),
+                           load(build / f"check/{kit_name}/{corner}/cpin_ac.json"))
+    bounds = sorted({held["bound"] for held, _ in reports.values() if "error" not in held})
+    intro = ("Every output table at points off the grid in both axes and in the last interval, against direct "
+             "ngspice runs of a fresh netlist.")
+    if bounds:
+        intro += f" The bound is {bounds[0]}." if len(bounds) == 1 else f" The bounds are {'; '.join(bounds)}."
+    lines = ["### Held-back table check", "", intro, "",
+             "| corner | points | worst error | at | ratio to bound | cpin_ac (charge against AC) |",
+             "|---|---|---|---|---|---|"]
+    per_arc_rows, limit_rows, history_rows, left_rows = [], [], [], []
+    for corner, (held, cpin) in reports.items():
+        if "error" in cpin:
+            capacitance = f"did not run: {text(cpin['error'])}"
+        else:
+            capacitance = ", ".join(
+                f"{short(name)} {row['charge_fF']:.2f} fF against {row['ac_fF']:.2f} fF "
+                f"({row['error_pct']:+.1f}%; mid-rail alone {row['mid_rail_fF']:.2f} fF)"
+                for name, row in cpin["cells"].items())
+        if "error" in held:
+            lines.append(f"| {corner} | did not run: {text(held['error'])} | | | | {capacitance} |")
             continue
         worst = held["worst"]
-        cp = ", ".join(f"{name.split('__')[-1]} {row['charge_fF']:.2f} fF against {row['ac_fF']:.2f} fF "
-                       f"({row['error_pct']:+.1f}%; mid-rail alone {row['mid_rail_fF']:.2f} fF)"
-                       for name, row in cpin.get("cells", {}).items())
         lines.append(f"| {corner} | {held['points']} | {worst['percent']:+.2f}% ({worst['error_ps']:+.2f} ps) | "
-                     f"{worst['cell'].split('__')[-1]} {worst['kind']} {worst['key']}, "
-                     f"{worst['slew_ps']:.0f} ps, {worst['load_fF']:.1f} fF | {worst['ratio']:.2f} | {cp} |")
-        by_kind = {}
-        for key, item in held["per_arc"].items():
-            _, kind, table = key.split("/")
-            arc = {"comb": "combinational", "en": "three_state_enable", "dis": "three_state_disable"}[kind.split("_")[0]]
-            current = by_kind.get((arc, table))
-            if current is None or item["ratio"] > current["ratio"]:
-                by_kind[(arc, table)] = item
-        for (arc, table), item in sorted(by_kind.items()):
-            per_arc_rows.append(f"| {corner} | {arc} | {table} | {item['percent']:+.2f}% | {item['error_ps']:+.2f} ps |")
-    lines += ["", "Worst held-back error per arc type:", "",
-              "| corner | arc type | table | worst | in ps |", "|---|---|---|---|---|"] + per_arc_rows
+                     f"{short(worst['cell'])} {worst['kind']} {worst['key']}, {worst['slew_ps']:.0f} ps, "
+                     f"{worst['load_fF']:.1f} fF | {worst['ratio']:.2f} | {capacitance} |")
 
-    # max_capacitance and enable starts
-    limit_rows, history_rows, left_rows = [], [], []
-    for corner in CORNERS:
-        held = load(ROOT / f"build/check/{KIT}/{corner}/heldout.json")
-        for key, item in sorted(held.get("left_out", {}).items()):
-            cell, kind = key.split("/")
-            slower = [entry for entry in item["history"] if entry["delay"]["slower"] or entry["slew_out"]["slower"]]
-            worst = max(slower, key=lambda entry: entry["slew_out"]["driven"] - entry["slew_out"]["table"],
-                        default=None)
-            text = (f"{worst['slew_out']['table'] * 1e12:.2f} / {worst['slew_out']['driven'] * 1e12:.2f} ps at "
-                    f"{worst['slew'] * 1e12:.1f} ps, {worst['load'] * 1e15:.3f} fF" if worst else "none slower")
-            table = f"{item['worst']['percent']:+.2f}%" if item["worst"] else "no point"
-            left_rows.append(f"| {corner} | {cell.split('__')[-1]} {kind} | {item['points']} | {table} | "
-                             f"{len(slower)} of {len(item['history'])} | {text} |")
-        for item in held.get("max_capacitance", []):
+        for (arc, table), item in sorted(worst_per_type(held["per_arc"]).items()):
+            per_arc_rows.append(f"| {corner} | {arc} | {table} | {item['percent']:+.2f}% | "
+                                f"{item['error_ps']:+.2f} ps |")
+
+        for item in held["max_capacitance"]:
             kind, value = max(item["transitions"].items(), key=lambda pair: pair[1])
             rule = "slew reaches max_transition" if item["reached"] else "largest index point"
-            limit_rows.append(f"| {corner} | {item['cell'].split('__')[-1]} | {rule} | {item['load'] * 1e15:.2f} | "
+            limit_rows.append(f"| {corner} | {short(item['cell'])} | {rule} | {item['load'] * 1e15:.2f} | "
                               f"{item['slew'] * 1e12:.0f} | {kind} {value * 1e12:.1f} | "
                               f"{item['max_transition'] * 1e12:.0f} |")
-        for item in held.get("history", []):
+
+        for item in held["history"]:
             delay, slew = item["delay"], item["slew_out"]
             flags = ", ".join(name for name, part in (("delay", delay), ("slew", slew)) if part["slower"]) or "no"
             history_rows.append(
-                f"| {corner} | {item['cell'].split('__')[-1]} {item['kind']} | {item['slew'] * 1e12:.1f} | "
+                f"| {corner} | {short(item['cell'])} {item['kind']} | {item['slew'] * 1e12:.1f} | "
                 f"{item['load'] * 1e15:.3f} | {delay['table'] * 1e12:.2f} / {delay['dc'] * 1e12:.2f} / "
                 f"{delay['driven'] * 1e12:.2f} | {slew['table'] * 1e12:.2f} / {slew['dc'] * 1e12:.2f} / "
                 f"{slew['driven'] * 1e12:.2f} | {item['v_out_at_edge']:.3f} | {flags} |")
-    lines += ["", "### max_capacitance", "",
+
+        for key, item in sorted(held["left_out"].items()):
+            cell, kind = key.split("/")
+            history = item["history"]
+            slower = [entry for entry in history if entry["delay"]["slower"] or entry["slew_out"]["slower"]]
+            worst = max(slower, key=lambda entry: entry["slew_out"]["driven"] - entry["slew_out"]["table"],
+                        default=None)
+            if worst:
+                slew_text = (f"{worst['slew_out']['table'] * 1e12:.2f} / {worst['slew_out']['driven'] * 1e12:.2f} "
+                             f"ps at {worst['slew'] * 1e12:.1f} ps, {worst['load'] * 1e15:.3f} fF")
+            else:
+                slew_text = "none slower" if history else "no driven history"
+            table = (f"{item['worst']['percent']:+.2f}% ({item['worst']['key']})" if item["worst"]
+                     else "no point")
+            counted = f"{len(slower)} of {len(history)}" if history else "not run"
+            left_rows.append(f"| {corner} | {short(cell)} {kind} | {item['points']} | {table} | {counted} | "
+                             f"{slew_text} |")
+
+    lines += ["", "Worst held-back error per arc type:", "",
+              "| corner | arc type | table | worst | in ps |", "|---|---|---|---|---|"] + per_arc_rows
+    lines += ["", "#### max_capacitance", "",
               "max_transition is the largest slew of each corner's own index. max_capacitance is where the "
               "slowest output slew reaches it, or the largest index point where it never does. One held-back "
               "run at max_capacitance confirms it, at the input slew whose tables give the largest output "
               "slew there.", "",
               "| corner | cell | rule | external load (fF) | input slew (ps) | simulated slew (ps) | "
               "max_transition (ps) |", "|---|---|---|---|---|---|---|"] + limit_rows
-    lines += ["", "### Enable arcs from two starts", "",
+    lines += ["", "#### Enable arcs from two starts", "",
               "Each enable table that the libraries keep, at three points on its diagonal and at the slowest "
               "input slew with the smallest load, from the DC start the tables use and from a driven history "
-              "(README, check). The figures are table / DC start / driven history, in ps. The driven "
-              "history may be faster than the table but not slower by more than 5% or 2 ps. The arcs left out "
-              "follow below, with einvp_2 at the points where signoff's arcs bench disagreed with it.", "",
+              "(see the README, section Usage). The figures are table / DC start / driven history, in ps. The "
+              "driven history may be faster than the table but not slower by more than the bound.", "",
               "| corner | arc | input slew (ps) | external load (fF) | delay | slew | Z before the edge (V) | "
-              "slower |", "|---|---|---|---|---|---|---|---|"] + history_rows
-    lines += ["", "### Arcs left out", "",
-              "These arcs miss the driven-history comparison in slew, so the libraries leave them out and "
-              "signoff/pending lists them with their figures, those at signoff's disputed points included. "
-              "The held-out check still measures them against the cells' JSON and keeps them out of the table "
-              "above. Worst slew is table / driven history.", "",
-              "| corner | arc | held-out points | worst table error from the DC start | driven history slower | "
-              "worst slew |", "|---|---|---|---|---|---|"] + (left_rows or ["| none | | | | | |"])
+              "slower |", "|---|---|---|---|---|---|---|---|"] + (history_rows or ["| none | | | | | | | |"])
+    lines += ["", "#### Arcs left out", "",
+              "The libraries leave out the arcs that signoff/pending names under mebus:omitted, each with its "
+              "reason. The held-back check still measures them against the cells' JSON and keeps them out of "
+              "the tables above. The worst table error is from the DC start, and the worst slew is table / "
+              "driven history.", "",
+              "| corner | arc | held-back points | worst table error | driven history slower | worst slew |",
+              "|---|---|---|---|---|---|"] + (left_rows or ["| none | | | | | |"])
+    return lines
 
-    # disable tables at tt
-    lines += ["", "## Disable tables at tt beside the kit's", "",
-              "Our disable arcs are loaded by ten times the cell's own on-resistance, with no external "
-              "capacitance, and timed to a 10% move. The kit does not state its definition. The kit's "
-              "column is its first load point.", "",
-              "| cell | edge | slew (ps) | ours (ps) | kit (ps) |", "|---|---|---|---|---|"]
-    corner = kit.corner("tt")
-    for cell in sorted(load(ROOT / f"build/lib/{KIT}/tt/char_summary.json")["cells"]):
-        ours = disable_tables(read_cell(ROOT / f"build/lib/{KIT}/tt/mebus_{KIT}_tt.lib", cell))
-        theirs = disable_tables(read_cell(kit.nearest_liberty(corner), cell))
-        for name, table in ours.items():
-            if name not in theirs:
-                continue
-            reference = theirs[name]
-            for slew, row in zip(reference.index_1_si, reference.values_si):
-                if slew not in table.index_1_si:
-                    continue
-                i = table.index_1_si.index(slew)
-                lines.append(f"| {cell.split('__')[-1]} | {name} | {slew * 1e12:.0f} | "
-                             f"{table.values_si[i][0] * 1e12:.1f} | {row[0] * 1e12:.1f} |")
 
-    # kit comparison at equal external load
-    kit_median = load(ROOT / f"build/check/{KIT}/tt/kit-median.json")
-    lines += ["", "## Kit comparison at equal external load", "",
-              "Signoff compares the two libraries at equal index. Both index by total net capacitance, "
-              "but each with its own output capacitance, and ours (measured with the driver off) is "
-              "larger than the kit's, so equal index means less external load in ours. Our own "
-              "check compares at equal external load instead."]
-    if "median_external_pct" not in kit_median:
-        lines += ["", f"The check did not run: {kit_median.get('error', 'no report')}"]
+# Runs and time
+
+def read_profiles(folder: Path) -> list[dict]:
+    """The figures of every bench/profile JSON in the folder."""
+    if not folder.is_dir():
+        fail(f"{folder} is not a folder of profiles")
+    paths = sorted(folder.glob("*.json"))
+    if not paths:
+        fail(f"{folder} holds no profile (*.json)")
+    profiles = []
+    for path in paths:
+        data = load(path)
+        if data["kit"] not in KITS:
+            fail(f"{path}: kit {data['kit']!r} is not one of {', '.join(KITS)}")
+        if data["corner"] not in CORNERS:
+            fail(f"{path}: corner {data['corner']!r} is not one of {', '.join(CORNERS)}")
+        total = data["total"]
+        profiles.append({"kit": data["kit"], "cell": data["cell"], "corner": data["corner"],
+                         "revision": str(data["revision"]),
+                         "make_cpu_s": number(data["make_cpu_s"], path, "make_cpu_s"),
+                         "ngspice_cpu_s": number(total["ngspice_cpu_s"], path, "total.ngspice_cpu_s"),
+                         "transients": number(total["transients"], path, "total.transients"),
+                         "model_loads": number(total["model_loads"], path, "total.model_loads")})
+    return profiles
+
+
+def runs_and_time(build: Path, kit_name: str, kit, profiles: list[dict] | None) -> list[str]:
+    lines = ["### Runs and time", "",
+             "One char call per corner characterises every cell of the kit, so these figures are for all "
+             "cells together. A deck found in the cache counts as cached and adds no model load or transient.",
+             "", "| corner | grid (slews x loads) | decks | cached | model loads | transients | wall time (s) |",
+             "|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        summary = load(build / f"lib/{kit_name}/{corner}/char_summary.json")
+        grid = ", ".join(f"{short(name)} {slews}x{loads}" for name, (slews, loads) in summary["grid"].items())
+        lines.append(f"| {corner} | {grid} | {summary['decks']} | {summary['cached']} | "
+                     f"{summary['model_loads']} | {summary['transients']} | {summary['wall_s']} |")
+
+    lines += ["", "CPU per cell-corner comes from bench/profile, which runs `make check-KIT-CORNER` for one cell "
+              "in its own copy of the project from an empty cache, so each row names the revision it ran. "
+              "Transients and model loads count the characterisation and the check together, like the CPU."]
+    rows = sorted((item for item in profiles or [] if item["kit"] == kit_name),
+                  key=lambda item: (item["cell"], CORNERS.index(item["corner"]), item["revision"]))
+    if not rows:
+        lines += ["", f"{KITS[kit_name][0]} was not profiled in this run."]
     else:
-        lines += ["", f"The limit of {kit_median['limit_pct']:g}% holds the median over the entries of "
-                  f"all cells pooled, and each cell's own median is given beside it. Verdict: "
-                  f"{'pass' if kit_median['passed'] else 'FAIL'}.", "",
-                  "| cell | entries | median at equal external load | median at equal index | "
-                  "our C_pin rise/fall (fF) | kit C_pin rise/fall (fF) |",
-                  "|---|---|---|---|---|---|"]
-        for name, item in sorted(kit_median["cells"].items()):
-            caps = kit_median["pin_capacitance"][name]
-            ours, theirs = caps["ours_fF"], caps["kit_fF"]
-            lines.append(f"| {name.split('__')[-1]} | {item['entries']} | {item['median_external_pct']:.2f}% | "
-                         f"{item['median_index_pct']:.2f}% | {ours[0]:.2f} / {ours[1]:.2f} | "
-                         f"{theirs[0]:.2f} / {theirs[1]:.2f} |")
-        lines.append(f"| all, pooled | {kit_median['entries']} | {kit_median['median_external_pct']:.2f}% | "
-                     f"{kit_median['median_index_pct']:.2f}% | | |")
+        lines += ["", "| cell | corner | make CPU (min) | ngspice CPU (min) | transients | model loads | revision |",
+                  "|---|---|---|---|---|---|---|"]
+        for item in rows:
+            revision = re.sub(r"\b([0-9a-f]{7})[0-9a-f]{33}\b", r"\1", item["revision"])
+            lines.append(f"| {short(item['cell'])} | {item['corner']} | {item['make_cpu_s'] / 60:.1f} | "
+                         f"{item['ngspice_cpu_s'] / 60:.1f} | {item['transients']} | {item['model_loads']} | "
+                         f"{revision} |")
 
-    # bus nets
-    ac = load(ROOT / "build/check/nets/ac-moments.json")
+    lines += ["", "At each corner characterisation takes its thresholds and units from the kit's shipped Liberty "
+              "nearest in supply and temperature, and at tt the kit comparison reads its tables:", "",
+              "| corner | shipped Liberty |", "|---|---|"]
+    for corner in CORNERS:
+        lines.append(f"| {corner} | {kit.nearest_liberty(kit.corner(corner)).name} |")
+    return lines
+
+
+# One kit
+
+def kit_section(build: Path, kit_name: str, profiles: list[dict] | None) -> list[str]:
+    title, config = KITS[kit_name]
+    kit = get_kit(kit_name)
+    full, sample = config_cells(config), config_cells(f"{config}_sample")
+    held = "which holds the same cells" if sorted(full) == sorted(sample) else f"which holds {listed(sample)} only"
+    lines = [f"## {title}", "",
+             f"The full configuration is signoff/{config}.toml, with {listed(full)}. "
+             f"CI signs off the sample instead (signoff/{config}_sample.toml), {held}.", "",
+             "### Verdicts", "", "| step | what | verdict |", "|---|---|---|"]
+    lines += verdict_rows(build, kit_name)
+    for part in (against_kit(build, kit_name, kit), disable_section(build, kit_name, kit),
+                 held_back(build, kit_name), runs_and_time(build, kit_name, kit, profiles)):
+        lines += [""] + part
+    return lines + [""]
+
+
+# Bus nets
+
+def nets_section(build: Path) -> list[str]:
+    ac = load(build / "check/nets/ac-moments.json")
+    nets = load(build / "check/nets/net-check.json")
+    lines = ["## Bus nets", "",
+             "The case nets of tests/cases belong to no kit, and their checks need no library.", "",
+             "| step | what | verdict |", "|---|---|---|",
+             f"| make check | ac-moments | {verdict(ac)} |", f"| make check | net-check | {verdict(nets)} |"]
+
     if "nets" not in ac:
-        raise SystemExit(f"results: the AC moment check did not run: {ac.get('error', 'no report')}")
-    lines += ["", "## Bus nets: moments against ngspice AC", "",
-              "y1, y2 and y3 at the driving pin of every case net in tests/cases, from our SPEF reader and "
-              "recursion, against a least-squares fit to ngspice's AC admittance of the independent SPICE "
-              "copy. The bounds are 0.1% (y1, y2) and 1% (y3). The errors are mebus against ngspice, in "
-              f"percent. Verdict: {'pass' if ac['passed'] else 'FAIL'}.", "",
+        fail(f"{ac.path}: the AC moment check did not run: {ac.get('error', 'no report')}")
+    bounds = ac["bounds"]["error_pct"]
+    lines += ["", "### Moments against ngspice AC", "",
+              "y1, y2 and y3 at the driving pin of every case net, from our SPEF reader and recursion, against "
+              "a least-squares fit to ngspice's AC admittance of the independent SPICE copy. The bounds are "
+              f"{bounds['y1']:g}% (y1), {bounds['y2']:g}% (y2) and {bounds['y3']:g}% (y3). The errors are mebus "
+              "against ngspice, in percent.", "",
               "| net | y1 (fF) | y1 error | y2 error | y3 error |", "|---|---|---|---|---|"]
     for name, row in ac["nets"].items():
         lines.append(f"| {name} | {row['y1']['mebus'] * 1e15:.3f} | {row['y1']['error_pct']:+.2g}% | "
                      f"{row['y2']['error_pct']:+.2g}% | {row['y3']['error_pct']:+.2g}% |")
 
-    nets = load(ROOT / "build/check/nets/net-check.json")
     if "nets" not in nets or not nets["nets"]:
-        raise SystemExit(f"results: the net check did not run: {nets.get('errors') or nets.get('error', 'no report')}")
-    lines += ["", "## Bus nets: capacitance and Elmore delays against OpenSTA", "",
+        fail(f"{nets.path}: the net check did not run: {nets.get('errors') or nets.get('error', 'no report')}")
+    lines += ["", "### Capacitance and Elmore delays against OpenSTA", "",
               "Our total net capacitance and our Elmore delay from the driving pin to every sink (with the "
               "sink pins' capacitances from the kit's shipped Liberty) against OpenSTA reading the same SPEF "
               "(report_net and find_elmore), and against a hand sum by the path-resistance formula from the "
-              "case generator. The bound is 1%. OpenSTA counts only input pins as loads of a bus net, so the "
-              "disabled drivers' Z pins are held to the hand sum alone. Verdict: "
-              f"{'pass' if nets['passed'] else 'FAIL'}.", "",
+              f"case generator. The bound is {nets['bound_pct']:g}%. OpenSTA counts only input pins as loads "
+              "of a bus net, so the disabled drivers' Z pins are held to the hand sum alone.", "",
               "| net | C (fF) | against OpenSTA | against hand | Elmore delays | worst Elmore error |",
               "|---|---|---|---|---|---|"]
     for name, row in nets["nets"].items():
         cap = row["capacitance"]
         errors = [abs(value) for item in row["elmore"].values() for value in item["error_pct"].values()]
+        if not errors:
+            fail(f"{nets.path}: net {name} has no Elmore delay")
         lines.append(f"| {name} | {cap['mebus'] * 1e15:.3f} | {cap['error_pct']['opensta']:+.2g}% | "
                      f"{cap['error_pct']['hand']:+.2g}% | {len(row['elmore'])} | {max(errors):.2g}% |")
+    return lines
 
-    # budget
-    lines += ["", "## Runs and time", "",
-              "| corner | grid (slews x loads) | decks | model loads | transients | wall time (s) |",
-              "|---|---|---|---|---|---|"]
-    for corner in CORNERS:
-        summary = load(ROOT / f"build/lib/{KIT}/{corner}/char_summary.json")
-        grid = ", ".join(f"{name.split('__')[-1]} {s}x{l}" for name, (s, l) in summary["grid"].items())
-        lines.append(f"| {corner} | {grid} | {summary['decks']} | {summary['model_loads']} | "
-                     f"{summary['transients']} | {summary['wall_s']} |")
-    (ROOT / "doc" / "results.md").write_text("\n".join(lines) + "\n")
-    print("wrote doc/results.md")
+
+def main(argv: list[str]) -> int:
+    parser = argparse.ArgumentParser(prog="tools/results.py", description="Write doc/results.md from a full build.")
+    parser.add_argument("note", nargs="?", help="a sentence about the run, placed after its name")
+    parser.add_argument("--build", type=Path, default=ROOT / "build", help="the build folder to read")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "results.md")
+    parser.add_argument("--profiles", type=Path, help="a folder of bench/profile --json files")
+    args = parser.parse_args(argv)
+
+    profiles = read_profiles(args.profiles) if args.profiles else None
+    note = f" {args.note}" if args.note else ""
+    titles = " and ".join(title for title, _ in KITS.values())
+    lines = ["# Results", "",
+             f"Generated by tools/results.py from {run_name(args.build)}.{note} The tri-state drivers of "
+             f"{titles} were characterised at {', '.join(CORNERS[:-1])} and {CORNERS[-1]}. Every figure below "
+             "comes from that run" + (", except the CPU profiles, which name their own." if profiles else "."), ""]
+    try:
+        for kit_name in KITS:
+            lines += kit_section(args.build, kit_name, profiles)
+    except (KitError, LibertyError) as error:
+        fail(str(error))
+    lines += nets_section(args.build)
+
+    args.out.write_text("\n".join(lines) + "\n")
+    print(f"wrote {args.out}")
     return 0
 
 

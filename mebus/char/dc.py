@@ -103,7 +103,7 @@ def dc_deck(kit, corner, cells: list[CellInfo]) -> tuple[Deck, functools.partial
     text = render("char_op.sp.j2", kit=kit.name, corner=corner, model_lines=kit.model_lines(corner, files),
                   netlists=netlists, circuit=circuit.lines)
     deck = Deck(name=f"dc-{kit.name}-{corner.name}", text=text,
-                includes=kit.model_files(corner, files) + files, spiceinit=kit.spiceinit(),
+                includes=kit.model_files(corner, files) + files, spiceinit=kit.spiceinit(), env=kit.environment(),
                 copies=kit.model_copies(corner, files))
     return deck, functools.partial(measure_dc, plan, corner.vdd)
 
@@ -116,7 +116,7 @@ def leakage_deck(kit, corner, cell: CellInfo, vector: dict[str, int], gmin: floa
                   model_lines=kit.model_lines(corner, [cell.netlist]), netlist=deck_path(cell.netlist),
                   circuit=circuit.lines, options=options)
     deck = Deck(name=f"leakage-{kit.name}-{corner.name}-{cell.name}-{when_string(vector)}", text=text,
-                includes=kit.model_files(corner, [cell.netlist]) + [cell.netlist], spiceinit=kit.spiceinit(),
+                includes=kit.model_files(corner, [cell.netlist]) + [cell.netlist], spiceinit=kit.spiceinit(), env=kit.environment(),
                 copies=kit.model_copies(corner, [cell.netlist]))
     return deck, functools.partial(measure_leakage, plan, corner.vdd)
 

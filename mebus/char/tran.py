@@ -259,7 +259,7 @@ def tran_deck(kit, corner, setup: Setup, rows: list[Row], phase: str, netlist: P
                   model_lines=kit.model_lines(corner, [netlist]), netlists=[deck_path(netlist)],
                   circuit=circuit.lines, rows=row_plans, reltol="1e-4")
     deck = Deck(name=f"{phase}-{kit.name}-{corner.name}-{setup.cell.name}", text=text,
-                includes=kit.model_files(corner, [netlist]) + [netlist], spiceinit=kit.spiceinit(),
+                includes=kit.model_files(corner, [netlist]) + [netlist], spiceinit=kit.spiceinit(), env=kit.environment(),
                 copies=kit.model_copies(corner, [netlist]))
     th = setup.thresholds
     measure_fn = functools.partial(measure_rows, [{"instances": r["instances"], "row": r["row"]} for r in row_plans],
@@ -368,6 +368,6 @@ def history_deck(kit, corner, setup: Setup, points: list[tuple[str, float, float
                   model_lines=kit.model_lines(corner, [netlist]), netlists=[deck_path(netlist)],
                   circuit=circuit.lines, rows=[row], reltol="1e-4")
     deck = Deck(name=f"{phase}-{kit.name}-{corner.name}-{setup.cell.name}", text=text,
-                includes=kit.model_files(corner, [netlist]) + [netlist], spiceinit=kit.spiceinit(),
+                includes=kit.model_files(corner, [netlist]) + [netlist], spiceinit=kit.spiceinit(), env=kit.environment(),
                 copies=kit.model_copies(corner, [netlist]))
     return deck, functools.partial(measure_history, instances, corner.vdd, setup.thresholds.__dict__)

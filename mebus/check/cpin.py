@@ -72,7 +72,7 @@ def ac_deck(kit, corner, infos, logics) -> tuple[Deck, functools.partial]:
                   netlists=sorted({deck_path(info.netlist) for info in infos}), circuit=circuit.lines,
                   frequency=f"{FREQUENCY:g}", save=save, biases=biases, sources=sources)
     deck = Deck(name=f"cpin-{kit.name}-{corner.name}", text=text,
-                includes=kit.model_files(corner, files) + files, spiceinit=kit.spiceinit(),
+                includes=kit.model_files(corner, files) + files, spiceinit=kit.spiceinit(), env=kit.environment(),
                 copies=kit.model_copies(corner, files))
     return deck, functools.partial(measure_ac, plan, biases)
 

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import json
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -148,6 +149,15 @@ def disable_resistances(path: Path, cell_name: str) -> dict[str, float]:
     raise CheckError(f"{path}: no cell {cell_name}")
 
 
+def json_disable(path: Path) -> dict:
+    """The disable pull resistors a cell's JSON records, in ohm."""
+    try:
+        record = json.loads(path.read_text())["disable"]
+        return {key: float(record[key]) for key in ("resistance_high", "resistance_low")}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise CheckError(f"{path}: no disable resistors can be read ({error})") from error
+
+
 @dataclass
 class SiTable:
     index_1_si: list[float]
@@ -198,7 +208,7 @@ def check_corner(kit, corner_name: str, cells: list[str], library: Path, jobs: i
         raise CheckError(f"{library} is missing")
     header = read_header(library)
     thresholds = thresholds_of(header)
-    fresh = kit.extract(cells, netlist_dir)
+    fresh = kit.fresh(cells, netlist_dir)
     infos = {name: cell_info(kit, name, fresh[name]) for name in cells}
 
     dc_result = run_many([dc.dc_deck(kit, corner, list(infos.values()))], 1)[0]
@@ -212,14 +222,21 @@ def check_corner(kit, corner_name: str, cells: list[str], library: Path, jobs: i
             raise CheckError(f"{name}: the file's function and three_state disagree with DC runs on "
                              f"the fresh netlist ({logic} against {derived})")
         r_high, r_low = dc.on_resistance(info, logic, dc_result[name], corner.vdd)
+        left = omitted.get(name, set())
         recorded = disable_resistances(library, name)
-        for table, measured in (("cell_fall", DISABLE_RATIO * r_high), ("cell_rise", DISABLE_RATIO * r_low)):
+        # a left-out disable arc has its resistor in the cell's JSON only
+        stored = None
+        for table, kind, measured in (("cell_fall", "dis_high", DISABLE_RATIO * r_high),
+                                      ("cell_rise", "dis_low", DISABLE_RATIO * r_low)):
+            if kind in left:
+                if stored is None:
+                    stored = json_disable(Path(cell_dir or library.parent) / f"{name}.json")
+                recorded[table] = stored["resistance_high" if kind == "dis_high" else "resistance_low"]
             if table not in recorded or abs(recorded[table] - measured) > RESISTANCE_TOL * measured:
                 raise CheckError(f"{name}: the disable arc ({table}) records {recorded.get(table)} ohm, "
                                  f"the fresh netlist gives {measured:.6g} ohm")
         setup = Setup(info, logic, r_high, r_low, DISABLE_RATIO, DISABLE_CRITERION, thresholds)
 
-        left = omitted.get(name, set())
         arcs = {kind: (left_out_arc(out_pin, Path(cell_dir or library.parent) / f"{name}.json", kind, logic)
                        if kind in left else find_arc(out_pin, kind, logic)) for kind in ARCS}
         reference = arcs["comb_rise"].cell_rise

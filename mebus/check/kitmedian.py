@@ -18,7 +18,9 @@ from mebus.liberty.header import read_cell
 
 LIMIT_PCT = 10.0
 TABLES = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
-TYPES = ("combinational", "three_state_enable")
+# The IHP kit writes some enable arcs with the edge in the type (three_state_enable_rise)
+TYPES = {"combinational": "combinational", "three_state_enable": "three_state_enable",
+         "three_state_enable_rise": "three_state_enable", "three_state_enable_fall": "three_state_enable"}
 
 
 def own_capacitance(pin, edge: str) -> float:
@@ -38,20 +40,27 @@ def tables(pin) -> dict:
             table = getattr(arc, name)
             if table is None or len(table.index_2_si) < 2:
                 continue
-            key = (arc.related_pin, arc.timing_type, name)
+            key = (arc.related_pin, TYPES[arc.timing_type], name)
             if key in found:
-                raise CheckError(f"pin {pin.name} has two {arc.timing_type} {name} tables from {arc.related_pin}")
+                raise CheckError(f"pin {pin.name} has two {key[1]} {name} tables from {arc.related_pin}")
             found[key] = table
     return found
 
 
-def compare_pin(ours, kit) -> list[dict]:
-    """One entry per point of our tables: error at equal external and at equal total load."""
+def compare_pin(ours, kit, missing: list | None = None) -> list[dict]:
+    """One entry per point of our tables: error at equal external and at equal total load.
+
+    A table the kit does not ship is named in `missing` and not compared. Without that
+    list, it fails the comparison.
+    """
     our_tables, kit_tables = tables(ours), tables(kit)
     entries = []
     for key, table in sorted(our_tables.items()):
         if key not in kit_tables:
-            raise CheckError(f"the kit has no {key[1]} {key[2]} table from {key[0]}")
+            if missing is None:
+                raise CheckError(f"the kit has no {key[1]} {key[2]} table from {key[0]}")
+            missing.append("/".join(key))
+            continue
         reference = kit_tables[key]
         edge = TABLES[key[2]]
         ours_cap, kit_cap = own_capacitance(ours, edge), own_capacitance(kit, edge)
@@ -80,13 +89,18 @@ def check(library: Path, kit_library: Path, cells: list[str], output: str, limit
     """The limit holds the median of all cells' entries pooled, and each cell's own median is reported."""
     if len(set(cells)) != len(cells):
         raise CheckError(f"a cell is listed twice in {cells}")
-    entries, per_cell, capacitance = [], {}, {}
+    entries, per_cell, capacitance, not_in_kit = [], {}, {}, {}
     for name in cells:
         ours = read_cell(library, name).pins[output]
         kit = read_cell(kit_library, name).pins[output]
-        cell_entries = compare_pin(ours, kit)
+        missing = []
+        cell_entries = compare_pin(ours, kit, missing)
         if not cell_entries:
             raise CheckError(f"{name} has no output table to compare")
+        if any(key.endswith(("/combinational/cell_rise", "/combinational/cell_fall")) for key in missing):
+            raise CheckError(f"the kit has no combinational delay table of {name}")
+        if missing:
+            not_in_kit[name] = missing
         entries += cell_entries
         per_cell[name] = {"median_external_pct": statistics.median(e["external_pct"] for e in cell_entries),
                           "median_index_pct": statistics.median(e["index_pct"] for e in cell_entries),
@@ -100,4 +114,4 @@ def check(library: Path, kit_library: Path, cells: list[str], output: str, limit
             "median_external_pct": median,
             "median_index_pct": statistics.median(e["index_pct"] for e in entries),
             "entries": len(entries), "cells": per_cell, "pin_capacitance": capacitance,
-            "kit_library": kit_library.name}
+            "not_in_kit": not_in_kit, "kit_library": kit_library.name}

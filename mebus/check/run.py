@@ -90,6 +90,8 @@ def print_kit_median(report: dict) -> None:
               f"({item['median_index_pct']:.2f}% at equal index) over {item['entries']} entries, "
               f"output capacitance ours {caps['ours_fF'][0]:.3f}/{caps['ours_fF'][1]:.3f} fF, "
               f"kit {caps['kit_fF'][0]:.3f}/{caps['kit_fF'][1]:.3f} fF")
+    for name, keys in sorted(report.get("not_in_kit", {}).items()):
+        print(f"  {name}: not compared, the kit ships no such table: {', '.join(keys)}")
 
 
 def guarded(name: str, kit, corner: str, out_dir: Path, body, show) -> dict:
@@ -144,7 +146,8 @@ def run_checks(kit, corner: str, jobs: int, library: Path | None = None, results
             and abs(kit_header.nom_temperature - corner_spec.temp) < 1e-6):
         def median_body():
             names = cells()
-            return kitmedian.check(library, kit_library, names, kitmedian_output(kit, names))
+            return kitmedian.check(library, kit_library, names, kitmedian_output(kit, names),
+                                   kit.kit_median_limit)
 
         reports.append(guarded("kit-median", kit, corner, out_dir, median_body, print_kit_median))
     return 0 if all(report["passed"] for report in reports) else 1

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import os
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -55,9 +56,52 @@ def include_closure(path: Path, section: str) -> list[Path]:
         raise KitError(str(error)) from error
 
 
+class LefCells:
+    """Area and signal pins of a kit's cells, read from its LEF."""
+
+    lef: Path
+
+    def _macro(self, cell: str) -> str:
+        if not self.lef.is_file():
+            raise KitError(f"{self.lef}: the kit's LEF is missing")
+        match = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$",
+                          self.lef.read_text(), re.MULTILINE | re.DOTALL)
+        if not match:
+            raise KitError(f"{self.lef}: no MACRO {cell}")
+        return match.group(1)
+
+    def area(self, cell: str) -> float:
+        match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", self._macro(cell), re.MULTILINE)
+        if not match:
+            raise KitError(f"MACRO {cell} has no SIZE")
+        return float(match.group(1)) * float(match.group(2))
+
+    def signal_pins(self, cell: str) -> dict[str, str]:
+        """Signal pin name to LEF direction (input or output)."""
+        pins = {}
+        for name, body in re.findall(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", self._macro(cell),
+                                     re.MULTILINE | re.DOTALL):
+            use = re.search(r"USE (\w+)", body)
+            direction = re.search(r"DIRECTION (\w+)", body)
+            if use and use.group(1) in ("POWER", "GROUND"):
+                continue
+            if not direction:
+                raise KitError(f"MACRO {cell} pin {name} has no DIRECTION")
+            pins[name] = direction.group(1).lower()
+        return pins
+
+
+def subckt_ports(netlist: Path, cell: str) -> list[str]:
+    for line in netlist.read_text().splitlines():
+        parts = line.split()
+        if len(parts) > 2 and parts[0].lower() == ".subckt" and parts[1] == cell:
+            return parts[2:]
+    raise KitError(f"{netlist}: no .subckt {cell}")
+
+
 def get_kit(name: str):
-    from mebus.kits import sky130a
-    kits = {sky130a.NAME: sky130a.Kit}
+    from mebus.kits import ihp_sg13g2, sky130a
+    kits = {sky130a.NAME: sky130a.Kit, ihp_sg13g2.NAME: ihp_sg13g2.Kit}
     if name not in kits:
         raise KitError(f"unknown kit {name!r}; known: {', '.join(sorted(kits))}")
     return kits[name]()

@@ -8,7 +8,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from mebus.kits import ROOT, KitError, Supply, include_closure, pdk_root, read_corners
+from mebus.kits import (ROOT, KitError, LefCells, Supply, include_closure, pdk_root, read_corners,
+                        subckt_ports)
 from mebus.model import Corner
 from mebus.spice.models import ModelError, devices_of, trimmed
 
@@ -20,7 +21,7 @@ LIMITS = "signoff/sky130a.limits.toml"
 _SHIPPED = re.compile(r"sky130_fd_sc_hd__(tt|ss|ff)_(n?\d+)C_(\d)v(\d\d)\.lib$")
 
 
-class Kit:
+class Kit(LefCells):
     name = NAME
     supplies = [
         Supply("VPWR", "vdd", "primary_power"),
@@ -28,11 +29,13 @@ class Kit:
         Supply("VPB", "vdd", "nwell"),
         Supply("VNB", "gnd", "pwell"),
     ]
+    kit_median_limit = 10.0         # median error against the kit's tables, extracted netlists
 
     def __init__(self, root: Path = ROOT):
         self.root = root
         self.pdk = pdk_root() / "sky130A"
         self.corners = read_corners(root / LIMITS, NAME)
+        self.lef = self.pdk / "libs.ref" / LIBRARY / "lef" / f"{LIBRARY}.lef"
 
     def corner(self, name: str) -> Corner:
         if name not in self.corners:
@@ -94,35 +97,6 @@ class Kit:
             raise KitError(f"no shipped Liberty in {self.liberty_dir()}")
         return best[1]
 
-    def _macro(self, cell: str) -> str:
-        lef = self.pdk / "libs.ref" / LIBRARY / "lef" / f"{LIBRARY}.lef"
-        text = lef.read_text()
-        match = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$",
-                          text, re.MULTILINE | re.DOTALL)
-        if not match:
-            raise KitError(f"{lef}: no MACRO {cell}")
-        return match.group(1)
-
-    def area(self, cell: str) -> float:
-        match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", self._macro(cell), re.MULTILINE)
-        if not match:
-            raise KitError(f"MACRO {cell} has no SIZE")
-        return float(match.group(1)) * float(match.group(2))
-
-    def signal_pins(self, cell: str) -> dict[str, str]:
-        """Signal pin name to LEF direction (input or output)."""
-        pins = {}
-        for name, body in re.findall(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", self._macro(cell),
-                                     re.MULTILINE | re.DOTALL):
-            use = re.search(r"USE (\w+)", body)
-            direction = re.search(r"DIRECTION (\w+)", body)
-            if use and use.group(1) in ("POWER", "GROUND"):
-                continue
-            if not direction:
-                raise KitError(f"MACRO {cell} pin {name} has no DIRECTION")
-            pins[name] = direction.group(1).lower()
-        return pins
-
     # netlists
     def extract(self, cells: list[str], into: Path) -> dict[str, Path]:
         """Run signoff's Magic extraction and copy the netlists into `into`."""
@@ -152,9 +126,12 @@ class Kit:
             self.extract([cell], path.parent)
         return path
 
+    def fresh(self, cells: list[str], into: Path) -> dict[str, Path]:
+        """Netlists for the held-out check: a new extraction, never the copy char read."""
+        return self.extract(cells, into)
+
     def ports(self, netlist: Path, cell: str) -> list[str]:
-        for line in netlist.read_text().splitlines():
-            parts = line.split()
-            if len(parts) > 2 and parts[0].lower() == ".subckt" and parts[1] == cell:
-                return parts[2:]
-        raise KitError(f"{netlist}: no .subckt {cell}")
+        return subckt_ports(netlist, cell)
+
+    def environment(self) -> dict[str, str]:
+        return {}

@@ -315,6 +315,7 @@ def render_library(cells: list[Cell], header: Header, corner: Corner, library_na
             out.line(f"define ({name}, {group}, float);")
 
     # Units and thresholds from the kit
+    out.line(f"/* Units, thresholds and the starting index grids come from the kit's {Path(header.path).name}. */")
     out.attr("delay_model", "table_lookup")
     for key in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit"):
         out.attr(key, f'"{getattr(header, key).text}"')

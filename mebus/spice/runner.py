@@ -37,6 +37,7 @@ class Deck:
     includes: list[Path] = field(default_factory=list)
     spiceinit: Path | None = None
     copies: dict[str, Path] = field(default_factory=dict)     # run-folder name -> file
+    env: dict[str, str] = field(default_factory=dict)
 
 
 @dataclass
@@ -93,6 +94,8 @@ def deck_key(deck: Deck, measure_id: str) -> str:
             raise SpiceError(f"deck {deck.name} copies {path}, which is missing")
         digest.update(name.encode())
         digest.update(path.read_bytes())
+    for name, value in sorted(deck.env.items()):
+        digest.update(f"{name}={value}\0".encode())
     digest.update(ngspice_version().encode())
     digest.update(MEASURE_VERSION.encode())
     digest.update(measure_id.encode())
@@ -148,7 +151,7 @@ def _run_locked(deck: Deck, measure: Callable, root: Path, key: str, keep_raw: b
         shutil.copyfile(deck.spiceinit, run_dir / ".spiceinit")
     for name, path in deck.copies.items():
         shutil.copyfile(path, run_dir / name)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
+    env = {**os.environ, **deck.env, "OMP_NUM_THREADS": "1"}
     proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, env=env,
                           capture_output=True, text=True)
     log = proc.stdout + proc.stderr

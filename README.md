@@ -2,13 +2,15 @@
 
 Mebus re-characterises the tri-state cells that drive our sensor chip's readout bus, at supplies and temperatures for which the process kits ship no Liberty, and writes Liberty files from its own ngspice runs. The same testbench, a driver's transistor netlist driving an RC tree, is meant to time the long bus nets behind those drivers with moment-based wire models. The first half of those is built: a SPEF reader, the admittance moments y1, y2 and y3 at every node, the pi model and the Elmore delays (doc/wire_models.rst).
 
-This build characterises sky130_fd_sc_hd__ebufn_1 and sky130_fd_sc_hd__einvp_2 on sky130A at three corners, all at the typical process:
+This build characterises sky130_fd_sc_hd__ebufn_1 and sky130_fd_sc_hd__einvp_2 on sky130A, and sg13g2_ebufn_2 and sg13g2_einvn_2 on IHP SG13G2, at three corners each, all at the typical process:
 
-| corner | VDD (V) | T (C) |
-|---|---|---|
-| tt | 1.80 | 25 |
-| sleep | 1.20 | -40 |
-| sense | 1.80 | 125 |
+| corner | sky130A VDD (V) | IHP SG13G2 VDD (V) | T (C) |
+|---|---|---|---|
+| tt | 1.80 | 1.20 | 25 |
+| sleep | 1.20 | 0.90 | -40 |
+| sense | 1.80 | 1.20 | 125 |
+
+On sky130A the cells are the kit's layouts extracted by Magic (`signoff extract`, capacitance only) on the combined device models. On IHP SG13G2 they are the kit's plain SPICE netlists (sg13g2_stdcell.spice) on the `mos_tt` section of cornerMOSlv.lib, with the PSP103 models loaded through OSDI by the kit's own .spiceinit.
 
 What is not met or not built yet is listed in `signoff/pending` (see below).
 
@@ -20,17 +22,17 @@ make check signoff signoff-external pending # our checks, signoff and the pendin
 make test                                   # everything CI runs, on the sample
 ```
 
-The Makefile knows two cell sets. `CELLS` is the full library, which `make` characterises at every corner. `SAMPLE` is the fixed sample that CI characterises from an empty cache. Today both hold the same two cells, but the sample stays small as the library grows. Every target works on the full set unless it is given `SET=sample` (`make lib SET=sample`), and `make test` passes that to each of its steps. A cell's own files (`CELL.json`, `CELL.lib`, `CELL.external.lib` in `build/lib/sky130A/CORNER/`) do not depend on the set that asked for them, so both sets share them. Everything else is kept apart, so a full build and a sample build can stand side by side:
+The Makefile builds every kit in `KITS` (sky130A and ihp-sg13g2; `KITS=ihp-sg13g2` narrows any target to one kit) and knows two cell sets per kit. `CELLS_KIT` is the full library, which `make` characterises at every corner. `SAMPLE_KIT` is the fixed sample that CI characterises from an empty cache: both sky130A cells, and sg13g2_ebufn_2 alone on IHP SG13G2, because both IHP cells would take CI past its hour on two cores (doc/performance.md). Every target works on the full set unless it is given `SET=sample` (`make lib SET=sample`), and `make test` passes that to each of its steps. A cell's own files (`CELL.json`, `CELL.lib`, `CELL.external.lib` in `build/lib/KIT/CORNER/`) do not depend on the set that asked for them, so both sets share them. Everything else is kept apart, so a full build and a sample build can stand side by side:
 
 | | full (`make`) | sample (`SET=sample`) |
 |---|---|---|
-| cells | `CELLS` | `SAMPLE` |
-| merged libraries | `build/lib/sky130A/CORNER/` | `build/sample/lib/sky130A/CORNER/` |
+| cells | `CELLS_KIT` | `SAMPLE_KIT` |
+| merged libraries | `build/lib/KIT/CORNER/` | `build/sample/lib/KIT/CORNER/` |
 | check results | `build/check/` | `build/sample/check/` |
-| signoff configuration | signoff/sky130a.toml | signoff/sky130a_sample.toml |
+| signoff configurations | signoff/sky130a.toml, signoff/ihp_sg13g2.toml | signoff/sky130a_sample.toml, signoff/ihp_sg13g2_sample.toml |
 | logs of signoff and the pending gate | `build/` | `build/sample/` |
 
-`make` leaves one library per corner in `build/lib/sky130A/CORNER/mebus_sky130A_CORNER.lib`, with its external-load twin beside it (`mebus_sky130A_CORNER.external.lib`). Each corner is its own make target, and `make -j3` runs the corners in parallel. Every char call gets `--jobs $(JOBS)`, which defaults to the core count. With `-j3` a smaller value (`make -j3 JOBS=2`) keeps the number of ngspice processes near the number of cores.
+`make` leaves one library per kit and corner in `build/lib/KIT/CORNER/mebus_KIT_CORNER.lib`, with its external-load twin beside it (`mebus_KIT_CORNER.external.lib`). Each kit and corner is its own make target, and `make -j3` runs three of them in parallel. Every char call gets `--jobs $(JOBS)`, which defaults to the core count. With `-j3` a smaller value (`make -j3 JOBS=2`) keeps the number of ngspice processes near the number of cores.
 
 The Makefile sets `PYTHONPATH` to the repository, so the package does not have to be installed. The SPICE templates in `decks/` and the build folder are found relative to the package's own folder, so a copy of the package in site-packages would not find them. The `mebus` command therefore needs an editable install (`pip install -e .`), and `python3 -m mebus.cli`, run from the repository root, does the same without one.
 
@@ -44,11 +46,12 @@ The Makefile sets `PYTHONPATH` to the repository, so the package does not have t
 | OpenSTA (`sta`) | reading the written Liberty |
 | Yosys | reading the written Liberty and mapping with it |
 | Magic | extracting the sky130 cell layouts |
+| OSDI models of the IHP kit | PSP103 in ngspice, loaded by the kit's .spiceinit |
 | signoff | sign-off of the written libraries |
 
-`signoff run signoff/sky130a.toml` is the project's sign-off of the full library (`make signoff`). `signoff/sky130a_sample.toml` signs off the sample that CI builds. It also compares the committed libraries in lib/ with the sample build ([[rebuilt]]) and holds every planted fault, whose build and check steps (`make lib SET=sample`, `make check-tt SET=sample`) work on the sample. The full configuration has neither, because the committed libraries hold the sample's cells and could not equal a full build once `CELLS` grows. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. `make signoff` fails when signoff exits non-zero or ends on any other line.
+`signoff run signoff/sky130a.toml` and `signoff run signoff/ihp_sg13g2.toml` are the project's sign-off of the full libraries (`make signoff`). `signoff/sky130a_sample.toml` and `signoff/ihp_sg13g2_sample.toml` sign off the sample that CI builds. They also compare the committed libraries in lib/ with the sample build ([[rebuilt]]), and the sky130A one holds every planted fault, whose build and check steps (`make lib SET=sample KITS=sky130A`, `make check-sky130A-tt SET=sample KITS=sky130A`) work on the sample. The full configurations have neither, because the committed libraries hold the sample's cells and could not equal a full build. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`. `make signoff` fails when signoff exits non-zero or ends on any other line.
 
-liberty-parser reads the kit's Liberty header (units, thresholds and index grids). Only slices of the kit file are parsed, because the whole sky130_fd_sc_hd tt file took 11 to 21 s in liberty-parser in three runs on our machine.
+liberty-parser reads the kit's Liberty header (units, thresholds and index grids) from the shipped library nearest in supply and temperature. On IHP SG13G2 that is typ_1p20V_25C at tt, fast_1p32V_m40C at sleep and slow_1p08V_125C at sense; all three carry the same slew index. Only slices of the kit file are parsed, because the whole sky130_fd_sc_hd tt file took 11 to 21 s in liberty-parser in three runs on our machine.
 
 ## Usage
 
@@ -60,7 +63,7 @@ python3 -m mebus.cli net tests/cases/bus3.spef --driver sky130_fd_sc_hd__ebufn_8
 python3 -m mebus.cli check --nets --jobs 4
 ```
 
-`char` runs the simulations and writes the measured cell data in SI units to `build/lib/sky130A/CORNER/CELL.json`. `python3 -m mebus.cli models --kit sky130A --corner tt --cells A,B` writes the corner's model section cut to the devices the cells' netlists use (see "How a deck runs" below); `char` and `check` make the same file themselves. `liberty` writes Liberty from those files without running ngspice, so a change to the writer only rewrites the Liberty (make knows this, and `make lib` after a writer change takes seconds). Every cell gets two files in the same folder:
+`char` runs the simulations and writes the measured cell data in SI units to `build/lib/KIT/CORNER/CELL.json`. `python3 -m mebus.cli models --kit sky130A --corner tt --cells A,B` writes the corner's model section cut to the devices the cells' netlists use (see "How a deck runs" below); `char` and `check` make the same file themselves. `liberty` writes Liberty from those files without running ngspice, so a change to the writer only rewrites the Liberty (make knows this, and `make lib` after a writer change takes seconds). Every cell gets two files in the same folder:
 
 | file | content |
 |---|---|
@@ -71,17 +74,17 @@ No limit comes from the kit's Liberty. An output's max_transition is the largest
 
 The per-cell files are merged with `python3 -m mebus.liberty.merge OUT.lib IN1.lib IN2.lib ...`.
 
-`check` runs the project's own checks at one corner and writes one result per check to `build/check/sky130A/CORNER/`. `--library` names another merged library to check and `--results` another results folder (the sample's are `build/sample/lib/sky130A/CORNER/mebus_sky130A_CORNER.lib` and `build/sample/check`). The cells' JSON is always read from `build/lib`. Each result holds at least the check's name (`check`) and `passed`, and the command exits non-zero when a check fails.
+`check` runs the project's own checks at one corner and writes one result per check to `build/check/KIT/CORNER/`. `--library` names another merged library to check and `--results` another results folder (the sample's are `build/sample/lib/KIT/CORNER/mebus_KIT_CORNER.lib` and `build/sample/check`). The cells' JSON is always read from `build/lib`. Each result holds at least the check's name (`check`) and `passed`, and the command exits non-zero when a check fails.
 
 | check | what it compares | bound |
 |---|---|---|
-| heldout | every output table at points off the grid in both axes and in the last interval, disable arcs included, against direct ngspice runs of a fresh `signoff extract` netlist, with external load = index less C_pin of that edge; the output slew at max_capacitance against max_transition (both sides, or from above only where max_capacitance is the last index point); and every enable table at four points (three on its diagonal, and the slowest input slew with the smallest load), plus the points listed in `DISPUTED` in mebus/check/heldout.py, from two starts (below) | 5% or 2 ps, whichever is larger, worst case; the driven start may be faster than the table but not slower, in delay or in slew, by more than the bound |
+| heldout | every output table at points off the grid in both axes and in the last interval, disable arcs included, against direct ngspice runs of a fresh netlist (a new `signoff extract` on sky130A, a new copy of the kit's SPICE on IHP SG13G2, never the copy char read), with external load = index less C_pin of that edge; the output slew at max_capacitance against max_transition (both sides, or from above only where max_capacitance is the last index point); and every enable table at four points (three on its diagonal, and the slowest input slew with the smallest load), plus the points listed in `DISPUTED` in mebus/check/heldout.py, from two starts (below) | 5% or 2 ps, whichever is larger, worst case; the driven start may be faster than the table but not slower, in delay or in slew, by more than the bound |
 | cpin_ac | the output capacitance from the charge method against the AC admittance of the disabled output, averaged over nine biases across the swing (the output capacitance is far from linear, so the mid-rail figure alone differs more; doc/results.md gives both) | 10% |
-| kit-median (tt only) | our tables against the kit's at equal external load | median 10% |
+| kit-median (tt only) | our tables against the kit's at equal external load; a table the kit does not ship (sg13g2_einvn_2 has no enable fall table) is named and not compared | median 10% on sky130A (extracted netlists), 25% on IHP SG13G2 (plain netlists) |
 
 An enable arc's delay depends on what the cell did before, because the off stack has an inner node that floats while the driver is off. The tables start from the DC operating point with the output held at the opposite rail, which holds that node at the output's rail through the on data device. The held-out check runs each enable point from that start and from a driven history as well: the cell drives the opposite level, is disabled 100 ps in, the data pin moves at 500 ps, and the enable edge comes 2.7 ns later. From 300 ps until 0.7 ns before the edge the output is held at the old level through the cell's own on-resistance, as another bus driver would hold the bus; without that hold, the charge the disable edge injects into a floating output stays there and makes the history slower for that reason alone. tests/test_history.py shows, on a toy stack, an inner node sharing its charge onto a floating output and the holding driver taking that charge, against the closed form of its RC ladder. The check prints the table value and both starts for every point, and the output voltage just before the edge.
 
-On the sky130A cells the driven history is faster in delay than the tables at every point run, but slower in output slew at slow input slews and small loads, where its edge starts with a foot. The enable arcs that miss by this are left out of the libraries (see Pending list), and doc/results.md gives the figures of the run it reports.
+On both kits' cells the driven history is faster in delay than the tables at every point run, but slower in output slew at slow input slews and small loads, where its edge starts with a foot. The enable arcs that miss by this are left out of the libraries (see Pending list), and doc/results.md gives the figures of the run it reports.
 
 When the held-out check fails on its numbers it prints `heldout KIT CORNER: numbers outside the bound` with the counts; a check that cannot run prints `heldout KIT CORNER: FAIL:` and the reason.
 
@@ -103,7 +106,7 @@ The case nets are written by `tests/cases/generate.py` (`--check` compares the c
 | thesis_random | the interconnect-delay thesis's random 10-segment line, ten draws from a fixed seed |
 | thesis_two_load, thesis_three_load, thesis_four_load | the thesis's trees of tables 3.2, 3.4 and 3.6, with the topologies stated as assumptions in tests/cases/cases.json |
 
-The library is written twice from the same measurements. `mebus_sky130A_CORNER.lib` indexes every output table by total net capacitance, which is what OpenSTA looks up and what the kit's tables do. `mebus_sky130A_CORNER.external.lib` indexes the same tables by external load alone. Signoff's arcs bench applies a table's index as the external capacitor, so `make test` also runs signoff's arcs check on the external rendering (`make signoff-external`, here on the sample).
+The library is written twice from the same measurements. `mebus_KIT_CORNER.lib` indexes every output table by total net capacitance, which is what OpenSTA looks up and what the kit's tables do. `mebus_KIT_CORNER.external.lib` indexes the same tables by external load alone. Signoff's arcs bench applies a table's index as the external capacitor, so `make test` also runs signoff's arcs check on the external rendering (`make signoff-external`, here on the sample).
 
 ## How a deck runs
 
@@ -111,7 +114,7 @@ Each deck runs in its own folder under `build/runs/` on one worker, single-threa
 
 | setting | value | why |
 |---|---|---|
-| models | the `tt` section of the combined sky130 library cut to the subcircuits, models and parameters the netlists reach (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt), written to `build/models/` and copied into each run folder as `models.spice` | loading and parsing the whole section took 8.47 s in one deck, the cut one 0.07 s; one deck gives identical results both ways (tests/test_models.py) and a device with no model is an ngspice error |
+| models | on IHP SG13G2 the whole `mos_tt` section (0.2 s to load); on sky130A the `tt` section of the combined sky130 library cut to the subcircuits, models and parameters the netlists reach (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt), written to `build/models/` and copied into each run folder as `models.spice` | loading and parsing the whole section took 8.47 s in one deck, the cut one 0.07 s; one deck gives identical results both ways (tests/test_models.py) and a device with no model is an ngspice error |
 | loads a transient | at most 4, each transient one output edge (the combinational and enable kinds of that edge, and the disable kind of the opposite level in the first transient of a slew) | solve time grows faster than the instance count, and the stop time follows the edge's own on-resistance; the packing is a fixed count, so tables do not depend on the worker count |
 | step cap | tstop/200 for the tables, tstop/800 for the held-out check | truncation error sets the step on the edges, the cap only bounds the settling tail; the held-out check runs finer, so it also sees what the tables' cap costs |
 | refinement | no probe on an axis that already has its twelve added points | a miss there could add nothing |
@@ -148,11 +151,11 @@ A gate is found wherever its name appears in a key, in any field and in any `/` 
 |---|---|
 | install | tools/install.sh |
 | pytest | `python3 -m pytest -q tests` (no test collected is a failure) |
-| fresh-lib | the sample library, after build/cache, build/runs, build/netlists, build/sample/check, the sample cells' files and the sample's merged libraries are removed (a full build's other files stay) |
-| check | `mebus check` on the sample library at every corner, and `mebus check --nets`, both into build/sample/check |
-| signoff | `signoff run signoff/sky130a_sample.toml`, whole |
-| signoff-external | signoff's arcs check alone on the external rendering; its arcs line must read PASS or OPEN |
-| pending | the pending gate on the rows of sky130a_sample and our own, with build/sample/check |
+| fresh-lib | both kits' sample libraries, after build/cache, build/runs, build/netlists, build/sample/check, the sample cells' files and the sample's merged libraries are removed (a full build's other files stay) |
+| check | `mebus check` on each kit's sample library at every corner, and `mebus check --nets`, all into build/sample/check |
+| signoff | `signoff run` on signoff/sky130a_sample.toml and signoff/ihp_sg13g2_sample.toml, each whole |
+| signoff-external | signoff's arcs check alone on each kit's external rendering; its arcs line must read PASS or OPEN |
+| pending | the pending gate once per kit, on the rows of that kit's sample configuration and our own, with build/sample/check |
 
 At the end `make test` prints `signoff/pending` and the step times. `make lock` copies the locked files from the shared folder next to the repository into it. It is a developer's step, and CI never runs it.
 

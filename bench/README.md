@@ -3,7 +3,7 @@
 `bench/profile` measures where the CPU of one cell at one corner goes, characterisation and check together, from an empty cache. It copies the project at a commit (`git archive`) or the working tree (tracked and untracked files that git does not ignore, never `build/`) into a scratch folder and runs there
 
 ```
-make JOBS=<3 x jobs> CELLS=<cell> CORNERS=<corner> check-<corner>
+make JOBS=<3 x jobs> KITS=<kit> CELLS_<kit>=<cell> CORNERS=<corner> check-<kit>-<corner>
 ```
 
 with `OMP_NUM_THREADS=1`. The Makefile gives each char and check call (JOBS+2)/3 jobs, so the call gets `--jobs` ngspice processes. The target characterises the cell, writes its library and runs `mebus check` at that corner (heldout, cpin_ac and, at tt, kit-median). A failing make fails the profile.
@@ -17,7 +17,7 @@ taskset -c 5,6,7 bench/profile --commit 04d428e --cell sky130_fd_sc_hd__einvp_2 
     --workdir $TMPDIR/profile/einvp_2-tt --json $TMPDIR/profile/einvp_2-tt.json
 ```
 
-`--worktree` profiles the working tree instead of a commit. The work folder must be new or empty, and it is kept. It holds the copy (`project/`), the wrapper (`bin/`) and make's output (`make.log`). Without `--workdir` a new temporary folder is made and printed. `--jobs` defaults to the cores the process may use.
+`--kit` defaults to sky130A. `--worktree` profiles the working tree instead of a commit. The work folder must be new or empty, and it is kept. It holds the copy (`project/`), the wrapper (`bin/`) and make's output (`make.log`). Without `--workdir` a new temporary folder is made and printed. `--jobs` defaults to the cores the process may use.
 
 ## The table
 
