@@ -176,7 +176,7 @@ pending:
 	@mkdir -p $(OUT)
 	@: > $(OUT)/pending.log
 	@for config in $(CONFIGS); do \
-		echo "== pending gate, $$config"; \
+		echo "== pending gate, $$config" | tee -a $(OUT)/pending.log; \
 		$(PYTHON) -m mebus.check.pending signoff/pending --config $$config --results $(CHECKS) 2>&1 | tee -a $(OUT)/pending.log; \
 	done
 

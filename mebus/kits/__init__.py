@@ -56,10 +56,35 @@ def include_closure(path: Path, section: str) -> list[Path]:
         raise KitError(str(error)) from error
 
 
-class LefCells:
-    """Area and signal pins of a kit's cells, read from its LEF."""
+def nearest_shipped(corner: Corner, shipped: list[tuple[Path, str, float, float]], typical: str,
+                    folder: Path) -> Path:
+    """The shipped Liberty (path, process, volts, Celsius) closest to a corner in supply and
+    temperature, 0.1 V counting as much as 25 C; typical first on ties, then by name."""
+    best = None
+    for path, process, volts, temp in shipped:
+        distance = abs(volts - corner.vdd) / 0.1 + abs(temp - corner.temp) / 25
+        key = (round(distance, 6), process != typical, path.name)
+        if best is None or key < best[0]:
+            best = (key, path)
+    if best is None:
+        raise KitError(f"no shipped Liberty in {folder}")
+    return best[1]
 
+
+class LefCells:
+    """Corners of a kit, and area and signal pins of its cells, read from its LEF."""
+
+    name: str
     lef: Path
+    corners: dict[str, Corner]
+
+    def corner(self, name: str) -> Corner:
+        if name not in self.corners:
+            raise KitError(f"{self.name} has no corner {name!r}; known: {', '.join(self.corners)}")
+        return self.corners[name]
+
+    def ports(self, netlist: Path, cell: str) -> list[str]:
+        return subckt_ports(netlist, cell)
 
     def _macro(self, cell: str) -> str:
         if not self.lef.is_file():

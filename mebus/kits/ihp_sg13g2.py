@@ -7,8 +7,8 @@ import re
 import shutil
 from pathlib import Path
 
-from mebus.kits import (ROOT, KitError, LefCells, Supply, include_closure, pdk_root, read_corners,
-                        subckt_ports)
+from mebus.kits import (ROOT, KitError, LefCells, Supply, include_closure, nearest_shipped, pdk_root,
+                        read_corners)
 from mebus.model import Corner
 
 NAME = "ihp-sg13g2"
@@ -34,11 +34,6 @@ class Kit(LefCells):
         self.pdk = self.pdk_root / NAME
         self.corners = read_corners(root / LIMITS, NAME)
         self.lef = self.pdk / "libs.ref" / LIBRARY / "lef" / f"{LIBRARY}.lef"
-
-    def corner(self, name: str) -> Corner:
-        if name not in self.corners:
-            raise KitError(f"{NAME} has no corner {name!r}; known: {', '.join(self.corners)}")
-        return self.corners[name]
 
     # models
     def model_library(self) -> Path:
@@ -101,21 +96,15 @@ class Kit(LefCells):
         The tt corner reads typ_1p20V_25C, sleep (0.90 V, -40 C) reads fast_1p32V_m40C
         and sense (1.20 V, 125 C) reads slow_1p08V_125C.
         """
-        best = None
+        shipped = []
         for path in sorted(self.liberty_dir().glob("*.lib")):
             match = _SHIPPED.search(path.name)
             if not match:
                 continue
             process, volt_int, volt_frac, temp = match.groups()
             temp_c = -float(temp[1:]) if temp.startswith("m") else float(temp)
-            volts = float(volt_int) + float(volt_frac) / 100
-            distance = abs(volts - corner.vdd) / 0.1 + abs(temp_c - corner.temp) / 25
-            key = (round(distance, 6), process != _PROCESS.get(corner.process), path.name)
-            if best is None or key < best[0]:
-                best = (key, path)
-        if best is None:
-            raise KitError(f"no shipped Liberty in {self.liberty_dir()}")
-        return best[1]
+            shipped.append((path, process, float(volt_int) + float(volt_frac) / 100, temp_c))
+        return nearest_shipped(corner, shipped, _PROCESS.get(corner.process, ""), self.liberty_dir())
 
     # netlists
     def spice(self) -> Path:
@@ -153,6 +142,3 @@ class Kit(LefCells):
         if into.exists():
             shutil.rmtree(into)
         return self.copy_cells(cells, into)
-
-    def ports(self, netlist: Path, cell: str) -> list[str]:
-        return subckt_ports(netlist, cell)

@@ -8,8 +8,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from mebus.kits import (ROOT, KitError, LefCells, Supply, include_closure, pdk_root, read_corners,
-                        subckt_ports)
+from mebus.kits import (ROOT, KitError, LefCells, Supply, include_closure, nearest_shipped, pdk_root,
+                        read_corners)
 from mebus.model import Corner
 from mebus.spice.models import ModelError, devices_of, trimmed
 
@@ -36,11 +36,6 @@ class Kit(LefCells):
         self.pdk = pdk_root() / "sky130A"
         self.corners = read_corners(root / LIMITS, NAME)
         self.lef = self.pdk / "libs.ref" / LIBRARY / "lef" / f"{LIBRARY}.lef"
-
-    def corner(self, name: str) -> Corner:
-        if name not in self.corners:
-            raise KitError(f"{NAME} has no corner {name!r}; known: {', '.join(self.corners)}")
-        return self.corners[name]
 
     # models
     def model_library(self) -> Path:
@@ -81,21 +76,15 @@ class Kit(LefCells):
 
     def nearest_liberty(self, corner: Corner) -> Path:
         """The shipped corner closest in supply and temperature, typical first on ties."""
-        best = None
+        shipped = []
         for path in sorted(self.liberty_dir().glob("*.lib")):
             match = _SHIPPED.search(path.name)
             if not match:
                 continue
             process, temp, volt_int, volt_frac = match.groups()
             temp_c = -float(temp[1:]) if temp.startswith("n") else float(temp)
-            volts = float(volt_int) + float(volt_frac) / 100
-            distance = abs(volts - corner.vdd) / 0.1 + abs(temp_c - corner.temp) / 25
-            key = (round(distance, 6), process != corner.process, path.name)
-            if best is None or key < best[0]:
-                best = (key, path)
-        if best is None:
-            raise KitError(f"no shipped Liberty in {self.liberty_dir()}")
-        return best[1]
+            shipped.append((path, process, float(volt_int) + float(volt_frac) / 100, temp_c))
+        return nearest_shipped(corner, shipped, corner.process, self.liberty_dir())
 
     # netlists
     def extract(self, cells: list[str], into: Path) -> dict[str, Path]:
@@ -129,9 +118,6 @@ class Kit(LefCells):
     def fresh(self, cells: list[str], into: Path) -> dict[str, Path]:
         """Netlists for the held-out check: a new extraction, never the copy char read."""
         return self.extract(cells, into)
-
-    def ports(self, netlist: Path, cell: str) -> list[str]:
-        return subckt_ports(netlist, cell)
 
     def environment(self) -> dict[str, str]:
         return {}

@@ -52,6 +52,23 @@ Five changes make the difference, each measured on einvp_2 at tt:
 
 `bench/one_per_point.py` runs the same 20 points of einvp_2's cell_rise table at tt (5 slews by 4 loads) once a deck a point, as the open characterisers do, and once through our batched decks, both on the cut model section. On the tree of 47f5ee9, one core (`taskset -c 0`): 20 decks and 20 model loads took 6.84 s of ngspice CPU, our 2 decks with 5 transients 3.32 s, a ratio of 2.06, and the delays of the two ways differ by at most 0.021 ps (an earlier run of the same decks gave 5.54 against 3.10 s, a ratio of 1.79). With the whole section, each of the 20 model loads of the first way would take about the 8.47 s above.
 
+## IHP SG13G2 cell-corners
+
+The same `bench/profile` runs on the two IHP cells (`--kit ihp-sg13g2`), from an empty cache, three ngspice processes a run. They ran on the working tree of commit a6d3e5f before it was committed, two at a time on cores 2 to 4 and 5 to 7, beside scratch checks of the same tree. The tree then differed from the commit only in the Liberty writer's header comment, the held-out check's reading of a left-out disable arc's resistor (which only sg13g2_ebufn_2 at sleep has, and whose copy was made after that change) and documents.
+
+| cell | corner | make CPU | ngspice (char + check) | wall | transients | model loads | model load CPU |
+|---|---|---|---|---|---|---|---|
+| ebufn_2 | tt | 14.5 min | 8.6 + 5.4 min | 5.5 min | 1102 | 297 | 96 s |
+| ebufn_2 | sleep | 10.6 min | 6.0 + 4.2 min | 4.0 min | 996 | 273 | 76 s |
+| ebufn_2 | sense | 12.7 min | 7.3 + 4.9 min | 4.9 min | 1092 | 295 | 84 s |
+| einvn_2 | tt | 11.1 min | 6.4 + 4.2 min | 4.1 min | 1112 | 299 | 91 s |
+| einvn_2 | sleep | 9.3 min | 5.7 + 3.1 min | 3.5 min | 1068 | 289 | 77 s |
+| einvn_2 | sense | 9.6 min | 5.2 + 3.9 min | 3.7 min | 1082 | 291 | 77 s |
+
+The six take 67.8 CPU-min, against the plan's 3 min a cell-corner (`mebus:budget:ihp-cell-corner-cpu`). Both axes of every IHP grid reach their twelve added points (19 slews by 19 loads), and PSP103 through OSDI took 1.24 ms of CPU a time point on einvn_2 at tt (547.6 s of analysis over 440,679 time points, 5.8 cell instances a transient on average). The section is read whole, at about 0.3 s a deck with the OSDI loads, which is 11 to 14% of each make CPU figure above. On einvn_2 at tt the held-out check took 36% of the make CPU, refine2 20% and the other refinement rounds and fills 33%.
+
+The table's step cap costs nothing measurable on IHP either. Three slews (1574, 1702 and 1885 ps) by three loads (1.0, 2.8 and 3.86 fF) of sg13g2_ebufn_2's comb and enable rise at tt, run at tstop/200, tstop/800 and tstop/3200 in a scratch script, differ by at most 0.16 ps. The held-out miss of the enable rise table at 1702 ps and 2.8 fF (-3.4 ps) is therefore interpolation, not step error: the simulated delay there is -8.3 ps and bilinear interpolation of the grid gives -11.7 ps.
+
 ## Whole CI runs
 
 Each run below is `.ci/run` on a clean clone, with an empty HOME and the environment cut down to PATH, PDK_ROOT, FLOW_HOME and CI. CI builds the sample (ebufn_1 and einvp_2 at three corners) from an empty cache.
