@@ -264,7 +264,7 @@ or the work it waits for.
        sg13g2_ebufn_2) at three corners. The saving is measured now for the
        six sky130A cell-corners, before and after, side by side on one
        machine. The IHP cell-corners were profiled when IHP came in, and
-       both IHP cells would have taken the sample past the hour, so the IHP
+       both IHP cells would have brought the 2-core run to about the hour, so the IHP
        part of the fallback applies: CI characterises sg13g2_ebufn_2 alone,
        and ``make`` builds both IHP cells.
      - ``bench/profile``; Performance (the cost of a cell-corner, and the

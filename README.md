@@ -22,7 +22,7 @@ make check signoff signoff-external pending # our checks, signoff and the pendin
 make test                                   # everything CI runs, on the sample
 ```
 
-The Makefile builds every kit in `KITS` (sky130A and ihp-sg13g2; `KITS=ihp-sg13g2` narrows any target to one kit) and knows two cell sets per kit. `CELLS_KIT` is the full library, which `make` characterises at every corner. `SAMPLE_KIT` is the fixed sample that CI characterises from an empty cache: both sky130A cells, and sg13g2_ebufn_2 alone on IHP SG13G2, because both IHP cells would take CI past its hour on two cores (doc/performance.md). Every target works on the full set unless it is given `SET=sample` (`make lib SET=sample`), and `make test` passes that to each of its steps. A cell's own files (`CELL.json`, `CELL.lib`, `CELL.external.lib` in `build/lib/KIT/CORNER/`) do not depend on the set that asked for them, so both sets share them. Everything else is kept apart, so a full build and a sample build can stand side by side:
+The Makefile builds every kit in `KITS` (sky130A and ihp-sg13g2; `KITS=ihp-sg13g2` narrows any target to one kit) and knows two cell sets per kit. `CELLS_KIT` is the full library, which `make` characterises at every corner. `SAMPLE_KIT` is the fixed sample that CI characterises from an empty cache: both sky130A cells, and sg13g2_ebufn_2 alone on IHP SG13G2, because both IHP cells would bring CI on two cores to about the hour, with no margin (doc/performance.md). Every target works on the full set unless it is given `SET=sample` (`make lib SET=sample`), and `make test` passes that to each of its steps. A cell's own files (`CELL.json`, `CELL.lib`, `CELL.external.lib` in `build/lib/KIT/CORNER/`) do not depend on the set that asked for them, so both sets share them. Everything else is kept apart, so a full build and a sample build can stand side by side:
 
 | | full (`make`) | sample (`SET=sample`) |
 |---|---|---|

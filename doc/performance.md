@@ -71,10 +71,12 @@ The table's step cap costs nothing measurable on IHP either. Three slews (1574, 
 
 ## Whole CI runs
 
-Each run below is `.ci/run` on a clean clone, with an empty HOME and the environment cut down to PATH, PDK_ROOT, FLOW_HOME and CI. CI builds the sample (ebufn_1 and einvp_2 at three corners) from an empty cache.
+Each run below is `.ci/run` on a clean clone, with an empty HOME and the environment cut down to PATH, PDK_ROOT, FLOW_HOME and CI. CI builds the sample from an empty cache: ebufn_1 and einvp_2 at three corners, and from a6d3e5f on also sg13g2_ebufn_2 at three corners.
 
 | run | commit | cores | JOBS | wall time | CPU time (user + system) |
 |---|---|---|---|---|---|
+| `taskset -c 0,1`, beside a 6-core full build of the same commit on cores 2 to 7 | a6d3e5f | 2 | 2 | 44.6 min | 79.3 min |
+| `taskset -c 2-7`, alone after the 2-core run above ended | 9f16b4b | 6 | 6 | 18.5 min | 81.6 min |
 | `taskset -c 0,1`, beside the profiles above on cores 2 to 7 | 47f5ee9 | 2 | 2 | 22.3 min | 38.2 min |
 | all 8 cores, with a 2-minute pytest run on one of them | d4cd3c9 | 8 | 8 | 9.0 min | 43.0 min |
 | `taskset -c 0,1`, beside a 6-core run | 8436613 | 2 | 2 | 109.9 min | 205 min |
@@ -84,15 +86,17 @@ The runs at 47f5ee9 and d4cd3c9 passed (d4cd3c9 adds a pending row and the resul
 
 Wall time of each step of `make test` (s):
 
-| step | 47f5ee9, 2 cores | d4cd3c9, 8 cores | 8436613, 2 cores |
-|---|---|---|---|
-| install | 6.3 | 3.8 | 3.2 |
-| pytest | 112.5 | 89.0 | 93.8 |
-| fresh-lib | 740.8 | 261.8 | 4979.4 |
-| check | 382.9 | 130.3 | 1428.4 |
-| signoff | 86.9 | 51.3 | 78.0 |
-| signoff-external | 9.2 | 5.3 | 10.0 |
-| pending | 0.4 | 0.4 | 0.3 |
+| step | a6d3e5f, 2 cores | 47f5ee9, 2 cores | d4cd3c9, 8 cores | 8436613, 2 cores |
+|---|---|---|---|---|
+| install | 2.2 | 6.3 | 3.8 | 3.2 |
+| pytest | 55.3 | 112.5 | 89.0 | 93.8 |
+| fresh-lib | 1493.0 | 740.8 | 261.8 | 4979.4 |
+| check | 983.6 | 382.9 | 130.3 | 1428.4 |
+| signoff | 124.6 | 86.9 | 51.3 | 78.0 |
+| signoff-external | 14.8 | 9.2 | 5.3 | 10.0 |
+| pending | 0.7 | 0.4 | 0.4 | 0.3 |
+
+The runs at a6d3e5f and 9f16b4b passed (9f16b4b moves the kits' shared corner lookup and shipped-Liberty choice into one place, with no change in behaviour). Both kits' sample libraries were identical to the committed samples (signoff's rebuilt items), both sample configurations ended SIGNOFF OPEN with every failed item on signoff/pending, the sky130A faults were caught 6 of 6, and the pending gate passed for both configurations. Adding sg13g2_ebufn_2 at three corners took the 2-core run from 22.3 to 44.6 min. By the profiles above, sg13g2_einvn_2's three cell-corners take 30.0 CPU-min, about 15 min more on two cores, so both IHP cells would bring the run to about the hour; that is why the sample holds sg13g2_ebufn_2 alone (`mebus:budget:ci-sample-ihp`).
 
 ## Faults
 
