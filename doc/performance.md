@@ -76,7 +76,7 @@ Each run below is `.ci/run` on a clean clone, with an empty HOME and the environ
 | run | commit | cores | JOBS | wall time | CPU time (user + system) |
 |---|---|---|---|---|---|
 | `taskset -c 0,1`, beside a 6-core full build of the same commit on cores 2 to 7 | a6d3e5f | 2 | 2 | 44.6 min | 79.3 min |
-| `taskset -c 2-7`, alone after the 2-core run above ended | 9f16b4b | 6 | 6 | 18.5 min | 81.6 min |
+| `taskset -c 2-7`, its first 15 minutes beside the end of the 2-core run above | 9f16b4b | 6 | 6 | 18.5 min | 81.6 min |
 | `taskset -c 0,1`, beside the profiles above on cores 2 to 7 | 47f5ee9 | 2 | 2 | 22.3 min | 38.2 min |
 | all 8 cores, with a 2-minute pytest run on one of them | d4cd3c9 | 8 | 8 | 9.0 min | 43.0 min |
 | `taskset -c 0,1`, beside a 6-core run | 8436613 | 2 | 2 | 109.9 min | 205 min |
