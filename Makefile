@@ -58,15 +58,19 @@ cell_list = $(subst $(space),$(comma),$(strip $(call set_cells,$(1))))
 cell_dir = build/lib/$(1)/$(2)
 library = $(OUT)/lib/$(1)/$(2)/mebus_$(1)_$(2).lib
 external = $(OUT)/lib/$(1)/$(2)/mebus_$(1)_$(2).external.lib
+early = $(OUT)/lib/$(1)/$(2)/mebus_$(1)_$(2).early.lib
 cell_jsons = $(foreach cell,$(call set_cells,$(1)),$(call cell_dir,$(1),$(2))/$(cell).json)
 cell_libs = $(foreach cell,$(call set_cells,$(1)),$(call cell_dir,$(1),$(2))/$(cell).lib)
 cell_externals = $(foreach cell,$(call set_cells,$(1)),$(call cell_dir,$(1),$(2))/$(cell).external.lib)
-LIBRARIES := $(foreach kit,$(KITS),$(foreach corner,$(CORNERS),$(call library,$(kit),$(corner)) $(call external,$(kit),$(corner))))
+cell_earlies = $(foreach cell,$(call set_cells,$(1)),$(call cell_dir,$(1),$(2))/$(cell).early.lib)
+LIBRARIES := $(foreach kit,$(KITS),$(foreach corner,$(CORNERS),\
+	$(call library,$(kit),$(corner)) $(call external,$(kit),$(corner)) $(call early,$(kit),$(corner))))
 CELL_FILES := $(strip $(foreach kit,$(KITS),$(foreach corner,$(CORNERS),\
-	$(call cell_jsons,$(kit),$(corner)) $(call cell_libs,$(kit),$(corner)) $(call cell_externals,$(kit),$(corner)))))
+	$(call cell_jsons,$(kit),$(corner)) $(call cell_libs,$(kit),$(corner)) $(call cell_externals,$(kit),$(corner)) \
+	$(call cell_earlies,$(kit),$(corner)))))
 CHECK_TARGETS := $(foreach kit,$(KITS),$(foreach corner,$(CORNERS),check-$(kit)-$(corner)))
 
-.PHONY: all install lib check check-nets test pytest fresh-lib signoff signoff-external pending lock clean \
+.PHONY: all install lib check check-nets test pytest fresh-lib signoff signoff-external signoff-early pending lock clean \
 	$(addprefix check-,$(CORNERS)) $(CHECK_TARGETS)
 
 all: install
@@ -84,7 +88,7 @@ $(call cell_jsons,$(1),$(2)) &: $(CHAR_SOURCES)
 	$(MEBUS) char --kit $(1) --corner $(2) --cells $(call cell_list,$(1)) --jobs $(CHAR_JOBS)
 
 # Rows mebus:omitted:... of signoff/pending name arcs the files leave out.
-$(call cell_libs,$(1),$(2)) $(call cell_externals,$(1),$(2)) &: \
+$(call cell_libs,$(1),$(2)) $(call cell_externals,$(1),$(2)) $(call cell_earlies,$(1),$(2)) &: \
 		$(call cell_jsons,$(1),$(2)) $(LIBERTY_SOURCES) signoff/pending
 	$(MEBUS) liberty --kit $(1) --corner $(2) --cells $(call cell_list,$(1))
 
@@ -94,7 +98,10 @@ $(call library,$(1),$(2)): $(call cell_libs,$(1),$(2))
 $(call external,$(1),$(2)): $(call cell_externals,$(1),$(2))
 	$(PYTHON) -m mebus.liberty.merge $$@ $$^
 
-check-$(1)-$(2): $(call library,$(1),$(2)) $(call external,$(1),$(2))
+$(call early,$(1),$(2)): $(call cell_earlies,$(1),$(2))
+	$(PYTHON) -m mebus.liberty.merge $$@ $$^
+
+check-$(1)-$(2): $(call library,$(1),$(2)) $(call external,$(1),$(2)) $(call early,$(1),$(2))
 	$(MEBUS) check --kit $(1) --corner $(2) --library $(call library,$(1),$(2)) --results $(CHECKS) --jobs $(CHAR_JOBS)
 endef
 $(foreach kit,$(KITS),$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(kit),$(corner)))))
@@ -126,6 +133,7 @@ test:
 	@$(call timed,check)
 	@$(call timed,signoff)
 	@$(call timed,signoff-external)
+	@$(call timed,signoff-early)
 	@$(call timed,pending)
 	@echo "== signoff/pending"
 	@cat signoff/pending
@@ -169,6 +177,18 @@ signoff-external:
 		signoff run $$config -D rendering=external -D suffix=.external --only arcs 2>&1 | tee $$log \
 			|| { echo "signoff arcs on the external rendering of $$config exited non-zero"; exit 1; }; \
 		grep -qE '^(PASS|OPEN) +arcs' $$log || { echo "signoff arcs on the external rendering of $$config failed"; exit 1; }; \
+	done
+
+# The early rendering differs from the main one in its enable tables only. Signoff's arcs bench
+# times one history, the driven one, so only its reading and structure checks are asked for.
+signoff-early:
+	@mkdir -p $(OUT)
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); log=$(OUT)/signoff.$$name.early.log; \
+		echo "== signoff run $$config, early rendering, liberty"; \
+		signoff run $$config -D rendering=early -D suffix=.early --only liberty 2>&1 | tee $$log \
+			|| { echo "signoff liberty on the early rendering of $$config exited non-zero"; exit 1; }; \
+		grep -qE '^(PASS|OPEN) +liberty' $$log || { echo "signoff liberty on the early rendering of $$config failed"; exit 1; }; \
 	done
 
 # Rows of each kit's configuration of the set and our own, judged on the set's check results

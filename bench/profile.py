@@ -26,8 +26,10 @@ OTHER_TITLES = {
     "* mebus output capacitance by AC admittance:": "cpin_ac",
 }
 TRANSIENT_TITLE = re.compile(r"\* mebus (\S+) transients:")
-TRANSIENT_PHASE = re.compile(r"(grid|refine\d+|fill\d+|disable\d+|heldout|history)(?:-rerun\d+)?\.\d+")
-CHECK_PHASES = {"heldout", "history", "cpin_ac"}
+# A driven-history state deck is named after the phase that asked for it (state-refine2.0).
+TRANSIENT_PHASE = re.compile(r"(grid|refine\d+|fill\d+|disable\d+|heldout|history|history-early|check-state|state)"
+                             r"(?:-(?:grid|refine|fill|disable)\d*)?(?:-rerun\d+)?\.\d+")
+CHECK_PHASES = {"heldout", "history", "history-early", "check-state", "cpin_ac"}
 ANALYSES = {"tran", "op", "ac", "dc"}
 
 INSTANCE = re.compile(r"x\d", re.IGNORECASE)

@@ -3,4 +3,4 @@
 __version__ = "0.1.0"
 
 # Bump when any measurement code changes what a cached result means.
-MEASURE_VERSION = "m1"
+MEASURE_VERSION = "m2"

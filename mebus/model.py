@@ -31,6 +31,12 @@ class Timing:
     cell_fall: Table | None = None
     rise_transition: Table | None = None
     fall_transition: Table | None = None
+    # Enable arcs only: the early rendering's tables by the same names. The fields above are
+    # the late tables, which the main library carries.
+    early: dict[str, Table] | None = None
+
+
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 @dataclass
@@ -119,8 +125,13 @@ def cell_from_dict(data: dict) -> Cell:
         timing = []
         for arc in pin.get("timing", []):
             arc = dict(arc)
-            for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            for key in TIMING_TABLES:
                 arc[key] = _table(arc.get(key))
+            if arc.get("early") is not None:
+                unknown = set(arc["early"]) - set(TIMING_TABLES)
+                if unknown:
+                    raise ValueError(f"{data['name']}: early tables of unknown kind {sorted(unknown)}")
+                arc["early"] = {key: Table(**table) for key, table in arc["early"].items()}
             timing.append(Timing(**arc))
         power = []
         for group in pin.get("internal_power", []):

@@ -2,6 +2,8 @@
 
 import json
 
+import pytest
+
 from mebus.check import run
 from mebus.kits import get_kit
 
@@ -41,3 +43,42 @@ def test_library_without_corner_is_refused(capsys):
     from mebus import cli
     assert cli.main(["check", "--nets", "--library", "some.lib"]) == 2
     assert "--library needs --corner" in capsys.readouterr().err
+
+
+# Enable edges slower after an early release
+
+def release_item(cell: str, kind: str, slower: bool) -> dict:
+    return {"cell": cell, "kind": kind, "slower": slower}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_an_early_release_miss_must_be_listed(order):
+    from mebus.check.run import early_release_listing
+    items = [release_item("toy_ebufn", "en_rise", False), release_item("toy_ebufn", "en_fall", True)][::order]
+    assert early_release_listing(items, {("toy_ebufn", "en_fall")})["passed"] is True
+    unlisted = early_release_listing(items, set())
+    assert unlisted["passed"] is False and unlisted["unlisted"] == [("toy_ebufn", "en_fall")]
+    stale = early_release_listing(items, {("toy_ebufn", "en_fall"), ("toy_ebufn", "en_rise")})
+    assert stale["passed"] is False and stale["stale"] == [("toy_ebufn", "en_rise")]
+
+
+def test_no_early_release_run_fails():
+    from mebus.check.heldout import CheckError
+    from mebus.check.run import early_release_listing
+    with pytest.raises(CheckError, match="no early release"):
+        early_release_listing([], set())
+
+
+def test_early_release_rows_of_one_corner(tmp_path):
+    from mebus.check.pending import PendingError, early_release_rows
+    pending = tmp_path / "pending"
+    pending.write_text("mebus:early-release:sky130A/sleep/sky130_fd_sc_hd__einvp_2/en_fall  slower by 2 ps there\n"
+                       "mebus:early-release:sky130A/tt/sky130_fd_sc_hd__einvp_2/en_rise  slower by 2 ps there\n")
+    assert early_release_rows(pending, "sky130A", "sleep") == {("sky130_fd_sc_hd__einvp_2", "en_fall")}
+    assert early_release_rows(pending, "nokit", "sleep") == set()
+    pending.write_text("mebus:early-release:sky130A/sleep/sky130_fd_sc_hd__einvp_2/dis_high  slower by 2 ps there\n")
+    with pytest.raises(PendingError, match="en_rise or en_fall"):
+        early_release_rows(pending, "sky130A", "sleep")
+    pending.write_text("mebus:early-release:sky130A/night/sky130_fd_sc_hd__einvp_2/en_rise  slower by 2 ps there\n")
+    with pytest.raises(PendingError, match="not a corner"):
+        early_release_rows(pending, "sky130A", "sleep")

@@ -3,7 +3,7 @@ import pytest
 
 from mebus.char import measure
 from mebus.char.flow import CharError, Points, _probes, kit_grid, max_load, misses, probe_rows, snap, split, disable_misses
-from mebus.char.tran import DISABLE, DRIVEN
+from mebus.char.tran import DISABLE, DRIVEN, ENABLE
 from mebus.liberty.header import KitCell, KitPin, KitTable, KitTiming
 from mebus.model import Table, Timing
 
@@ -126,6 +126,8 @@ def grid_points() -> Points:
             for j, load in enumerate(LOADS):
                 points.driven[kind][(slew, load)] = {"delay": (DELAY[i][j] + offset) * PS,
                                                      "slew_out": (SLEW_OUT[i][j] + offset) * PS}
+                if kind in ENABLE:
+                    points.history[kind][(slew, load)] = dict(points.driven[kind][(slew, load)])
     for offset, kind in enumerate(DISABLE):
         for slew, value in zip(SLEWS, DISABLE_DELAY):
             points.disable[kind][slew] = {"delay": (value + offset) * PS}
@@ -143,6 +145,8 @@ def add_probe(points: Points, probe, changed=None, error: float = 0.0) -> None:
             if changed == (kind, key):
                 entry[key] += error
         points.driven[kind][(slew, load)] = entry
+        if kind in ENABLE:
+            points.history[kind][(slew, load)] = dict(entry)
     if axis == "s":
         for kind in DISABLE:
             ys = [points.disable[kind][s]["delay"] for s in SLEWS]
@@ -207,6 +211,54 @@ def test_disable_probe_miss_is_found(kind):
         assert points.disable[kind][30 * PS]["delay"] == pytest.approx((58 + offset + error) * PS)
         assert set(disable_misses(points, SLEWS, [SLEW_PROBE[0]])) == expected, error
         assert misses(points, SLEWS, LOADS, [SLEW_PROBE]) == ({}, {})
+
+
+# Two enable starts
+
+def two_starts(dc: tuple[float, float], driven: tuple[float, float]) -> Points:
+    points = Points()
+    points.driven["en_rise"][(SLEWS[0], LOADS[0])] = {"delay": dc[0] * PS, "slew_out": dc[1] * PS, "energy": 1.0}
+    points.history["en_rise"][(SLEWS[0], LOADS[0])] = {"delay": driven[0] * PS, "slew_out": driven[1] * PS,
+                                                       "energy": 2.0}
+    return points
+
+
+@pytest.mark.parametrize("dc, driven", [((397.0, 88.0), (357.6, 95.3)), ((357.6, 95.3), (397.0, 88.0))])
+def test_late_takes_the_larger_and_early_the_smaller_of_each(dc, driven):
+    # einvp_2 at sleep: the driven history is the faster in delay and the slower in slew;
+    # the same figures with the starts the other way round give the same tables
+    points = two_starts(dc, driven)
+    point = (SLEWS[0], LOADS[0])
+    assert points.value("en_rise", "delay", "late", *point) == pytest.approx(397.0 * PS)
+    assert points.value("en_rise", "slew_out", "late", *point) == pytest.approx(95.3 * PS)
+    assert points.value("en_rise", "delay", "early", *point) == pytest.approx(357.6 * PS)
+    assert points.value("en_rise", "slew_out", "early", *point) == pytest.approx(88.0 * PS)
+
+
+def test_energy_and_combinational_tables_keep_the_dc_start():
+    points = two_starts((397.0, 88.0), (357.6, 95.3))
+    assert points.value("en_rise", "energy", "dc", SLEWS[0], LOADS[0]) == 1.0
+    points.driven["comb_rise"][(SLEWS[0], LOADS[0])] = {"delay": 5 * PS}
+    for bound in ("late", "early"):
+        assert points.value("comb_rise", "delay", bound, SLEWS[0], LOADS[0]) == 5 * PS
+
+
+def test_an_enable_point_without_its_driven_start_fails():
+    points = two_starts((397.0, 88.0), (357.6, 95.3))
+    points.driven["en_rise"][(SLEWS[1], LOADS[0])] = {"delay": 1 * PS, "slew_out": 1 * PS}
+    with pytest.raises(KeyError):
+        points.value("en_rise", "delay", "late", SLEWS[1], LOADS[0])
+    with pytest.raises(CharError, match="late or early"):
+        points.value("en_rise", "delay", "middle", SLEWS[0], LOADS[0])
+
+
+def test_a_probe_that_misses_only_in_the_early_table_adds_a_point():
+    # both starts agree on the grid; at the probe the driven history is 3 ps faster, so
+    # only the early table (the smaller of the two) misses there
+    points = grid_points()
+    add_probe(points, LOAD_PROBE)
+    points.history["en_fall"][(LOAD_PROBE[0], LOAD_PROBE[1])]["delay"] -= 3 * PS
+    assert misses(points, SLEWS, LOADS, [LOAD_PROBE]) == ({}, {6 * FF: pytest.approx(3 / 1.425, rel=1e-3)})
 
 
 # Largest load

@@ -195,18 +195,125 @@ def test_cpin_non_positive_raises(charge, admittance):
         compare(charge, admittance)
 
 
-def history_item(delay_slower: bool, slew_slower: bool) -> dict:
-    return {"cell": "toy_ebufn", "kind": "en_fall", "slew": 50 * PS, "load": 1 * FF, "v_out_at_edge": 1.8,
-            "delay": {"table": 30 * PS, "dc": 30 * PS, "driven": 30 * PS, "slower": delay_slower},
-            "slew_out": {"table": 80 * PS, "dc": 80 * PS, "driven": 80 * PS, "slower": slew_slower}}
+# Enable points from two starts
+
+class TableArc:
+    """An enable arc of flat late or early tables (delay and slew), total index 1 to 20 fF."""
+
+    def __init__(self, delay_ps: float, slew_ps: float):
+        for name, value in (("cell_fall", delay_ps), ("fall_transition", slew_ps)):
+            setattr(self, name, type("T", (), {"index_1_si": [10 * PS, 100 * PS], "index_2_si": [1 * FF, 20 * FF],
+                                               "values_si": [[value * PS] * 2] * 2})())
 
 
-@pytest.mark.parametrize("delay_slower, slew_slower, passed", [(False, False, True), (True, False, False),
-                                                               (False, True, False)])
-def test_summarise_fails_on_a_slower_driven_history(delay_slower, slew_slower, passed):
-    summary = summarise("toykit", "tt", [point(100, 100)], [], [history_item(delay_slower, slew_slower)])
-    assert summary["passed"] is passed
-    assert len(summary["history_misses"]) == (0 if passed else 1)
+def starts(dc: tuple[float, float], driven: tuple[float, float]) -> dict:
+    return {"dc": {"delay": dc[0] * PS, "slew_out": dc[1] * PS},
+            "driven": {"delay": driven[0] * PS, "slew_out": driven[1] * PS}}
+
+
+def judged(late, early, dc, driven, points=None):
+    from mebus.check.heldout import judge_enable
+    points = [] if points is None else points
+    arcs = {"late": TableArc(*late), "early": TableArc(*early)}
+    item = judge_enable("toy_ebufn", arcs, "en_fall", 50 * PS, 4 * FF, starts(dc, driven), 1 * FF, 1 * FF,
+                        "rows", points)
+    return item, {(point.key, point.rendering): point for point in points}
+
+
+@pytest.mark.parametrize("dc, driven", [((397.0, 88.0), (357.6, 95.3)), ((357.6, 95.3), (397.0, 88.0))])
+def test_late_against_the_slower_start_and_early_against_the_faster(dc, driven):
+    # einvp_2 at sleep: one start is slower in delay, the other in slew; either way round the
+    # late table meets the larger of each and the early table the smaller
+    item, found = judged((397.0, 95.3), (357.6, 88.0), dc, driven)
+    assert found[("delay", "late")].simulated == pytest.approx(397.0 * PS)
+    assert found[("slew", "late")].simulated == pytest.approx(95.3 * PS)
+    assert found[("delay", "early")].simulated == pytest.approx(357.6 * PS)
+    assert found[("slew", "early")].simulated == pytest.approx(88.0 * PS)
+    assert all(point.ratio == pytest.approx(0.0, abs=1e-9) for point in found.values())
+    assert item["delay"]["late"] == pytest.approx(397.0 * PS) and item["slew_out"]["early"] == pytest.approx(88 * PS)
+
+
+@pytest.mark.parametrize("dc, driven", [((397.0, 88.0), (357.6, 95.3)), ((357.6, 95.3), (397.0, 88.0))])
+def test_an_early_table_that_follows_the_slower_start_fails(dc, driven):
+    # a late table written into the early rendering misses the faster start by 39.4 ps
+    _, found = judged((397.0, 95.3), (397.0, 95.3), dc, driven)
+    assert found[("delay", "early")].ratio == pytest.approx(39.4 / (0.05 * 357.6))
+    assert found[("delay", "late")].ratio == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("rendering, sign", [("late", 1), ("late", -1), ("early", 1), ("early", -1)])
+def test_enable_point_just_inside_and_outside_the_bound(rendering, sign):
+    # 5% of 60 ps is 3 ps, of 40 ps slew the 2 ps floor
+    for offset, inside in ((2.99, True), (3.01, False)):
+        late = (60 + sign * offset, 40) if rendering == "late" else (60, 40)
+        early = (50 + sign * offset * 50 / 60, 40) if rendering == "early" else (50, 40)
+        _, found = judged(late, early, (60, 40), (50, 39))
+        assert (found[("delay", rendering)].ratio <= 1) is inside, (offset, rendering)
+
+
+def test_an_enable_point_without_both_starts_fails():
+    from mebus.check.heldout import judge_enable
+    arcs = {"late": TableArc(60, 40), "early": TableArc(50, 40)}
+    for missing in ("dc", "driven"):
+        found = starts((60, 40), (50, 40))
+        del found[missing]
+        with pytest.raises(CheckError, match="lacks a start"):
+            judge_enable("toy_ebufn", arcs, "en_fall", 50 * PS, 4 * FF, found, 1 * FF, 1 * FF, "rows", [])
+
+
+def test_summarise_worst_per_rendering():
+    late = Point("toy_ebufn", "en_fall", "delay", 30 * PS, 4 * FF, 104 * PS, 100 * PS, "late")
+    early = Point("toy_ebufn", "en_fall", "slew", 30 * PS, 4 * FF, 97 * PS, 100 * PS, "early")
+    both = point(100.5, 100, "comb_rise")
+    for points in ([late, early, both], [both, early, late]):
+        summary = summarise("toykit", "tt", points, [])
+        assert summary["renderings"]["late"]["ratio"] == pytest.approx(0.8)
+        assert summary["renderings"]["early"]["ratio"] == pytest.approx(0.6)
+        assert summary["worst"]["rendering"] == "late"
+        assert "toy_ebufn/en_fall/delay/late" in summary["per_arc"]
+
+
+# A hold released before the ramp
+
+def released(delay_ps: float, slew_ps: float) -> dict:
+    return {"kind": "en_fall", "start": "driven", "slew": 4000 * PS, "load": 0.8 * FF,
+            "delay": delay_ps * PS, "slew_out": slew_ps * PS}
+
+
+@pytest.mark.parametrize("early, slower", [((1359.9, 362.0), False), ((1373.5, 362.0), False),
+                                           ((1373.8, 362.0), True), ((1300.0, 365.6), False),
+                                           ((1300.0, 365.7), True), ((1300.0, 300.0), False)])
+def test_early_release_slower_by_more_than_one_percent_or_half_a_picosecond(early, slower):
+    # at the ramp: 1360 ps and 362 ps; 1% is 13.6 ps and 3.62 ps
+    from mebus.check.heldout import compare_release
+    at_ramp = {("en_fall", 4000 * PS, 0.8 * FF): {"delay": 1360 * PS, "slew_out": 362 * PS}}
+    item = compare_release("toy_ebufn", [released(*early)], at_ramp)[0]
+    assert item["slower"] is slower
+
+
+def test_early_release_floor_of_half_a_picosecond():
+    from mebus.check.heldout import compare_release
+    at_ramp = {("en_fall", 4000 * PS, 0.8 * FF): {"delay": 20 * PS, "slew_out": 30 * PS}}
+    assert compare_release("toy_ebufn", [released(20.49, 30)], at_ramp)[0]["slower"] is False
+    assert compare_release("toy_ebufn", [released(20.51, 30)], at_ramp)[0]["slower"] is True
+
+
+def test_early_release_without_its_reference_fails():
+    from mebus.check.heldout import compare_release
+    with pytest.raises(CheckError, match="no release at the ramp"):
+        compare_release("toy_ebufn", [released(20, 30)], {})
+
+
+def test_an_early_release_miss_is_listed_and_decides_nothing():
+    item = {"cell": "toy_ebufn", "kind": "en_fall", "slower": True}
+    summary = summarise("toykit", "tt", [point(100, 100)], [], [], None, [item])
+    assert summary["passed"] is True and summary["early_release_misses"] == [item]
+
+
+def enable_item(cell: str = "toy_ebufn", kind: str = "en_fall") -> dict:
+    figures = {"dc": 30 * PS, "driven": 28 * PS, "late": 30 * PS, "early": 28 * PS}
+    return {"cell": cell, "kind": kind, "slew": 50 * PS, "load": 1 * FF, "source": "prefix",
+            "delay": dict(figures), "slew_out": dict(figures)}
 
 
 # Arcs left out of the library
@@ -216,14 +323,36 @@ def test_summarise_reports_left_out_arcs_without_judging_them(reverse):
     good = point(100.5, 100, "comb_rise")
     far = point(130, 100, "en_fall")
     points = [far, good] if reverse else [good, far]
-    summary = summarise("toykit", "tt", points, [], [history_item(False, True)], {("toy_ebufn", "en_fall")})
+    summary = summarise("toykit", "tt", points, [], [enable_item()], {("toy_ebufn", "en_fall")})
     assert summary["passed"] is True
     assert summary["points"] == 1
     left = summary["left_out"]["toy_ebufn/en_fall"]
     assert left["points"] == 1 and left["worst"]["ratio"] == pytest.approx(30 / 5)
-    assert len(left["history"]) == 1 and summary["history_misses"] == []
+    assert len(left["enable"]) == 1 and summary["enable"] == []
     # the same points judged: the far one fails
     assert summarise("toykit", "tt", points, [], [])["passed"] is False
+
+
+# Both renderings share every other table
+
+def pin_with(tables: dict):
+    from types import SimpleNamespace
+    arcs = []
+    for timing_type, value in tables.items():
+        table = SimpleNamespace(index_1_si=[1.0, 2.0], index_2_si=[1.0, 2.0], values_si=[[value, value]] * 2)
+        arcs.append(SimpleNamespace(timing_type=timing_type, when=None, cell_rise=table, cell_fall=None,
+                                    rise_transition=None, fall_transition=None))
+    return SimpleNamespace(timing=arcs)
+
+
+def test_renderings_may_differ_in_enable_tables_only():
+    from mebus.check.heldout import same_tables
+    late = pin_with({"combinational": 1.0, "three_state_enable": 2.0})
+    same_tables(late, pin_with({"combinational": 1.0, "three_state_enable": 1.5}), "toy_ebufn")
+    with pytest.raises(CheckError, match="not an enable table"):
+        same_tables(late, pin_with({"combinational": 1.1, "three_state_enable": 2.0}), "toy_ebufn")
+    with pytest.raises(CheckError, match="not an enable table"):
+        same_tables(late, pin_with({"three_state_enable": 2.0}), "toy_ebufn")
 
 
 def test_left_out_arc_the_library_still_carries_fails(tmp_path):
@@ -253,6 +382,27 @@ def test_left_out_arc_reads_the_json_with_a_total_index(tmp_path):
                        Logic("TE_B", 0, "A", False))
     assert arc.cell_fall.index_2_si == pytest.approx([5 * FF, 13 * FF])
     assert arc.cell_rise is None
+
+
+def test_left_out_arc_reads_the_early_tables_of_the_json(tmp_path):
+    from types import SimpleNamespace
+
+    from mebus.check.heldout import left_out_arc
+    from mebus.model import Cell, Pin, Table, Timing, save_cell
+    late = Table([10 * PS, 100 * PS], [1 * FF, 9 * FF], [[20 * PS, 40 * PS], [30 * PS, 50 * PS]])
+    early = Table([10 * PS, 100 * PS], [1 * FF, 9 * FF], [[18 * PS, 38 * PS], [28 * PS, 48 * PS]])
+    arc = Timing("TE_B", "three_state_enable", "negative_unate", when="!A", cell_fall=late, fall_transition=late,
+                 early={"cell_fall": early, "fall_transition": early})
+    z = Pin("Z", "output", 3 * FF, 2 * FF, 4 * FF, timing=[arc])
+    save_cell(Cell("toy_ebufn", 1.0, [], [z], []), tmp_path / "cell.json")
+    logic = Logic("TE_B", 0, "A", False)
+    found = left_out_arc(SimpleNamespace(name="Z", timing=[]), tmp_path / "cell.json", "en_fall", logic, "early")
+    assert found.cell_fall.values_si[0][0] == pytest.approx(18 * PS)
+    assert found.cell_fall.index_2_si == pytest.approx([5 * FF, 13 * FF])
+    arc.early = {"cell_fall": early}
+    save_cell(Cell("toy_ebufn", 1.0, [], [z], []), tmp_path / "cell.json")
+    with pytest.raises(CheckError, match="no early fall_transition"):
+        left_out_arc(SimpleNamespace(name="Z", timing=[]), tmp_path / "cell.json", "en_fall", logic, "early")
 
 
 # Disable resistors of a left-out arc

@@ -1,11 +1,13 @@
 """Enable edges from a driven history on a toy stack whose inner nodes hold charge."""
 
+import functools
+
 import numpy as np
 import pytest
 
-from mebus.char import tran
-from mebus.char.tran import history_deck
-from mebus.check.heldout import CheckError, Point, compare_history
+from mebus.char import measure, tran
+from mebus.char.tran import Row, history_deck, pack, state_deck, state_key, tran_deck
+from mebus.spice.raw import read_raw
 from mebus.spice.runner import run_one
 from toykit import CORNER, VDD, ToyKit, toy_setup
 
@@ -37,6 +39,20 @@ cp Z VGND {c_pin:g}
 """
 
 
+def edge_figures(instances, vdd, run_dir):
+    """Delay and output voltage at the edge only: with the short hold the output floats past
+    the slew threshold before the edge, so it has no slew of its own."""
+    plot = read_raw(run_dir / "deck.raw")[0]
+    t = plot["time"]
+    found = []
+    for inst in instances:
+        t_in = measure.crossing(t, plot[inst["v_in"]], vdd / 2, inst["in_dir"], after=inst["t_edge"])
+        t_out = measure.crossing(t, plot[inst["v_out"]], vdd / 2, inst["out_dir"], after=inst["t_edge"])
+        found.append({"kind": inst["kind"], "start": inst["start"], "delay": t_out - t_in,
+                      "v_out_at_edge": float(np.interp(inst["t_edge"], t, plot[inst["v_out"]]))})
+    return {"history": found}
+
+
 @pytest.fixture(scope="module")
 def history(tmp_path_factory):
     root = tmp_path_factory.mktemp("share")
@@ -47,12 +63,25 @@ def history(tmp_path_factory):
     found = {}
     for hold in ("default", "short"):
         # the short hold lets go before the data pin moves, so the output floats then
-        until = None if hold == "default" else tran.HISTORY_DATA - tran.HISTORY_RAMP
-        deck, measure = history_deck(kit, CORNER, setup, [("en_rise", SLEW, LOAD), ("en_fall", SLEW, LOAD)],
-                                     f"share-{hold}", hold_until=until)
-        for entry in run_one(deck, measure, root=root)["history"]:
+        ahead = 0.0 if hold == "default" else tran.HISTORY_EDGE - (tran.HISTORY_DATA - tran.HISTORY_RAMP)
+        deck, measurement = history_deck(kit, CORNER, setup, [("en_rise", SLEW, LOAD), ("en_fall", SLEW, LOAD)],
+                                         f"share-{hold}", release_ahead=ahead)
+        if hold == "short":
+            measurement = functools.partial(edge_figures, measurement.args[0], VDD)
+        for entry in run_one(deck, measurement, root=root)["history"]:
             found[(hold, entry["kind"], entry["start"])] = entry
     return found
+
+
+def test_an_output_past_the_slew_threshold_at_the_edge_fails(tmp_path):
+    netlist = tmp_path / "toy_share.spice"
+    netlist.write_text(TOY.format(c_pin=C_PIN, c_inner=C_INNER, vt=VDD / 2, r_up=R_UP / 2, r_down=R_DOWN / 2))
+    setup, _, _ = toy_setup("toy_share", netlist, tmp_path)
+    ahead = tran.HISTORY_EDGE - (tran.HISTORY_DATA - tran.HISTORY_RAMP)
+    deck, measurement = history_deck(ToyKit(), CORNER, setup, [("en_rise", SLEW, LOAD)], "share-past",
+                                     release_ahead=ahead)
+    with pytest.raises(Exception, match="past the slew threshold"):
+        run_one(deck, measurement, root=tmp_path)
 
 
 @pytest.mark.parametrize("kind", ["en_rise", "en_fall"])
@@ -105,49 +134,51 @@ def test_driven_history_is_the_faster_start(history, kind, resistance):
     assert driven == pytest.approx(two_node_delay(resistance, shared), rel=0.03)
 
 
-# Comparison with the table
+# The history's state as the start of a table row
+
+@pytest.fixture(scope="module")
+def from_state(tmp_path_factory, history):
+    """The same enable points run from the history's node voltages, in a table deck."""
+    root = tmp_path_factory.mktemp("state")
+    netlist = root / "toy_share.spice"
+    netlist.write_text(TOY.format(c_pin=C_PIN, c_inner=C_INNER, vt=VDD / 2, r_up=R_UP / 2, r_down=R_DOWN / 2))
+    setup, _, _ = toy_setup("toy_share", netlist, root)
+    kit = ToyKit()
+    deck, measure = state_deck(kit, CORNER, setup, [("en_rise", LOAD), ("en_fall", LOAD)], "share-state")
+    states = {state_key(item["kind"], item["load"]): item for item in run_one(deck, measure, root=root)["states"]}
+    found = {}
+    for group in pack([Row(SLEW, [LOAD], disable=False)], 4):
+        deck, measure = tran_deck(kit, CORNER, setup, group, "share-rows", states=states, steps=2000)
+        for row in run_one(deck, measure, root=root)["rows"]:
+            for entry in row["results"]:
+                found[(entry["kind"], entry["start"])] = entry
+    return states, found
 
 
-class Arc:
-    def __init__(self, delay_ps, slew_ps):
-        self.cell_fall = type("T", (), {"index_1_si": [10 * PS, 100 * PS], "index_2_si": [1 * FF, 20 * FF],
-                                        "values_si": [[delay_ps * PS] * 2] * 2})()
-        self.fall_transition = type("T", (), {"index_1_si": [10 * PS, 100 * PS], "index_2_si": [1 * FF, 20 * FF],
-                                              "values_si": [[slew_ps * PS] * 2] * 2})()
+@pytest.mark.parametrize("kind", ["en_rise", "en_fall"])
+def test_state_holds_the_inner_nodes_and_the_output(from_state, kind):
+    states, _ = from_state
+    state = states[state_key(kind, LOAD)]
+    # the enable switch is open and the data switch next to Z has discharged the inner node
+    # into the held output, so both sit at the old level
+    old = 0.0 if kind == "en_rise" else VDD
+    assert state["output"] == pytest.approx(old, abs=0.01)
+    assert set(state["nodes"]) >= {"pu", "pd"}
+    inner = "pu" if kind == "en_rise" else "pd"
+    assert state["nodes"][inner] == pytest.approx(old, abs=0.01)
 
 
-def entries(dc_ps, driven_ps, driven_slew_ps=40.0):
-    common = {"kind": "en_fall", "slew": 50 * PS, "load": 5 * FF, "slew_out": 40 * PS, "v_out_at_edge": 1.7}
-    return [dict(common, start="dc", delay=dc_ps * PS),
-            dict(common, start="driven", delay=driven_ps * PS, slew_out=driven_slew_ps * PS)]
+@pytest.mark.parametrize("kind", ["en_rise", "en_fall"])
+def test_row_from_the_state_gives_the_prefix_figures(history, from_state, kind):
+    _, found = from_state
+    prefix = history[("default", kind, "driven")]
+    row = found[(kind, "driven")]
+    assert row["delay"] == pytest.approx(prefix["delay"], abs=0.5 * PS)
+    assert row["slew_out"] == pytest.approx(prefix["slew_out"], abs=0.5 * PS)
+    assert found[(kind, "dc")]["delay"] == pytest.approx(history[("default", kind, "dc")]["delay"], abs=0.5 * PS)
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_history_slower_than_the_table_beyond_the_bound(order):
-    # 5% of 60 ps is 3 ps: 62.9 ps against a 60 ps table passes, 63.2 ps fails
-    arcs = {"en_fall": Arc(60, 40)}
-    points: list[Point] = []
-    inside = compare_history("toy", arcs, 1 * FF, 1 * FF, entries(60, 62.9)[::order], points)
-    assert inside[0]["delay"]["slower"] is False
-    outside = compare_history("toy", arcs, 1 * FF, 1 * FF, entries(60, 63.2)[::order], points)
-    assert outside[0]["delay"]["slower"] is True
-    # a faster driven history is expected and never a miss
-    faster = compare_history("toy", arcs, 1 * FF, 1 * FF, entries(60, 30)[::order], points)
-    assert faster[0]["delay"]["slower"] is False
-    # the DC start joins the held-back points
-    assert len(points) == 6 and {point.key for point in points} == {"delay", "slew"}
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_history_slew_slower_than_the_table_beyond_the_bound(order):
-    # a 40 ps slew table: 2 ps is the bound up to 40 ps, 5% above
-    arcs = {"en_fall": Arc(60, 40)}
-    inside = compare_history("toy", arcs, 1 * FF, 1 * FF, entries(60, 50, 41.9)[::order], [])
-    assert inside[0]["slew_out"]["slower"] is False
-    outside = compare_history("toy", arcs, 1 * FF, 1 * FF, entries(60, 50, 42.2)[::order], [])
-    assert outside[0]["slew_out"]["slower"] is True and outside[0]["delay"]["slower"] is False
-
-
-def test_history_without_its_dc_start_fails():
-    with pytest.raises(CheckError, match="lacks a start"):
-        compare_history("toy", {"en_fall": Arc(60, 40)}, 1 * FF, 1 * FF, entries(60, 60)[1:], [])
+def test_a_state_run_that_saved_no_inner_node_fails(tmp_path):
+    from mebus.char.tran import measure_state
+    with pytest.raises(Exception):
+        measure_state([{"kind": "en_rise", "load": LOAD, "index": 0, "v_out": "v(n0_z)"}], tmp_path)

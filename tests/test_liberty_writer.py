@@ -12,8 +12,8 @@ from liberty.parser import parse_liberty
 
 from mebus.liberty.header import Header, LibertyError, Unit, read_header
 from mebus.liberty.merge import merge_libraries
-from mebus.liberty.writer import render_cell, render_library
-from mebus.model import Cell, Corner, DisableLoad, InternalPower, Leakage, Pin, Table, Timing
+from mebus.liberty.writer import render_cell, render_library, write_cells
+from mebus.model import Cell, Corner, DisableLoad, InternalPower, Leakage, Pin, Table, Timing, save_cell
 
 REPO = Path(__file__).resolve().parents[1]
 KIT_LIBERTY = {
@@ -81,9 +81,11 @@ def ebufn(name: str = "mebus_ebufn", slew=SLEW, load=LOAD) -> Cell:
             timing=[
                 combinational,
                 Timing("TE_B", "three_state_enable", "negative_unate", when="A",
-                       cell_rise=delay(60), rise_transition=delay(52)),
+                       cell_rise=delay(60), rise_transition=delay(52),
+                       early={"cell_rise": delay(48), "rise_transition": delay(41)}),
                 Timing("TE_B", "three_state_enable", "negative_unate", when="!A",
-                       cell_fall=delay(70), fall_transition=delay(22)),
+                       cell_fall=delay(70), fall_transition=delay(22),
+                       early={"cell_fall": delay(57), "fall_transition": delay(18)}),
                 Timing("TE_B", "three_state_disable", "positive_unate", when="A", cell_fall=disable_fall),
                 Timing("TE_B", "three_state_disable", "positive_unate", when="!A", cell_rise=disable_rise),
             ],
@@ -154,12 +156,12 @@ def run_yosys(path: Path, cells: int) -> None:
     assert f"Imported {cells} cell types from liberty file." in log, log
 
 
-@pytest.mark.parametrize("rendering", ["total", "external"])
+@pytest.mark.parametrize("rendering, bound", [("total", "late"), ("external", "late"), ("total", "early")])
 @pytest.mark.parametrize("kit", ["hand-built", "sky130A", "ihp-sg13g2"])
-def test_sta_and_yosys_read_library(tmp_path, rendering, kit):
+def test_sta_and_yosys_read_library(tmp_path, rendering, bound, kit):
     units = header() if kit == "hand-built" else kit_header(kit)
-    path = tmp_path / f"{rendering}.lib"
-    path.write_text(render_library([ebufn()], units, SLEEP, "mebus_test", rendering))
+    path = tmp_path / f"{rendering}.{bound}.lib"
+    path.write_text(render_library([ebufn()], units, SLEEP, "mebus_test", rendering, bound))
     run_sta(path, "mebus_test", ["mebus_ebufn"], tmp_path)
     run_yosys(path, 1)
 
@@ -248,7 +250,7 @@ def test_disable_definition_recorded():
         ("mebus_disable_resistance_ratio", "library", "float"),
         ("mebus_disable_criterion", "library", "float"),
         ("mebus_disable_pull_resistance", "timing", "float"),
-    }
+    } | ENABLE_DEFINES
     assert library["mebus_disable_resistance_ratio"] == 10
     assert library["mebus_disable_criterion"] == 0.1
     assert "of 10 times the cell's own on-resistance" in text
@@ -293,6 +295,177 @@ def test_cells_with_different_disable_loads_raise():
     other.disable = replace(other.disable, criterion=0.2)
     with pytest.raises(ValueError, match="disagree"):
         render_library([ebufn(), other], header(), SLEEP, "mebus_test")
+
+
+# Late and early renderings
+
+ENABLE_DEFINES = {(name, group, "string") for name in ("mebus_rendering", "mebus_enable_start", "mebus_enable_release")
+                  for group in ("library", "timing")}
+BOUND_VALUES = {"late": {"mebus_rendering": "late", "mebus_enable_start": "larger", "mebus_enable_release": "ramp_start"},
+                "early": {"mebus_rendering": "early", "mebus_enable_start": "smaller",
+                          "mebus_enable_release": "ramp_start"}}
+
+
+def enable_arcs(cell: Cell) -> list[Timing]:
+    return [arc for arc in cell.pin("Z").timing if arc.timing_type == "three_state_enable"]
+
+
+def test_early_rendering_swaps_exactly_the_enable_tables():
+    late = render_library([ebufn()], header(), SLEEP, "mebus_test", "total", "late")
+    early = render_library([ebufn()], header(), SLEEP, "mebus_test", "total", "early")
+
+    # The late rendering of a cell that carries the early tables as its late ones, relabelled,
+    # must be the early rendering line for line.
+    moved = ebufn()
+    for arc in enable_arcs(moved):
+        for name, table in arc.early.items():
+            setattr(arc, name, table)
+    expected = render_library([moved], header(), SLEEP, "mebus_test", "total", "late")
+    for old, new in (('"late"', '"early"'), ('"larger"', '"smaller"'), ("/* late: larger", "/* early: smaller"),
+                     ("This is the late rendering", "This is the early rendering"),
+                     ("take the larger delay and the larger", "take the smaller delay and the smaller")):
+        assert old in expected
+        expected = expected.replace(old, new)
+    assert early == expected
+
+    late_arcs, early_arcs = z_timing(late), z_timing(early)
+    assert late_arcs.keys() == early_arcs.keys()
+    for key, arc in late_arcs.items():
+        if key[0] == "three_state_enable":
+            source = next(item for item in enable_arcs(ebufn()) if item.when == key[1])
+            for name, table in source.early.items():
+                assert floats(early_arcs[key].get_group(name), "values") == pytest.approx(
+                    [value * 1e9 for row in table.values for value in row])
+                assert floats(arc.get_group(name), "values") != floats(early_arcs[key].get_group(name), "values")
+        else:
+            assert str(arc) == str(early_arcs[key])
+    for name in ("A", "TE_B"):
+        assert str(parsed_cell(late).get_group("pin", name)) == str(parsed_cell(early).get_group("pin", name))
+
+
+@pytest.mark.parametrize("rendering, bound", [("total", "late"), ("external", "late"), ("total", "early")])
+def test_bound_attributes_in_header_and_enable_groups(rendering, bound):
+    text = render_library([ebufn()], header(), SLEEP, "mebus_test", rendering, bound)
+    library = parse_liberty(text)
+    assert ENABLE_DEFINES <= {(d.attribute_name, d.group_name, d.attribute_type) for d in library.defines}
+    for name, value in BOUND_VALUES[bound].items():
+        assert library[name].value == value
+    pick = "larger" if bound == "late" else "smaller"
+    assert f"This is the {bound} rendering. Its enable tables take the {pick} delay" in text
+    assert "read_liberty -max" in text and "read_liberty -min" in text
+    assert "The hold is released when" in text and "break-before-make" in text
+    assert ("indexed by total net capacitance" in text) == (rendering == "total")
+
+    for (kind, when), arc in z_timing(text).items():
+        if kind == "three_state_enable":
+            assert {name: arc[name].value for name in BOUND_VALUES[bound]} == BOUND_VALUES[bound]
+        else:
+            assert all(arc[name] is None for name in BOUND_VALUES[bound]), (kind, when)
+    assert text.count(f"/* {bound}: {pick} delay and slew of the DC start and the driven history, "
+                      f"hold released at the ramp start */") == 2
+
+
+@pytest.mark.parametrize("change", ["one table", "no early tables", "extra table"])
+def test_enable_arc_without_its_early_tables_fails(change):
+    cell = ebufn()
+    arc = enable_arcs(cell)[0]
+    if change == "one table":
+        del arc.early["rise_transition"]
+    elif change == "no early tables":
+        arc.early = None
+    else:
+        arc.early["cell_fall"] = table(1)
+    render_cell(cell, header(), "total", "late")
+    with pytest.raises(ValueError, match="mebus_ebufn pin Z arc from TE_B .three_state_enable, when A."):
+        render_cell(cell, header(), "total", "early")
+
+
+def test_early_tables_on_another_arc_fail():
+    cell = ebufn()
+    cell.pin("Z").timing[0].early = {"cell_rise": table(1)}
+    with pytest.raises(ValueError, match="only a three_state_enable arc carries early tables"):
+        render_cell(cell, header())
+
+
+def test_unknown_bound_raises():
+    with pytest.raises(ValueError, match="bound"):
+        render_cell(ebufn(), header(), "total", "nokit")
+
+
+class FileKit:
+    """A kit whose corner and shipped Liberty are files written here."""
+
+    name = "toykit"
+
+    def __init__(self, liberty: Path):
+        self.liberty = liberty
+
+    def corner(self, name):
+        return replace(SLEEP, kit=self.name, name=name)
+
+    def nearest_liberty(self, corner):
+        return self.liberty
+
+
+def test_write_cells_writes_three_files(tmp_path):
+    kit_liberty = tmp_path / "kit.lib"
+    kit_liberty.write_text(render_library([ebufn("kit_cell")], header(), SLEEP, "kit"))
+    out = tmp_path / "lib"
+    for name in ("mebus_ebufn", "mebus_einvp"):
+        save_cell(ebufn(name), out / f"{name}.json")
+    written = write_cells(FileKit(kit_liberty), "sleep", ["mebus_ebufn", "mebus_einvp"], out)
+    assert sorted(path.name for path in written) == sorted(
+        f"{name}{suffix}" for name in ("mebus_ebufn", "mebus_einvp") for suffix in (".lib", ".external.lib", ".early.lib"))
+    for suffix, library_name, bound in ((".lib", "mebus_toykit_sleep", "late"),
+                                        (".external.lib", "mebus_toykit_sleep", "late"),
+                                        (".early.lib", "mebus_toykit_sleep.early", "early")):
+        library = parse_liberty((out / f"mebus_ebufn{suffix}").read_text())
+        assert library.args == [library_name]
+        assert library["mebus_rendering"].value == bound
+
+
+def test_write_cells_writes_nothing_when_an_early_table_is_missing(tmp_path):
+    kit_liberty = tmp_path / "kit.lib"
+    kit_liberty.write_text(render_library([ebufn("kit_cell")], header(), SLEEP, "kit"))
+    out = tmp_path / "lib"
+    save_cell(ebufn("mebus_ebufn"), out / "mebus_ebufn.json")
+    broken = ebufn("mebus_einvp")
+    enable_arcs(broken)[1].early.pop("cell_fall")
+    save_cell(broken, out / "mebus_einvp.json")
+    with pytest.raises(ValueError, match="mebus_einvp pin Z arc from TE_B"):
+        write_cells(FileKit(kit_liberty), "sleep", ["mebus_ebufn", "mebus_einvp"], out)
+    assert sorted(path.name for path in out.iterdir()) == ["mebus_ebufn.json", "mebus_einvp.json"]
+
+
+def test_merged_pair_reads_in_sta_without_warning(tmp_path):
+    paths = {"late": [], "early": []}
+    for name in ("mebus_ebufn", "mebus_einvp"):
+        for bound, suffix in (("late", ".lib"), ("early", ".early.lib")):
+            path = tmp_path / f"{name}{suffix}"
+            path.write_text(render_library([ebufn(name)], header(), SLEEP, "mebus_test", "total", bound))
+            paths[bound].append(path)
+    merged = {}
+    for bound, suffix in (("late", ".lib"), ("early", ".early.lib")):
+        merged[bound] = tmp_path / f"mebus_sky130A_sleep{suffix}"
+        result = subprocess.run([sys.executable, "-m", "mebus.liberty.merge", str(merged[bound]),
+                                 *map(str, paths[bound])], cwd=REPO, capture_output=True, text=True, timeout=60)
+        assert result.returncode == 0, result.stderr
+    assert parse_liberty(merged["early"].read_text()).args == ["mebus_sky130A_sleep.early"]
+
+    sta = shutil.which("sta")
+    if sta is None:
+        pytest.fail("sta is not on PATH")
+    script = tmp_path / "pair.tcl"
+    script.write_text(f"read_liberty -max {{{merged['late']}}}\n"
+                      f"read_liberty -min {{{merged['early']}}}\n"
+                      'if {[llength [get_libs *]] != 2} { error "not two libraries" }\n'
+                      'puts "pair read complete"\n')
+    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                            timeout=120)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    assert "pair read complete" in log, log
+    assert not re.search(r"^\s*(Warning|Error)", log, re.M), log
 
 
 # Garbled input
@@ -357,7 +530,7 @@ def test_merge_two_cells(tmp_path):
     assert library.args == ["mebus_sky130A_sleep"]
     assert [cell.args[0] for cell in library.get_groups("cell")] == ["mebus_ebufn", "mebus_einvp"]
     assert {group.args[0] for group in library.get_groups("lu_table_template")} == {"mebus_delay_3x3", "mebus_delay_2x4"}
-    assert len(library.defines) == 3
+    assert len(library.defines) == 9
     run_sta(out, "mebus_sky130A_sleep", ["mebus_ebufn", "mebus_einvp"], tmp_path)
     run_yosys(out, 2)
 

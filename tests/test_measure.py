@@ -9,9 +9,9 @@ from mebus.char.measure import (
     charge,
     crossing,
     delay,
-    departure,
     inverse_load,
     ramp_pwl,
+    release,
     settled,
     slew,
     worst,
@@ -180,55 +180,81 @@ def test_slew_garbled(t, v):
         slew(t, v, 1.0, "rise")
 
 
-# departure
+def test_slew_after_skips_an_earlier_bump():
+    # a bump past 20% at 0.5 ns, then the edge from 1 ns to 2 ns
+    t = np.linspace(0.0, 3 * NS, 3001)
+    v = sampled([(0.4 * NS, 0.0), (0.5 * NS, 0.3 * VDD), (0.6 * NS, 0.0), (1 * NS, 0.0), (2 * NS, VDD)], t)
+    assert slew(t, v, VDD, "rise", after=0.9 * NS) == pytest.approx(0.6 * NS, rel=1e-6)
+    assert slew(t, v, VDD, "rise") > 1.0 * NS
+    with pytest.raises(MeasureError):
+        slew(t, v, VDD, "rise", after=2.5 * NS)
 
-def test_departure_down_and_up():
+
+# disable release
+
+def test_release_down_and_up():
     t = np.linspace(0.0, 2 * NS, 201)
     falling = sampled([(1 * NS, VDD), (2 * NS, 0.0)], t)
     # 10% of VDD is reached a tenth of the way down
-    assert departure(t, falling, VDD, 0.1 * VDD, 0.5 * NS) == pytest.approx(1.1 * NS, rel=1e-9)
+    assert release(t, falling, VDD, 0.1 * VDD, "fall") == pytest.approx(1.1 * NS, rel=1e-9)
 
     rising = sampled([(1 * NS, 0.0), (2 * NS, VDD)], t)
-    assert departure(t, rising, 0.0, 0.1 * VDD, 0.0) == pytest.approx(1.1 * NS, rel=1e-9)
+    assert release(t, rising, 0.0, 0.1 * VDD, "rise") == pytest.approx(1.1 * NS, rel=1e-9)
 
 
-def test_departure_interpolates():
-    t = [0.0, 1.0, 2.0]
-    assert departure(t, [1.0, 1.0, 0.0], 1.0, 0.25, 0.0) == pytest.approx(1.25)
+def test_release_interpolates():
+    assert release([0.0, 1.0, 2.0], [1.0, 1.0, 0.0], 1.0, 0.25, "fall") == pytest.approx(1.25)
 
 
-def test_departure_one_millivolt_short():
+def test_release_ignores_a_bump_the_wrong_way():
+    # sg13g2_ebufn_2 at sleep: a fast TE_B edge first lifts the held 0.862 V to 0.97 V, more
+    # than 10% of VDD, before the pull-down resistor takes the output down
+    t = np.linspace(0.0, 2 * NS, 2001)
+    v = sampled([(0.1 * NS, 0.862), (0.12 * NS, 0.97), (0.2 * NS, 0.862), (1.2 * NS, 0.0)], t)
+    expected = 0.2 * NS + (0.09 / 0.862) * 1.0 * NS
+    assert release(t, v, 0.862, 0.09, "fall") == pytest.approx(expected, rel=1e-6)
+
+
+def test_release_takes_the_last_crossing():
+    # a bump the right way crosses the level and comes back before the output goes
+    t = np.linspace(0.0, 3 * NS, 3001)
+    v = sampled([(0.1 * NS, VDD), (0.2 * NS, 0.8 * VDD), (0.3 * NS, VDD), (1.0 * NS, VDD), (2.0 * NS, 0.0)], t)
+    assert release(t, v, VDD, 0.1 * VDD, "fall") == pytest.approx(1.1 * NS, rel=1e-6)
+    low = sampled([(0.1 * NS, 0.0), (0.2 * NS, 0.2 * VDD), (0.3 * NS, 0.0), (1.0 * NS, 0.0), (2.0 * NS, VDD)], t)
+    assert release(t, low, 0.0, 0.1 * VDD, "rise") == pytest.approx(1.1 * NS, rel=1e-6)
+
+
+def test_release_inside_the_band_fails():
     t = np.linspace(0.0, 2 * NS, 201)
-    v = sampled([(1 * NS, VDD), (2 * NS, 0.9 * VDD + 1e-3)], t)
-    with pytest.raises(MeasureError):
-        departure(t, v, VDD, 0.1 * VDD, 0.0)
+    inside = sampled([(1 * NS, VDD), (2 * NS, 0.9 * VDD + 1e-3)], t)
+    with pytest.raises(MeasureError, match="short of"):
+        release(t, inside, VDD, 0.1 * VDD, "fall")
+    # past the level once, but back inside it at the end
+    back = sampled([(0.5 * NS, VDD), (1 * NS, 0.5 * VDD), (2 * NS, 0.95 * VDD)], t)
+    with pytest.raises(MeasureError, match="short of"):
+        release(t, back, VDD, 0.1 * VDD, "fall")
+    # just past the level at the end is a release
+    edge = sampled([(1 * NS, VDD), (2 * NS, 0.9 * VDD - 1e-3)], t)
+    assert release(t, edge, VDD, 0.1 * VDD, "fall") > 1 * NS
 
 
-def test_departure_already_gone():
-    t = np.linspace(0.0, 2 * NS, 201)
-    v = sampled([(1 * NS, VDD), (2 * NS, 0.0)], t)
-    assert departure(t, v, VDD, 0.1 * VDD, 1.1 * NS - 1 * PS) == pytest.approx(1.1 * NS, rel=1e-9)
-    with pytest.raises(MeasureError):
-        departure(t, v, VDD, 0.1 * VDD, 1.1 * NS + 1 * PS)
-
-
-def test_departure_bad_settings():
+def test_release_bad_settings():
     t = [0.0, 1.0, 2.0]
     v = [1.0, 1.0, 0.0]
     with pytest.raises(MeasureError):
-        departure(t, v, 1.0, 0.0, 0.0)
+        release(t, v, 1.0, 0.0, "fall")
     with pytest.raises(MeasureError):
-        departure(t, v, 1.0, 0.25, 2.0)
+        release(t, v, 1.0, 0.25, "down")
     with pytest.raises(MeasureError):
-        departure(t, v, 1.0, 0.25, -0.1)
-    with pytest.raises(MeasureError):
-        departure(t, v, math.nan, 0.25, 0.0)
+        release(t, v, math.nan, 0.25, "fall")
+    with pytest.raises(MeasureError, match="starts past"):
+        release(t, [0.0, 0.0, 0.0], 1.0, 0.25, "fall")
 
 
 @pytest.mark.parametrize("t, v", GARBLED)
-def test_departure_garbled(t, v):
+def test_release_garbled(t, v):
     with pytest.raises(MeasureError):
-        departure(t, v, 0.0, 0.1, 0.0)
+        release(t, v, 0.0, 0.1, "rise")
 
 
 # charge

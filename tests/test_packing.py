@@ -4,7 +4,7 @@ import pytest
 
 from mebus.char.flow import ROWS_PER_DECK, Points, probe_rows
 from mebus.char.tran import (DEPART_RC, EDGE_KINDS, EXTRA_CAP, MAX_LOADS, SETTLE_MARGIN, Row, pack, split_rows,
-                             stop_time, tran_deck)
+                             state_key, stop_time, tran_deck)
 from mebus.spice.runner import run_many, run_one
 from test_bench_toy import toy_ebufn
 from toykit import CORNER, ToyKit
@@ -43,6 +43,25 @@ def test_decks_hold_one_edge_and_one_sort_and_a_fixed_row_count():
     assert all(len({bool(row.loads) for row in deck}) == 1 for deck in decks)
     assert all(len(deck) <= 3 for deck in decks)
     assert sum(len(deck) for deck in decks) == 5 * 2 * 3
+
+
+def test_decks_hold_one_set_of_loads():
+    # a deck's driven-history starts are set per load, so its rows share their loads
+    rows = [Row(k * PS, [FF, 2 * FF]) for k in range(1, 4)] + [Row(9 * PS, [3 * FF])]
+    decks = pack(rows, ROWS_PER_DECK)
+    assert all(len({tuple(row.loads) for row in deck}) == 1 for deck in decks)
+    # per edge: three rows of two loads, one of one load, and the four disable transients
+    assert sorted(len(deck) for deck in decks) == [1, 1, 3, 3, 4, 4]
+
+
+def test_rows_of_other_loads_with_a_driven_start_are_refused(toy):
+    states = {state_key(kind, load): {"output": 0.0, "nodes": {"pu": 0.0}}
+              for kind in ("en_rise", "en_fall") for load in (FF, 2 * FF)}
+    with pytest.raises(ValueError, match="share their loads"):
+        tran_deck(ToyKit(), CORNER, toy, [Row(PS, [FF], edge="rise", disable=False),
+                                          Row(2 * PS, [2 * FF], edge="rise", disable=False)], "mixed", states=states)
+    with pytest.raises(ValueError, match="no driven-history state"):
+        tran_deck(ToyKit(), CORNER, toy, [Row(PS, [3 * FF], edge="rise", disable=False)], "missing", states=states)
 
 
 def test_full_axis_gets_no_probe():

@@ -99,6 +99,23 @@ def test_rerun_and_deck_number_are_stripped(tmp_path):
     assert read_run(run_folder(tmp_path, title=title), tmp_path).phase == "refine2"
 
 
+@pytest.mark.parametrize("label, phase, stage", [("state-refine2.3", "state", "characterisation"),
+                                                  ("state-grid.0", "state", "characterisation"),
+                                                  ("check-state.4", "check-state", "check"),
+                                                  ("history-early.1", "history-early", "check"),
+                                                  ("history.0", "history", "check")])
+def test_history_state_and_early_release_decks_have_their_phase(tmp_path, label, phase, stage):
+    title = f"* mebus {label} transients: sky130A sleep (1.20 V, -40 C)"
+    run = read_run(run_folder(tmp_path, title=title), tmp_path)
+    assert (run.phase, run.stage) == (phase, stage)
+
+
+def test_an_unknown_state_label_fails(tmp_path):
+    title = "* mebus state-middle.1 transients: sky130A sleep (1.20 V, -40 C)"
+    with pytest.raises(ProfileError, match="unknown deck title"):
+        read_run(run_folder(tmp_path, title=title), tmp_path)
+
+
 def test_check_dc_is_told_by_its_netlist(tmp_path):
     title = "* mebus dc operating points: sky130A tt (1.80 V, 25 C)"
     log = "No. of Data Rows : 1\nngspice-45 done\n"

@@ -70,8 +70,10 @@ class Circuit:
 
     def add(self, cell: CellInfo, drives: dict[str, float | list], load: float | None = None,
             pull: tuple[str, float] | None = None, initial: float | None = None,
-            output_source: float | list | None = None, probe_current: float | None = None) -> Instance:
-        """Place one instance.  A drive is a DC level or a PWL point list."""
+            output_source: float | list | None = None, probe_current: float | None = None,
+            inner: dict[str, float] | None = None) -> Instance:
+        """Place one instance.  A drive is a DC level or a PWL point list. `inner` gives
+        initial voltages of nets inside the cell, by their names in its netlist."""
         k = self.count
         self.count += 1
         nodes = {pin: f"n{k}_{pin.lower()}" for pin in cell.inputs + [cell.output]}
@@ -102,6 +104,9 @@ class Circuit:
             self.lines.append(f"r{k}p {out} {supply_node if rail == 'vdd' else '0'} {number(resistance)}")
         if initial is not None:
             self.lines.append(f".ic v({out})={number(initial)}")
+        if inner:
+            self.lines.append(".ic " + " ".join(f"v(x{k}.{net})={number(value)}"
+                                                for net, value in sorted(inner.items())))
         if output_source is not None:
             name = f"v{k}_{cell.output.lower()}"
             sources[cell.output] = name

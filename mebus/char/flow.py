@@ -10,7 +10,8 @@ from pathlib import Path
 
 from mebus.char import dc, measure
 from mebus.char.bench import CellInfo
-from mebus.char.tran import DISABLE, DRIVEN, Row, Setup, Thresholds, pack, tran_deck
+from mebus.char.tran import (DISABLE, DRIVEN, ENABLE, MAX_LOADS, Row, Setup, Thresholds, pack, state_deck,
+                              state_key, tran_deck)
 from mebus.liberty.header import read_cell, read_header
 from mebus.model import (Cell, DisableLoad, InternalPower, Leakage, Pin, Table, Timing,
                          save_cell)
@@ -107,10 +108,12 @@ def kit_grid(kit_cell, output: str) -> tuple[list[float], list[float]]:
 
 
 class Points:
-    """Every simulated point of one cell, by edge kind."""
+    """Every simulated point of one cell, by edge kind. Enable points come from two starts:
+    `driven` holds the DC start of every driven edge, `history` the driven history's."""
 
     def __init__(self):
         self.driven: dict[str, dict[tuple[float, float], dict]] = {kind: {} for kind in DRIVEN}
+        self.history: dict[str, dict[tuple[float, float], dict]] = {kind: {} for kind in ENABLE}
         self.disable: dict[str, dict[float, dict]] = {kind: {} for kind in DISABLE}
         self.zcap: list[dict] = []
 
@@ -125,14 +128,31 @@ class Points:
                                      spec["disable"], spec["tag"]))
                 continue
             for entry in row["results"]:
-                if entry["kind"] in DRIVEN:
-                    self.driven[entry["kind"]][(snap(entry["slew"]), snap(entry["load"]))] = entry
-                else:
+                key = (snap(entry["slew"]), snap(entry["load"]))
+                if entry["kind"] in DISABLE:
                     self.disable[entry["kind"]][snap(entry["slew"])] = entry
+                elif entry["start"] == "driven":
+                    self.history[entry["kind"]][key] = entry
+                else:
+                    self.driven[entry["kind"]][key] = entry
         return unsettled
 
     def has(self, slew: float, load: float) -> bool:
-        return all((slew, load) in self.driven[kind] for kind in DRIVEN)
+        return (all((slew, load) in self.driven[kind] for kind in DRIVEN)
+                and all((slew, load) in self.history[kind] for kind in ENABLE))
+
+    def value(self, kind: str, key: str, bound: str, slew: float, load: float) -> float:
+        """A table entry: the DC start's, or for an enable edge the larger (late) or smaller
+        (early) of both starts."""
+        dc_value = self.driven[kind][(slew, load)][key]
+        if kind not in ENABLE or bound == "dc":
+            return dc_value
+        driven_value = self.history[kind][(slew, load)][key]
+        if bound == "late":
+            return max(dc_value, driven_value)
+        if bound == "early":
+            return min(dc_value, driven_value)
+        raise CharError(f"bound is late or early, not {bound!r}")
 
 
 def _probes(axis: list[float]) -> list[tuple[float, float, float]]:
@@ -179,19 +199,23 @@ def missing_rows(points: Points, slews: list[float], loads: list[float]) -> list
     return rows
 
 
-def table_values(points: Points, kind: str, key: str, slews, loads) -> list[list[float]]:
-    return [[points.driven[kind][(s, l)][key] for l in loads] for s in slews]
+def table_values(points: Points, kind: str, key: str, slews, loads, bound: str = "late") -> list[list[float]]:
+    return [[points.value(kind, key, bound, s, l) for l in loads] for s in slews]
+
+
+def bounds(kind: str) -> tuple[str, ...]:
+    return ("late", "early") if kind in ENABLE else ("late",)
 
 
 def misses(points: Points, slews, loads, probes) -> tuple[dict, dict]:
     """Probes where bilinear interpolation misses, by axis, with the miss as a multiple of
-    the allowed 1% or 0.5 ps (the largest over the driven tables)."""
+    the allowed 1% or 0.5 ps (the largest over the written tables, both renderings)."""
     add_slews, add_loads = {}, {}
     for kind in DRIVEN:
-        for key in ("delay", "slew_out"):
-            values = table_values(points, kind, key, slews, loads)
+        for key, bound in [(key, bound) for key in ("delay", "slew_out") for bound in bounds(kind)]:
+            values = table_values(points, kind, key, slews, loads, bound)
             for slew, load, axis in probes:
-                simulated = points.driven[kind][(slew, load)][key]
+                simulated = points.value(kind, key, bound, slew, load)
                 predicted = measure.bilinear(slews, loads, values, slew, load)
                 ratio = abs(predicted - simulated) / max(PROBE_REL * abs(simulated), PROBE_ABS)
                 if ratio <= 1:
@@ -276,12 +300,34 @@ class CellRun:
     disable_probed: set = field(default_factory=set)
     disable_added: int = 0
     unresolved: list[dict] = field(default_factory=list)
+    # the driven history's node voltages when the enable ramp starts, by (kind, external load)
+    states: dict = field(default_factory=dict)
+
+
+def _run_states(kit, corner, runs: list[CellRun], rows_by_cell: dict, phase: str, jobs: int,
+                counters: Counters) -> None:
+    """Run the driven history up to the enable edge at every load of these rows that has no
+    state yet, MAX_LOADS loads of one kind a deck."""
+    jobs_list, order = [], []
+    for run in runs:
+        loads = sorted({load for row in rows_by_cell.get(run.info.name, []) for load in row.loads})
+        for kind in ENABLE:
+            need = [load for load in loads if state_key(kind, load) not in run.states]
+            for start in range(0, len(need), MAX_LOADS):
+                group = [(kind, load) for load in need[start:start + MAX_LOADS]]
+                jobs_list.append(state_deck(kit, corner, run.setup, group, f"state-{phase}.{len(order)}"))
+                order.append(run)
+    for run, result in zip(order, run_many(jobs_list, jobs)):
+        counters.add(result, 1)
+        for state in result["states"]:
+            run.states[state_key(state["kind"], state["load"])] = state
 
 
 def _run_rows(kit, corner, runs: list[CellRun], rows_by_cell: dict, phase: str, jobs: int,
               counters: Counters) -> None:
     """Run rows, re-running unsettled ones with twice the stop time, at most three times."""
     pending = {name: rows for name, rows in rows_by_cell.items() if rows}
+    _run_states(kit, corner, runs, pending, phase, jobs, counters)
     decks: list[str] = []
     for attempt in range(MAX_RERUNS + 1):
         if not pending:
@@ -297,7 +343,8 @@ def _run_rows(kit, corner, runs: list[CellRun], rows_by_cell: dict, phase: str, 
             label = phase if attempt == 0 else f"{phase}-rerun{attempt}"
             for number, group in enumerate(pack(pending[run.info.name], ROWS_PER_DECK)):
                 zcap = phase == "grid" and attempt == 0 and number == 0
-                jobs_list.append(tran_deck(kit, corner, run.setup, group, f"{label}.{number}", with_zcap=zcap))
+                jobs_list.append(tran_deck(kit, corner, run.setup, group, f"{label}.{number}", with_zcap=zcap,
+                                           states=run.states))
                 order.append(run)
         results = run_many(jobs_list, jobs)
         pending, decks = {}, []
@@ -445,8 +492,11 @@ def build_cell(kit, corner, run: CellRun, header) -> Cell:
     slews, loads = run.slews, run.loads
     second = loads[1]
 
-    def table(kind, key):
-        return Table(list(slews), list(loads), table_values(points, kind, key, slews, loads))
+    def table(kind, key, bound="late"):
+        return Table(list(slews), list(loads), table_values(points, kind, key, slews, loads, bound))
+
+    def early(kind, delay_name, slew_name):
+        return {delay_name: table(kind, "delay", "early"), slew_name: table(kind, "slew_out", "early")}
 
     def flat(kind):
         index = run.disable_slews or slews
@@ -489,16 +539,18 @@ def build_cell(kit, corner, run: CellRun, header) -> Cell:
                cell_rise=table("comb_rise", "delay"), cell_fall=table("comb_fall", "delay"),
                rise_transition=table("comb_rise", "slew_out"), fall_transition=table("comb_fall", "slew_out")),
         Timing(enable, "three_state_enable", enable_sense, when=when_out[1],
-               cell_rise=table("en_rise", "delay"), rise_transition=table("en_rise", "slew_out")),
+               cell_rise=table("en_rise", "delay"), rise_transition=table("en_rise", "slew_out"),
+               early=early("en_rise", "cell_rise", "rise_transition")),
         Timing(enable, "three_state_enable", enable_sense, when=when_out[0],
-               cell_fall=table("en_fall", "delay"), fall_transition=table("en_fall", "slew_out")),
+               cell_fall=table("en_fall", "delay"), fall_transition=table("en_fall", "slew_out"),
+               early=early("en_fall", "cell_fall", "fall_transition")),
         Timing(enable, "three_state_disable", disable_sense, when=when_out[1], cell_fall=flat("dis_high")),
         Timing(enable, "three_state_disable", disable_sense, when=when_out[0], cell_rise=flat("dis_low")),
     ]
     power = [
         InternalPower(data, rise_power=table("comb_rise", "energy"), fall_power=table("comb_fall", "energy")),
-        InternalPower(enable, when=when_out[1], rise_power=table("en_rise", "energy")),
-        InternalPower(enable, when=when_out[0], fall_power=table("en_fall", "energy")),
+        InternalPower(enable, when=when_out[1], rise_power=table("en_rise", "energy", "dc")),
+        InternalPower(enable, when=when_out[0], fall_power=table("en_fall", "energy", "dc")),
     ]
 
     # limits from our own index and tables, never from the kit's Liberty

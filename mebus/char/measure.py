@@ -150,7 +150,7 @@ def delay(t, vin, vout, vdd, in_dir, out_dir, in_pct=50, out_pct=50) -> float:
     return end - start
 
 
-def slew(t, v, vdd, direction, lower_pct=20, upper_pct=80, derate=1.0) -> float:
+def slew(t, v, vdd, direction, lower_pct=20, upper_pct=80, derate=1.0, after=None) -> float:
     """Transition time between the slew thresholds, in library terms.
 
     Returns the measured lower-to-upper threshold time divided by `derate`,
@@ -170,46 +170,39 @@ def slew(t, v, vdd, direction, lower_pct=20, upper_pct=80, derate=1.0) -> float:
 
     lower = vdd * lower_pct / 100.0
     upper = vdd * upper_pct / 100.0
+    after = time[0] if after is None else _number("after", after)
     if direction == "rise":
-        start = crossing(time, value, lower, "rise", after=time[0])
+        start = crossing(time, value, lower, "rise", after=after)
         end = crossing(time, value, upper, "rise", after=start)
     else:
-        start = crossing(time, value, upper, "fall", after=time[0])
+        start = crossing(time, value, upper, "fall", after=after)
         end = crossing(time, value, lower, "fall", after=start)
     return (end - start) / derate
 
 
-def departure(t, v, start_level, amount, after) -> float:
-    """First time after `after` when |v - start_level| reaches `amount`.
+def release(t, v, start_level, amount, direction) -> float:
+    """Last time v crosses `amount` past `start_level` in `direction` (rise or fall), the way
+    a released output leaves a held level toward its pull resistor's rail.
 
-    The waveform must still be within `amount` of `start_level` at `after`.
-    If it has already left, the level or the window is wrong and we raise
-    rather than report `after` as the answer.
+    Crossings the other way are ignored, so a bump that a fast enable edge couples onto
+    the output is never taken for the release. The waveform must end past the level.
     """
     time, value = _waveform(t, v)
     start_level = _number("start_level", start_level)
     amount = _positive("amount", amount)
-    after = _number("after", after)
-    if not time[0] <= after < time[-1]:
-        raise MeasureError(f"after = {after:.6g} s lies outside the waveform")
+    _direction(direction)
 
-    held = float(np.interp(after, time, value))
-    if abs(held - start_level) >= amount:
+    level = start_level + amount if direction == "rise" else start_level - amount
+    beyond = value[-1] >= level if direction == "rise" else value[-1] <= level
+    if not beyond:
         raise MeasureError(
-            f"waveform is already {held - start_level:+.6g} from {start_level:.6g} "
-            f"at {after:.6g} s"
+            f"waveform ends at {value[-1]:.6g}, short of {level:.6g} "
+            f"({amount:.6g} {'above' if direction == 'rise' else 'below'} {start_level:.6g})"
         )
-
-    upward = _crossings(time, value, start_level + amount, "rise")
-    downward = _crossings(time, value, start_level - amount, "fall")
-    times = np.concatenate([upward, downward])
-    times = times[times >= after]
+    times = _crossings(time, value, level, direction)
     if len(times) == 0:
-        raise MeasureError(
-            f"waveform never moves {amount:.6g} away from {start_level:.6g} "
-            f"after {after:.6g} s"
-        )
-    return float(times.min())
+        raise MeasureError(f"no {direction} crossing of {level:.6g}: the waveform starts past it")
+    return float(times[-1])
 
 
 def charge(t, i, t0, t1) -> float:

@@ -16,6 +16,7 @@ from mebus.spice.runner import Deck, deck_path, render
 
 DRIVEN = ("comb_rise", "comb_fall", "en_rise", "en_fall")
 DISABLE = ("dis_high", "dis_low")
+ENABLE = ("en_rise", "en_fall")
 ZCAP_RAMP = 100e-12
 # Settling allowance in on-resistance times capacitance; generous because the
 # mid-rail resistance understates the tail of a low-supply edge.
@@ -74,14 +75,19 @@ def split_rows(rows: list[Row]) -> list[Row]:
 
 
 def pack(rows: list[Row], per_deck: int) -> list[list[Row]]:
-    """Split rows and group them into decks of one edge and one sort (driven or disable),
-    a fixed count a deck."""
+    """Split rows and group them into decks of one edge, one sort (driven or disable) and one
+    set of loads, a fixed count a deck. The loads are shared because a driven-history start
+    is set per load with `.ic`, which no row can alter."""
     split = split_rows(rows)
     decks = []
     for edge in EDGE_KINDS:
         for disable in (False, True):
-            same = [row for row in split if row.edge == edge and bool(row.loads) != disable]
-            decks += [same[start:start + per_deck] for start in range(0, len(same), per_deck)]
+            groups: dict[tuple, list[Row]] = {}
+            for row in split:
+                if row.edge == edge and bool(row.loads) != disable:
+                    groups.setdefault(tuple(row.loads), []).append(row)
+            for same in groups.values():
+                decks += [same[start:start + per_deck] for start in range(0, len(same), per_deck)]
     return decks
 
 
@@ -130,9 +136,18 @@ def stop_time(setup: Setup, row: Row) -> float:
     return row.stretch * (T_START + ramp + settle + SETTLE_MARGIN)
 
 
-def build(setup: Setup, rows: list[Row], vdd: float, with_zcap: bool,
-          steps: int = STEPS) -> tuple[Circuit, dict, list[dict]]:
-    """Place the instances for the widest row; every row then alters loads and edges."""
+def state_key(kind: str, load: float) -> tuple[str, float]:
+    return kind, round(load / 1e-18) * 1e-18
+
+
+def build(setup: Setup, rows: list[Row], vdd: float, with_zcap: bool, steps: int = STEPS,
+          states: dict | None = None) -> tuple[Circuit, dict, list[dict]]:
+    """Place the instances for the widest row; every row then alters loads and edges.
+
+    With `states` (the driven history's node voltages when the enable ramp starts, by
+    enable kind and external load) each enable edge also runs from that start. Its
+    instances start from those voltages and are held at the old level until the ramp.
+    """
     th = setup.thresholds
     edges = {row.edge for row in rows}
     if len(edges) != 1 or not edges <= set(EDGE_KINDS):
@@ -143,25 +158,36 @@ def build(setup: Setup, rows: list[Row], vdd: float, with_zcap: bool,
     slots = max(len(row.loads) for row in rows)
     circuit = Circuit(vdd)
     first = rows[0]
-    plan = {"slots": {}, "zcap": []}
+    plan = {"slots": [], "zcap": []}
     for kind in kinds:
         if (kind in DISABLE) == bool(slots):
             continue
         levels = _levels(setup, kind, vdd)
         count = slots if kind in DRIVEN else 1
-        placed = []
-        for slot in range(count):
-            drives = {pin: vdd * value for pin, value in levels["hold"].items()}
-            drives[levels["pin"]] = edge(first.slew, vdd * levels["start"], vdd * levels["end"],
-                                         th.lower_pct, th.upper_pct)
-            load = first.loads[min(slot, len(first.loads) - 1)] if kind in DRIVEN else None
-            inst = circuit.add(setup.cell, drives, load=load, pull=levels["pull"], initial=levels["initial"])
-            placed.append({"k": inst.index, "source": inst.source_names[levels["pin"]],
-                           "v_in": inst.v(levels["pin"]), "v_out": inst.v(setup.cell.output),
-                           "i_in": inst.i(levels["pin"]), "i_supply": inst.i_supply,
-                           "pin": levels["pin"], "in_dir": "rise" if levels["end"] > levels["start"] else "fall",
-                           "out_dir": levels["out_dir"], "start": levels["start"], "end": levels["end"]})
-        plan["slots"][kind] = placed
+        starts = ("dc", "driven") if kind in ENABLE and states is not None else ("dc",)
+        if "driven" in starts and len({tuple(row.loads) for row in rows}) != 1:
+            raise ValueError("rows with a driven-history start must share their loads")
+        for start in starts:
+            placed = []
+            for slot in range(count):
+                drives = {pin: vdd * value for pin, value in levels["hold"].items()}
+                drives[levels["pin"]] = edge(first.slew, vdd * levels["start"], vdd * levels["end"],
+                                             th.lower_pct, th.upper_pct)
+                load = first.loads[min(slot, len(first.loads) - 1)] if kind in DRIVEN else None
+                if start == "dc":
+                    inst = circuit.add(setup.cell, drives, load=load, pull=levels["pull"], initial=levels["initial"])
+                else:
+                    state = states.get(state_key(kind, load))
+                    if state is None:
+                        raise ValueError(f"no driven-history state for {kind} at {load:.6g} F")
+                    inst = circuit.add(setup.cell, drives, load=load, initial=state["output"], inner=state["nodes"])
+                    add_hold(circuit, inst, setup, kind, vdd, held_until(T_START))
+                placed.append({"k": inst.index, "source": inst.source_names[levels["pin"]],
+                               "v_in": inst.v(levels["pin"]), "v_out": inst.v(setup.cell.output),
+                               "i_in": inst.i(levels["pin"]), "i_supply": inst.i_supply,
+                               "pin": levels["pin"], "in_dir": "rise" if levels["end"] > levels["start"] else "fall",
+                               "out_dir": levels["out_dir"], "start": levels["start"], "end": levels["end"]})
+            plan["slots"].append((kind, start, placed))
 
     # output pin capacitance with the driver off, both data states, both edges
     logic = setup.logic
@@ -179,7 +205,7 @@ def _row_plan(setup: Setup, plan: dict, row: Row, vdd: float, steps: int) -> dic
     th = setup.thresholds
     alters, save = [], set()
     instances = []
-    for kind, placed in plan["slots"].items():
+    for kind, start, placed in plan["slots"]:
         for slot, item in enumerate(placed):
             load = row.loads[min(slot, len(row.loads) - 1)] if kind in DRIVEN else 0.0
             if kind in DRIVEN:
@@ -189,7 +215,7 @@ def _row_plan(setup: Setup, plan: dict, row: Row, vdd: float, steps: int) -> dic
             save.update([item["v_in"], item["v_out"], item["i_in"], item["i_supply"]])
             if kind in DRIVEN and slot >= len(row.loads):
                 continue
-            instances.append(dict(item, kind=kind, load=load, slew=row.slew))
+            instances.append(dict(item, kind=kind, origin=start, load=load, slew=row.slew))
     for item in plan["zcap"]:
         save.add(item["i"])
     tstop = stop_time(setup, row)
@@ -216,15 +242,18 @@ def measure_rows(rows: list[dict], zcap: list[dict], vdd: float, thresholds: dic
             t_in = measure.crossing(t, v_in, vdd * th.input_pct / 100, inst["in_dir"])
             q_in = measure.charge(t, plot[inst["i_in"]], 0.0, float(t[-1]))
             cap_in = (-q_in if inst["in_dir"] == "rise" else q_in) / vdd
-            entry = {"kind": inst["kind"], "slew": inst["slew"], "load": inst["load"], "cap_in": cap_in,
-                     "pin": inst["pin"], "in_dir": inst["in_dir"]}
+            entry = {"kind": inst["kind"], "start": inst["origin"], "slew": inst["slew"], "load": inst["load"],
+                     "cap_in": cap_in, "pin": inst["pin"], "in_dir": inst["in_dir"]}
             if inst["kind"] in DISABLE:
                 level = float(v_out[0])
                 entry["level"] = level
-                # an output that has not left its level yet is re-run for longer, as a slow edge is
-                entry["settled"] = bool(np.any(np.abs(v_out - level) >= criterion * vdd))
+                # The last crossing toward the pull resistor's rail is the disable. An output
+                # that does not end past it is re-run for longer, as a slow edge is.
+                threshold = level + (criterion * vdd if inst["out_dir"] == "rise" else -criterion * vdd)
+                entry["settled"] = bool(v_out[-1] >= threshold if inst["out_dir"] == "rise"
+                                        else v_out[-1] <= threshold)
                 if entry["settled"]:
-                    entry["delay"] = measure.departure(t, v_out, level, criterion * vdd, after=0.0) - t_in
+                    entry["delay"] = measure.release(t, v_out, level, criterion * vdd, inst["out_dir"]) - t_in
             else:
                 target = vdd if inst["out_dir"] == "rise" else 0.0
                 entry["settled"] = bool(measure.settled(t, v_out, target, SETTLE_TOL * vdd))
@@ -252,8 +281,9 @@ def measure_rows(rows: list[dict], zcap: list[dict], vdd: float, thresholds: dic
 
 
 def tran_deck(kit, corner, setup: Setup, rows: list[Row], phase: str, netlist: Path | None = None,
-              with_zcap: bool = False, steps: int | None = None) -> tuple[Deck, functools.partial]:
-    circuit, plan, row_plans = build(setup, rows, corner.vdd, with_zcap, steps or STEPS)
+              with_zcap: bool = False, steps: int | None = None,
+              states: dict | None = None) -> tuple[Deck, functools.partial]:
+    circuit, plan, row_plans = build(setup, rows, corner.vdd, with_zcap, steps or STEPS, states)
     netlist = netlist or setup.cell.netlist
     text = render("char_tran.sp.j2", kit=kit.name, corner=corner, phase=phase,
                   model_lines=kit.model_lines(corner, [netlist]), netlists=[deck_path(netlist)],
@@ -271,56 +301,89 @@ def tran_deck(kit, corner, setup: Setup, rows: list[Row], phase: str, netlist: P
 
 # The driver is turned off, the data pin moves, and the enable edge comes this long after
 # the data pin, as in a bus where another driver has just taken the net. That driver holds
-# the output at the old level through the cell's own on-resistance until shortly before the
-# edge; a floating output would keep the charge the disable edge injects, up to 0.35 V past
-# the rail at 0.7 fF, which no bus sees.
+# the output at the old level through the cell's own on-resistance; a floating output would
+# keep the charge the disable edge injects, up to 0.35 V past the rail at 0.7 fF, which no
+# bus sees.
 HISTORY_RAMP = 100e-12
 HISTORY_OFF = 100e-12
 HISTORY_DATA = 500e-12
 HISTORY_GAP = 2.7e-9
+HISTORY_EDGE = HISTORY_DATA + HISTORY_RAMP + HISTORY_GAP
 HOLD_FROM = 300e-12
-HOLD_RELEASE = 700e-12
+# The holding driver lets go over this time and is gone when the enable ramp starts
+# (break-before-make); a later release would be contention.
+HOLD_FADE = 10e-12
 STARTS = ("dc", "driven")
 
 
+def _edge_out(kind: str) -> int:
+    if kind not in ("en_rise", "en_fall"):
+        raise ValueError(f"{kind} is not an enable edge")
+    return 1 if kind == "en_rise" else 0
+
+
+def history_drives(setup: Setup, kind: str, vdd: float, swing: float | None) -> dict:
+    """Enable and data waves of the driven history; the enable edge starts at HISTORY_EDGE
+    and lasts `swing`, or never comes when `swing` is None."""
+    logic = setup.logic
+    on, off = logic.enable_active, 1 - logic.enable_active
+    out_to = _edge_out(kind)
+    data_to, data_from = logic.data_for(out_to), logic.data_for(1 - out_to)
+    enable = [(0.0, vdd * on), (HISTORY_OFF, vdd * on), (HISTORY_OFF + HISTORY_RAMP, vdd * off),
+              (HISTORY_EDGE, vdd * off)]
+    enable += [(1.0, vdd * off)] if swing is None else [(HISTORY_EDGE + swing, vdd * on), (1.0, vdd * on)]
+    data = [(0.0, vdd * data_from), (HISTORY_DATA, vdd * data_from),
+            (HISTORY_DATA + HISTORY_RAMP, vdd * data_to), (1.0, vdd * data_to)]
+    return {logic.enable_pin: enable, logic.data_pin: data}
+
+
+def add_hold(circuit: Circuit, inst, setup: Setup, kind: str, vdd: float,
+             conductance: list[tuple[float, float]]) -> None:
+    """The other bus driver: a conductance of the cell's own on-resistance to the old level,
+    scaled over time by `conductance` (0 to 1)."""
+    out_to = _edge_out(kind)
+    siemens = 1.0 / (setup.r_low if out_to else setup.r_high)
+    points = [(t, siemens * share) for t, share in conductance]
+    node = inst.node(setup.cell.output)
+    circuit.lines.append(f"v{inst.index}h n{inst.index}_hold 0 pwl({pwl_text(points)})")
+    circuit.lines.append(f"b{inst.index}h {node} 0 i=v(n{inst.index}_hold)*(v({node})-"
+                         f"{number(vdd * (1 - out_to))})")
+
+
+def hold_until(release: float) -> list[tuple[float, float]]:
+    """The hold from HOLD_FROM until it is gone at `release`."""
+    return [(0.0, 0.0), (HOLD_FROM, 0.0), (HOLD_FROM + HISTORY_RAMP, 1.0), (release - HOLD_FADE, 1.0),
+            (release, 0.0), (1.0, 0.0)]
+
+
+def held_until(release: float) -> list[tuple[float, float]]:
+    """The hold from the start, for an instance that starts from the history's state."""
+    return [(0.0, 1.0), (release - HOLD_FADE, 1.0), (release, 0.0), (1.0, 0.0)]
+
+
 def history_build(setup: Setup, points: list[tuple[str, float, float]], vdd: float,
-                  hold_until: float | None = None) -> tuple[Circuit, list[dict], float]:
-    """Two instances per enable point (kind, slew, external load): the table's own start, the
-    DC operating point with the output held at the opposite rail, and the driven history.
-    `hold_until` lets the holding driver go at that time instead of shortly before the edge."""
+                  release_ahead: float = 0.0) -> tuple[Circuit, list[dict], float]:
+    """Two instances per enable point (kind, slew, external load): the DC operating point with
+    the output held at the opposite rail, and the driven history. The hold is gone when the
+    enable ramp starts, or `release_ahead` earlier."""
     th = setup.thresholds
     logic = setup.logic
     on, off = logic.enable_active, 1 - logic.enable_active
-    edge_at = HISTORY_DATA + HISTORY_RAMP + HISTORY_GAP
     circuit = Circuit(vdd)
     instances, tstop = [], 0.0
     for kind, slew, load in points:
-        if kind not in ("en_rise", "en_fall"):
-            raise ValueError(f"{kind} is not an enable edge")
-        out_to = 1 if kind == "en_rise" else 0
+        out_to = _edge_out(kind)
         swing = full_swing(slew, th.lower_pct, th.upper_pct)
-        data_to, data_from = logic.data_for(out_to), logic.data_for(1 - out_to)
         for start in STARTS:
             if start == "dc":
                 t_edge = T_START
                 enable = [(0.0, vdd * off), (t_edge, vdd * off), (t_edge + swing, vdd * on), (1.0, vdd * on)]
-                drives = {logic.enable_pin: enable, logic.data_pin: vdd * data_to}
+                drives = {logic.enable_pin: enable, logic.data_pin: vdd * logic.data_for(out_to)}
                 inst = circuit.add(setup.cell, drives, load=load, initial=vdd * (1 - out_to))
             else:
-                t_edge = edge_at
-                enable = [(0.0, vdd * on), (HISTORY_OFF, vdd * on), (HISTORY_OFF + HISTORY_RAMP, vdd * off),
-                          (t_edge, vdd * off), (t_edge + swing, vdd * on), (1.0, vdd * on)]
-                data = [(0.0, vdd * data_from), (HISTORY_DATA, vdd * data_from),
-                        (HISTORY_DATA + HISTORY_RAMP, vdd * data_to), (1.0, vdd * data_to)]
-                inst = circuit.add(setup.cell, {logic.enable_pin: enable, logic.data_pin: data}, load=load)
-                conductance = 1.0 / (setup.r_low if out_to else setup.r_high)
-                release = t_edge - HOLD_RELEASE if hold_until is None else hold_until
-                hold = [(0.0, 0.0), (HOLD_FROM, 0.0), (HOLD_FROM + HISTORY_RAMP, conductance),
-                        (release, conductance), (release + HISTORY_RAMP, 0.0), (1.0, 0.0)]
-                node = inst.node(setup.cell.output)
-                circuit.lines.append(f"v{inst.index}h n{inst.index}_hold 0 pwl({pwl_text(hold)})")
-                circuit.lines.append(f"b{inst.index}h {node} 0 i=v(n{inst.index}_hold)*(v({node})-"
-                                     f"{number(vdd * (1 - out_to))})")
+                t_edge = HISTORY_EDGE
+                inst = circuit.add(setup.cell, history_drives(setup, kind, vdd, swing), load=load)
+                add_hold(circuit, inst, setup, kind, vdd, hold_until(t_edge - release_ahead))
             instances.append({"kind": kind, "start": start, "slew": slew, "load": load, "t_edge": t_edge,
                               "in_dir": "rise" if on > off else "fall",
                               "out_dir": "rise" if out_to else "fall",
@@ -344,30 +407,84 @@ def measure_history(instances: list[dict], vdd: float, thresholds: dict, run_dir
         if not measure.settled(t, v_out, target, SETTLE_TOL * vdd):
             raise ValueError(f"{inst['kind']} ({inst['start']} start) at slew {inst['slew']:.4g} s, "
                              f"load {inst['load']:.4g} F did not settle")
-        t_in = measure.crossing(t, v_in, vdd * th.input_pct / 100, inst["in_dir"], after=inst["t_edge"])
-        t_out = measure.crossing(t, v_out, vdd * th.output_pct / 100, inst["out_dir"])
+        # the history may bump the output before the enable edge, which is not its edge
         before = float(np.interp(inst["t_edge"], t, v_out))
+        first = vdd * (th.lower_pct if inst["out_dir"] == "rise" else th.upper_pct) / 100
+        if (before >= first) if inst["out_dir"] == "rise" else (before <= first):
+            raise ValueError(f"{inst['kind']} ({inst['start']} start) at slew {inst['slew']:.4g} s, load "
+                             f"{inst['load']:.4g} F: the output is already at {before:.4g} V when the enable "
+                             f"edge starts, past the slew threshold")
+        t_in = measure.crossing(t, v_in, vdd * th.input_pct / 100, inst["in_dir"], after=inst["t_edge"])
+        t_out = measure.crossing(t, v_out, vdd * th.output_pct / 100, inst["out_dir"], after=inst["t_edge"])
         results.append({"kind": inst["kind"], "start": inst["start"], "slew": inst["slew"], "load": inst["load"],
                         "delay": t_out - t_in,
                         "slew_out": measure.slew(t, v_out, vdd, inst["out_dir"], th.lower_pct, th.upper_pct,
-                                                 th.derate),
+                                                 th.derate, after=inst["t_edge"]),
                         "v_out_at_edge": before})
     return {"history": results}
 
 
-def history_deck(kit, corner, setup: Setup, points: list[tuple[str, float, float]], phase: str,
-                 netlist: Path | None = None, hold_until: float | None = None) -> tuple[Deck, functools.partial]:
-    circuit, instances, tstop = history_build(setup, points, corner.vdd, hold_until)
+def _deck(kit, corner, setup: Setup, netlist: Path | None, phase: str, circuit: Circuit,
+          rows: list[dict]) -> Deck:
     netlist = netlist or setup.cell.netlist
+    text = render("char_tran.sp.j2", kit=kit.name, corner=corner, phase=phase,
+                  model_lines=kit.model_lines(corner, [netlist]), netlists=[deck_path(netlist)],
+                  circuit=circuit.lines, rows=rows, reltol="1e-4")
+    return Deck(name=f"{phase}-{kit.name}-{corner.name}-{setup.cell.name}", text=text,
+                includes=kit.model_files(corner, [netlist]) + [netlist], spiceinit=kit.spiceinit(),
+                env=kit.environment(), copies=kit.model_copies(corner, [netlist]))
+
+
+def history_deck(kit, corner, setup: Setup, points: list[tuple[str, float, float]], phase: str,
+                 netlist: Path | None = None, release_ahead: float = 0.0) -> tuple[Deck, functools.partial]:
+    circuit, instances, tstop = history_build(setup, points, corner.vdd, release_ahead)
     save = sorted({name for inst in instances for name in (inst["v_in"], inst["v_out"])})
     # the data and enable corners are breakpoints, so the step cap only bounds the tails
     tmax = tstop / 2000
     row = {"label": "enable edges after both starts", "alters": [], "save": save,
            "tstop": number(tstop), "tmax": number(tmax), "tstep": number(tmax)}
-    text = render("char_tran.sp.j2", kit=kit.name, corner=corner, phase=phase,
-                  model_lines=kit.model_lines(corner, [netlist]), netlists=[deck_path(netlist)],
-                  circuit=circuit.lines, rows=[row], reltol="1e-4")
-    deck = Deck(name=f"{phase}-{kit.name}-{corner.name}-{setup.cell.name}", text=text,
-                includes=kit.model_files(corner, [netlist]) + [netlist], spiceinit=kit.spiceinit(), env=kit.environment(),
-                copies=kit.model_copies(corner, [netlist]))
+    deck = _deck(kit, corner, setup, netlist, phase, circuit, [row])
     return deck, functools.partial(measure_history, instances, corner.vdd, setup.thresholds.__dict__)
+
+
+# The state of the driven history when the enable ramp starts
+
+def state_build(setup: Setup, points: list[tuple[str, float]], vdd: float) -> tuple[Circuit, list[dict]]:
+    """One instance per (enable kind, external load), run through the driven history up to
+    the enable edge, with the hold still on."""
+    circuit = Circuit(vdd)
+    instances = []
+    for kind, load in points:
+        inst = circuit.add(setup.cell, history_drives(setup, kind, vdd, None), load=load)
+        add_hold(circuit, inst, setup, kind, vdd, hold_until(1.0))
+        instances.append({"kind": kind, "load": load, "index": inst.index, "v_out": inst.v(setup.cell.output)})
+    return circuit, instances
+
+
+def measure_state(instances: list[dict], run_dir: Path) -> dict:
+    """Every node voltage of each instance at the end of the run: its output and the nets
+    inside the cell (names relative to the instance)."""
+    plots = read_raw(run_dir / "deck.raw")
+    if len(plots) != 1:
+        raise ValueError(f"one transient run, {len(plots)} plots written")
+    plot = plots[0]
+    states = []
+    for inst in instances:
+        prefix = f"v(x{inst['index']}."
+        nodes = {name[len(prefix):-1]: float(plot[name][-1]) for name in plot.names
+                 if name.startswith(prefix) and "#" not in name}
+        if not nodes:
+            raise ValueError(f"instance x{inst['index']} has no saved inner node")
+        states.append({"kind": inst["kind"], "load": inst["load"], "output": float(plot[inst["v_out"]][-1]),
+                       "nodes": nodes})
+    return {"states": states}
+
+
+def state_deck(kit, corner, setup: Setup, points: list[tuple[str, float]], phase: str,
+               netlist: Path | None = None) -> tuple[Deck, functools.partial]:
+    circuit, instances = state_build(setup, points, corner.vdd)
+    tmax = HISTORY_EDGE / 2000
+    row = {"label": "driven history up to the enable edge", "alters": [], "save": ["all"],
+           "tstop": number(HISTORY_EDGE), "tmax": number(tmax), "tstep": number(tmax)}
+    deck = _deck(kit, corner, setup, netlist, phase, circuit, [row])
+    return deck, functools.partial(measure_state, instances)

@@ -10,9 +10,10 @@ from liberty.parser import parse_liberty
 
 from mebus.char import dc, measure, tran
 from mebus.char.bench import Logic
-from mebus.char.flow import (DISABLE_CRITERION, DISABLE_RATIO, ROWS_PER_DECK, cell_info,
+from mebus.char.flow import (DISABLE_CRITERION, DISABLE_RATIO, PROBE_ABS, PROBE_REL, ROWS_PER_DECK, cell_info,
                              thresholds_of)
-from mebus.char.tran import DISABLE, DRIVEN, Row, Setup, history_deck, pack, tran_deck
+from mebus.char.tran import (DISABLE, DRIVEN, ENABLE, MAX_LOADS, Row, Setup, history_deck, pack, state_deck,
+                             state_key, tran_deck)
 from mebus.liberty.header import read_cell, read_header
 from mebus.model import load_cell
 from mebus.spice.runner import run_many
@@ -25,7 +26,7 @@ RESISTANCE_TOL = 0.01
 
 # Enable points where signoff's arcs bench, which reaches the disabled state through a driven
 # history, read our enable table as too slow (external-load rendering, 4b3b1fd). The driven
-# history is run at these points beside a few of every enable table's own.
+# history is run with its whole prefix at these points beside a few of every enable table's own.
 DISPUTED = {
     ("sky130A", "tt", "sky130_fd_sc_hd__einvp_2", "en_fall"): [(756.9e-12, 0.693e-15)],
     ("sky130A", "sense", "sky130_fd_sc_hd__einvp_2", "en_fall"): [(863.1e-12, 5.838e-15)],
@@ -34,7 +35,11 @@ HISTORY_PER_DECK = 2
 # The direct runs take a step cap four times finer than the tables', so the check also sees
 # what the tables' own step cap costs.
 STEPS = 4 * tran.STEPS
-ENABLE = ("en_rise", "en_fall")
+# A hold released this much earlier must give no slower edge than one released at the ramp,
+# else the ramp's start is not the slowest break-before-make handover.
+EARLY_RELEASE = 0.3e-9
+# each rendering's enable table against the start it follows
+PICK = {"late": max, "early": min}
 
 # edge kind -> (timing_type, delay table, transition table)
 ARCS = {
@@ -60,6 +65,8 @@ class Point:
     load: float         # external
     table: float
     simulated: float
+    rendering: str = "both"     # late or early for an enable table
+    source: str = "rows"        # rows (table decks) or prefix (the whole driven history)
 
     @property
     def error(self) -> float:
@@ -165,18 +172,27 @@ class SiTable:
     values_si: list[list[float]]
 
 
+def early_path(library: Path) -> Path:
+    """The early rendering beside a merged library."""
+    return library.with_name(library.name.removesuffix(".lib") + ".early.lib")
+
+
 class LeftOutArc:
     """An arc the library leaves out, read back from the cell's JSON with a total index."""
 
-    def __init__(self, timing, c_rise: float, c_fall: float):
+    def __init__(self, timing, c_rise: float, c_fall: float, bound: str = "late"):
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             table = getattr(timing, name)
+            if bound == "early" and table is not None:
+                if not timing.early or name not in timing.early:
+                    raise CheckError(f"the JSON's {timing.timing_type} arc has no early {name}")
+                table = timing.early[name]
             own = c_rise if "rise" in name else c_fall
             setattr(self, name, None if table is None else
                     SiTable(list(table.index_1), [load + own for load in table.index_2], table.values))
 
 
-def left_out_arc(out_pin, cell_json: Path, kind: str, logic: Logic):
+def left_out_arc(out_pin, cell_json: Path, kind: str, logic: Logic, bound: str = "late"):
     """The JSON's arc of an edge kind the library leaves out; the library must not carry it."""
     present = [arc for arc in out_pin.timing if arc.timing_type == ARCS[kind][0]
                and getattr(arc, ARCS[kind][1]) is not None]
@@ -191,7 +207,26 @@ def left_out_arc(out_pin, cell_json: Path, kind: str, logic: Logic):
     found = [arc for arc in pin.timing if arc.timing_type == timing_type and getattr(arc, delay_name) is not None]
     if len(found) != 1:
         raise CheckError(f"{cell_json}: {len(found)} {timing_type} arcs carry {delay_name}")
-    return LeftOutArc(found[0], pin.rise_capacitance, pin.fall_capacitance)
+    return LeftOutArc(found[0], pin.rise_capacitance, pin.fall_capacitance, bound)
+
+
+def same_tables(late_pin, early_pin, cell: str) -> None:
+    """Every table but the enable ones must be the same in both renderings."""
+    def tables(pin):
+        found = []
+        for arc in pin.timing:
+            if arc.timing_type == "three_state_enable":
+                continue
+            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                table = getattr(arc, name)
+                if table is not None:
+                    found.append((arc.timing_type, arc.when, name, table.index_1_si, table.index_2_si,
+                                  table.values_si))
+        return sorted(found, key=lambda item: (item[0], item[1] or "", item[2]))
+
+    if tables(late_pin) != tables(early_pin):
+        raise CheckError(f"{cell}: the early rendering differs from the late one in a table that is "
+                         "not an enable table")
 
 
 def check_corner(kit, corner_name: str, cells: list[str], library: Path, jobs: int,
@@ -204,18 +239,22 @@ def check_corner(kit, corner_name: str, cells: list[str], library: Path, jobs: i
     unknown = set(omitted) - set(cells)
     if unknown:
         raise CheckError(f"arcs are listed as left out of {', '.join(sorted(unknown))}, which the library lacks")
-    if not library.is_file():
-        raise CheckError(f"{library} is missing")
+    early_library = early_path(library)
+    for path in (library, early_library):
+        if not path.is_file():
+            raise CheckError(f"{path} is missing")
     header = read_header(library)
     thresholds = thresholds_of(header)
     fresh = kit.fresh(cells, netlist_dir)
     infos = {name: cell_info(kit, name, fresh[name]) for name in cells}
 
     dc_result = run_many([dc.dc_deck(kit, corner, list(infos.values()))], 1)[0]
-    jobs_list, contexts, context = [], [], {}
+    plans, context = {}, {}
     for name, info in infos.items():
         lib_cell = read_cell(library, name)
         out_pin = lib_cell.pins[info.output]
+        early_pin = read_cell(early_library, name).pins[info.output]
+        same_tables(out_pin, early_pin, name)
         logic = logic_from_strings(out_pin.function, out_pin.three_state, info.inputs)
         derived, _, _ = dc.derive_logic(info, dc_result[name])
         if derived != logic:
@@ -224,21 +263,24 @@ def check_corner(kit, corner_name: str, cells: list[str], library: Path, jobs: i
         r_high, r_low = dc.on_resistance(info, logic, dc_result[name], corner.vdd)
         left = omitted.get(name, set())
         recorded = disable_resistances(library, name)
+        cell_json = Path(cell_dir or library.parent) / f"{name}.json"
         # a left-out disable arc has its resistor in the cell's JSON only
         stored = None
         for table, kind, measured in (("cell_fall", "dis_high", DISABLE_RATIO * r_high),
                                       ("cell_rise", "dis_low", DISABLE_RATIO * r_low)):
             if kind in left:
                 if stored is None:
-                    stored = json_disable(Path(cell_dir or library.parent) / f"{name}.json")
+                    stored = json_disable(cell_json)
                 recorded[table] = stored["resistance_high" if kind == "dis_high" else "resistance_low"]
             if table not in recorded or abs(recorded[table] - measured) > RESISTANCE_TOL * measured:
                 raise CheckError(f"{name}: the disable arc ({table}) records {recorded.get(table)} ohm, "
                                  f"the fresh netlist gives {measured:.6g} ohm")
         setup = Setup(info, logic, r_high, r_low, DISABLE_RATIO, DISABLE_CRITERION, thresholds)
 
-        arcs = {kind: (left_out_arc(out_pin, Path(cell_dir or library.parent) / f"{name}.json", kind, logic)
+        arcs = {kind: (left_out_arc(out_pin, cell_json, kind, logic)
                        if kind in left else find_arc(out_pin, kind, logic)) for kind in ARCS}
+        early = {kind: (left_out_arc(early_pin, cell_json, kind, logic, "early")
+                        if kind in left else find_arc(early_pin, kind, logic)) for kind in ENABLE}
         reference = arcs["comb_rise"].cell_rise
         c_rise = out_pin.rise_capacitance
         c_fall = out_pin.fall_capacitance
@@ -257,29 +299,61 @@ def check_corner(kit, corner_name: str, cells: list[str], library: Path, jobs: i
         c_max = out_pin.max_capacitance - max(c_rise, c_fall)
         limit_slew, reached = limit_point(arcs, c_rise, c_fall, c_max, out_pin.max_capacitance)
         rows.append(Row(limit_slew, [c_max], disable=False, tag="limit"))
-        for number, group in enumerate(pack(rows, ROWS_PER_DECK)):
-            jobs_list.append(tran_deck(kit, corner, setup, group, f"heldout.{number}", netlist=info.netlist,
-                                       steps=STEPS))
-            contexts.append((name, "rows"))
 
-        # enable edges from the DC start and from a driven history
-        enable_points = [(kind, slew, load) for kind in ENABLE
-                         for slew, load in history_points(slews, loads)
-                         + DISPUTED.get((kit.name, corner_name, name, kind), [])]
-        for start in range(0, len(enable_points), HISTORY_PER_DECK):
-            jobs_list.append(history_deck(kit, corner, setup, enable_points[start:start + HISTORY_PER_DECK],
-                                          f"history.{start // HISTORY_PER_DECK}", netlist=info.netlist))
-            contexts.append((name, "history"))
-        context[name] = (info, setup, arcs, c_rise, c_fall, out_pin, c_max, reached)
+        # the whole driven history at a few points, and released early at the slowest slew
+        prefix = [(kind, slew, load) for kind in ENABLE
+                  for slew, load in history_points(slews, loads) + DISPUTED.get((kit.name, corner_name, name, kind), [])]
+        early_release = [(kind, slews[-1], loads[0]) for kind in ENABLE]
+        plans[name] = (rows, prefix, early_release)
+        context[name] = (info, setup, arcs, early, c_rise, c_fall, out_pin, c_max, reached)
+
+    # the driven history's state at every load the table rows run
+    state_jobs, owners = [], []
+    for name, (rows, _, _) in plans.items():
+        setup, netlist = context[name][1], infos[name].netlist
+        wanted = sorted({load for row in rows for load in row.loads})
+        for kind in ENABLE:
+            for start in range(0, len(wanted), MAX_LOADS):
+                state_jobs.append(state_deck(kit, corner, setup, [(kind, load) for load in wanted[start:start + MAX_LOADS]],
+                                             f"check-state.{len(owners)}", netlist=netlist))
+                owners.append(name)
+    states: dict[str, dict] = {name: {} for name in plans}
+    for name, result in zip(owners, run_many(state_jobs, jobs)):
+        for state in result["states"]:
+            states[name][state_key(state["kind"], state["load"])] = state
+
+    jobs_list, contexts = [], []
+    for name, (rows, prefix, early_release) in plans.items():
+        setup, netlist = context[name][1], infos[name].netlist
+        for number, group in enumerate(pack(rows, ROWS_PER_DECK)):
+            jobs_list.append(tran_deck(kit, corner, setup, group, f"heldout.{number}", netlist=netlist,
+                                       steps=STEPS, states=states[name]))
+            contexts.append((name, "rows"))
+        for start in range(0, len(prefix), HISTORY_PER_DECK):
+            jobs_list.append(history_deck(kit, corner, setup, prefix[start:start + HISTORY_PER_DECK],
+                                          f"history.{start // HISTORY_PER_DECK}", netlist=netlist))
+            contexts.append((name, "prefix"))
+        for start in range(0, len(early_release), HISTORY_PER_DECK):
+            jobs_list.append(history_deck(kit, corner, setup, early_release[start:start + HISTORY_PER_DECK],
+                                          f"history-early.{start // HISTORY_PER_DECK}", netlist=netlist,
+                                          release_ahead=EARLY_RELEASE))
+            contexts.append((name, "early"))
 
     results = run_many(jobs_list, jobs)
     points: list[Point] = []
-    limits, history = [], []
+    limits, enable = [], []
     transitions: dict[tuple[str, float], dict] = {}
+    starts: dict[tuple, dict] = {}
+    released: dict[str, list[dict]] = {}
     for (name, deck_kind), result in zip(contexts, results):
-        info, setup, arcs, c_rise, c_fall, out_pin, c_max, reached = context[name]
-        if deck_kind == "history":
-            history += compare_history(name, arcs, c_rise, c_fall, result["history"], points)
+        info, setup, arcs, early, c_rise, c_fall, out_pin, c_max, reached = context[name]
+        if deck_kind in ("prefix", "early"):
+            for entry in result["history"]:
+                if deck_kind == "early":
+                    released.setdefault(name, []).append(entry)
+                else:
+                    starts.setdefault((name, "prefix", entry["kind"], entry["slew"], entry["load"]), {})[
+                        entry["start"]] = entry
             continue
         for row in result["rows"]:
             # three kinds of row: off-grid slews with off-grid loads, the max_capacitance
@@ -298,7 +372,11 @@ def check_corner(kit, corner_name: str, cells: list[str], library: Path, jobs: i
                 own = c_rise if delay_name == "cell_rise" else c_fall
                 load = entry["load"]
                 if limit_row:
-                    transitions.setdefault((name, row["row"]["slew"]), {})[kind] = entry["slew_out"]
+                    found = transitions.setdefault((name, row["row"]["slew"]), {})
+                    found[kind] = max(found.get(kind, 0.0), entry["slew_out"])
+                    continue
+                if kind in ENABLE:
+                    starts.setdefault((name, "rows", kind, entry["slew"], load), {})[entry["start"]] = entry
                     continue
                 arc = arcs[kind]
                 table = getattr(arc, delay_name)
@@ -310,13 +388,77 @@ def check_corner(kit, corner_name: str, cells: list[str], library: Path, jobs: i
                     value = measure.bilinear(table.index_1_si, table.index_2_si, table.values_si,
                                              entry["slew"], load + own)
                     points.append(Point(name, kind, "slew", entry["slew"], load, value, entry["slew_out"]))
+
+    # enable points from both starts, in both renderings
+    for (name, source, kind, slew, load), found in starts.items():
+        info, setup, arcs, early, c_rise, c_fall, out_pin, c_max, reached = context[name]
+        enable.append(judge_enable(name, {"late": arcs[kind], "early": early[kind]}, kind, slew, load,
+                                   found, c_rise, c_fall, source, points))
+
     # the limit row runs as a rise and a fall transient
     for (name, slew), found in transitions.items():
-        info, setup, arcs, c_rise, c_fall, out_pin, c_max, reached = context[name]
+        info, setup, arcs, early, c_rise, c_fall, out_pin, c_max, reached = context[name]
         limits.append({"cell": name, "load": c_max, "slew": slew, "transitions": found,
                        "max_transition": out_pin.max_transition, "reached": reached})
+
+    early_items = []
+    for name, entries in released.items():
+        at_ramp = {(key[2], key[3], key[4]): found["driven"] for key, found in starts.items()
+                   if key[0] == name and key[1] == "prefix"}
+        early_items += compare_release(name, [entry for entry in entries if entry["start"] == "driven"], at_ramp)
     left = {(cell, kind) for cell, kinds in omitted.items() for kind in kinds}
-    return summarise(kit.name, corner_name, points, limits, history, left)
+    return summarise(kit.name, corner_name, points, limits, enable, left, early_items)
+
+
+def judge_enable(cell: str, arcs: dict, kind: str, slew: float, load: float, found: dict, c_rise: float,
+                 c_fall: float, source: str, points: list[Point]) -> dict:
+    """One enable point run from both starts: the late table against the slower start and the
+    early table against the faster one, in delay and in slew. Adds the four points."""
+    if set(found) != {"dc", "driven"}:
+        raise CheckError(f"{cell} {kind}: the enable point at slew {slew:.4g} s, load {load:.4g} F "
+                         f"lacks a start ({', '.join(sorted(found)) or 'none'} ran)")
+    _, delay_name, slew_name = ARCS[kind]
+    own = c_rise if delay_name == "cell_rise" else c_fall
+    item = {"cell": cell, "kind": kind, "slew": slew, "load": load, "source": source}
+    if "v_out_at_edge" in found["driven"]:
+        item["v_out_at_edge"] = found["driven"]["v_out_at_edge"]
+    for key, table_name in (("delay", delay_name), ("slew_out", slew_name)):
+        figures = {"dc": found["dc"][key], "driven": found["driven"][key]}
+        for rendering, pick in PICK.items():
+            table = getattr(arcs[rendering], table_name)
+            value = measure.bilinear(table.index_1_si, table.index_2_si, table.values_si, slew, load + own)
+            simulated = pick(figures["dc"], figures["driven"])
+            point = Point(cell, kind, "delay" if key == "delay" else "slew", slew, load, value, simulated,
+                          rendering, source)
+            points.append(point)
+            figures[rendering] = value
+            figures[f"{rendering}_ratio"] = point.ratio
+        item[key] = figures
+    return item
+
+
+def compare_release(cell: str, released: list[dict], at_ramp: dict) -> list[dict]:
+    """The driven history released EARLY_RELEASE ahead of the ramp against the one released at
+    the ramp: slower by more than 1% or 0.5 ps (the refinement's own rule for two runs that
+    agree) in delay or in slew is a miss."""
+    found = []
+    for entry in released:
+        point = (entry["kind"], entry["slew"], entry["load"])
+        if point not in at_ramp:
+            raise CheckError(f"{cell} {entry['kind']}: no release at the ramp ran at slew {entry['slew']:.4g} s, "
+                             f"load {entry['load']:.4g} F")
+        item = {"cell": cell, "kind": entry["kind"], "slew": entry["slew"], "load": entry["load"],
+                "ahead": EARLY_RELEASE}
+        slower = False
+        for key in ("delay", "slew_out"):
+            reference = at_ramp[point][key]
+            margin = entry[key] - reference
+            late = margin > max(PROBE_REL * abs(reference), PROBE_ABS)
+            item[key] = {"at_ramp": reference, "early_release": entry[key], "slower": late}
+            slower = slower or late
+        item["slower"] = slower
+        found.append(item)
+    return found
 
 
 def history_points(slews: list[float], loads: list[float]) -> list[tuple[float, float]]:
@@ -347,72 +489,54 @@ def limit_point(arcs: dict, c_rise: float, c_fall: float, c_max: float,
     return best[1], max_capacitance < largest_index * (1 - 1e-6)
 
 
-def compare_history(cell: str, arcs: dict, c_rise: float, c_fall: float, results: list[dict],
-                    points: list[Point]) -> list[dict]:
-    """Both starts of each enable point against the table. The DC start is the table's own
-    method and joins the held-back points; the driven history must not be slower, in delay
-    or in output slew, by more than the bound."""
-    by_point = {}
-    for entry in results:
-        by_point.setdefault((entry["kind"], entry["slew"], entry["load"]), {})[entry["start"]] = entry
-    found = []
-    for (kind, slew, load), starts in by_point.items():
-        if set(starts) != {"dc", "driven"}:
-            raise CheckError(f"{cell} {kind}: the enable point at slew {slew:.4g} lacks a start")
-        _, delay_name, slew_name = ARCS[kind]
-        own = c_rise if delay_name == "cell_rise" else c_fall
-        arc = arcs[kind]
-        item = {"cell": cell, "kind": kind, "slew": slew, "load": load,
-                "v_out_at_edge": starts["driven"]["v_out_at_edge"]}
-        for key, table_name in (("delay", delay_name), ("slew_out", slew_name)):
-            table = getattr(arc, table_name)
-            value = measure.bilinear(table.index_1_si, table.index_2_si, table.values_si, slew, load + own)
-            points.append(Point(cell, kind, "delay" if key == "delay" else "slew", slew, load, value,
-                                starts["dc"][key]))
-            driven = starts["driven"][key]
-            item[key] = {"table": value, "dc": starts["dc"][key], "driven": driven,
-                         "slower": driven - value > allowed(driven)}
-        found.append(item)
-    return found
+def worst_of(points: list[Point]) -> dict:
+    worst = measure.worst(points, key=lambda point: point.ratio)
+    return {"cell": worst.cell, "kind": worst.kind, "key": worst.key, "rendering": worst.rendering,
+            "source": worst.source, "ratio": worst.ratio, "percent": worst.percent, "error_ps": worst.error * 1e12,
+            "slew_ps": worst.slew * 1e12, "load_fF": worst.load * 1e15}
 
 
-def left_out_report(points: list[Point], history: list[dict]) -> dict:
+def left_out_report(points: list[Point], enable: list[dict]) -> dict:
     """Worst figures of each arc the library leaves out, as its pending row gives them."""
     report = {}
     for point in points:
-        item = report.setdefault(f"{point.cell}/{point.kind}", {"points": 0, "worst": None, "history": []})
+        item = report.setdefault(f"{point.cell}/{point.kind}", {"points": 0, "worst": None, "enable": []})
         item["points"] += 1
         if item["worst"] is None or point.ratio > item["worst"]["ratio"]:
-            item["worst"] = {"key": point.key, "ratio": point.ratio, "percent": point.percent,
-                             "error_ps": point.error * 1e12, "slew_ps": point.slew * 1e12,
-                             "load_fF": point.load * 1e15}
-    for entry in history:
-        item = report.setdefault(f"{entry['cell']}/{entry['kind']}", {"points": 0, "worst": None, "history": []})
-        item["history"].append(entry)
+            item["worst"] = worst_of([point])
+    for entry in enable:
+        item = report.setdefault(f"{entry['cell']}/{entry['kind']}", {"points": 0, "worst": None, "enable": []})
+        item["enable"].append(entry)
     return report
 
 
 def summarise(kit: str, corner: str, points: list[Point], limits: list[dict],
-              history: list[dict] | None = None, left: set | None = None) -> dict:
+              enable: list[dict] | None = None, left: set | None = None,
+              early_release: list[dict] | None = None) -> dict:
+    """The check passes when every judged point and the max_capacitance points are within the
+    bound. A hold released early that gives a slower edge is reported as a miss of its own,
+    which decides nothing here."""
     left = left or set()
-    history = history or []
+    enable = enable or []
+    early_release = early_release or []
     left_points = [point for point in points if (point.cell, point.kind) in left]
-    left_history = [item for item in history if (item["cell"], item["kind"]) in left]
+    left_enable = [item for item in enable if (item["cell"], item["kind"]) in left]
     points = [point for point in points if (point.cell, point.kind) not in left]
-    history = [item for item in history if (item["cell"], item["kind"]) not in left]
+    enable = [item for item in enable if (item["cell"], item["kind"]) not in left]
     if not points:
         raise CheckError("no held-back point was compared")
-    worst = measure.worst(points, key=lambda point: point.ratio)
     per_arc = {}
     for point in points:
-        key = f"{point.cell}/{point.kind}/{point.key}"
+        key = f"{point.cell}/{point.kind}/{point.key}" + ("" if point.rendering == "both" else f"/{point.rendering}")
         current = per_arc.get(key)
         if current is None or point.ratio > current["ratio"]:
             per_arc[key] = {"ratio": point.ratio, "percent": point.percent, "error_ps": point.error * 1e12,
-                            "slew_ps": point.slew * 1e12, "load_fF": point.load * 1e15}
+                            "slew_ps": point.slew * 1e12, "load_fF": point.load * 1e15, "source": point.source}
+    renderings = {rendering: worst_of([point for point in points if point.rendering in (rendering, "both")])
+                  for rendering in PICK}
     limit_misses = [item for item in limits if limit_missed(item)]
-    history_misses = [item for item in history if item["delay"]["slower"] or item["slew_out"]["slower"]]
-    passed = worst.ratio <= 1.0 and not limit_misses and not history_misses
+    worst = worst_of(points)
+    passed = worst["ratio"] <= 1.0 and not limit_misses
     return {
         "check": "heldout",
         "kit": kit,
@@ -421,16 +545,16 @@ def summarise(kit: str, corner: str, points: list[Point], limits: list[dict],
         "bound": "5% or 2 ps, whichever is larger, worst case",
         "points": len(points),
         "points_outside": sum(1 for point in points if point.ratio > 1.0),
-        "worst": {"cell": worst.cell, "kind": worst.kind, "key": worst.key, "ratio": worst.ratio,
-                  "percent": worst.percent, "error_ps": worst.error * 1e12, "slew_ps": worst.slew * 1e12,
-                  "load_fF": worst.load * 1e15},
+        "worst": worst,
+        "renderings": renderings,
         "per_arc": per_arc,
         "histogram": histogram([point.percent for point in points]),
         "max_capacitance": limits,
         "max_capacitance_misses": limit_misses,
-        "history": history,
-        "history_misses": history_misses,
-        "left_out": left_out_report(left_points, left_history),
+        "enable": enable,
+        "early_release": early_release,
+        "early_release_misses": [item for item in early_release if item["slower"]],
+        "left_out": left_out_report(left_points, left_enable),
     }
 
 

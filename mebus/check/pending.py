@@ -398,3 +398,25 @@ def omitted_arcs(path: Path, kit: str, corner: str, cells: list[str] | None = No
         if row_kit == kit and row_corner == corner and (cells is None or cell in cells):
             found.setdefault(cell, set()).add(kind)
     return found
+
+
+# Enable edges that a hold released early made slower
+
+EARLY_RELEASE_AREA = "early-release"
+
+
+def early_release_rows(path: Path, kit: str, corner: str) -> set[tuple[str, str]]:
+    """(cell, kind) of the rows mebus:early-release:KIT/CORNER/CELL/KIND at one corner."""
+    found = set()
+    for row in read_rows(path):
+        if row.name != "mebus" or row.check != EARLY_RELEASE_AREA:
+            continue
+        parts = row.item.split("/")
+        if len(parts) != 4 or not all(parts) or "*" in row.item or parts[3] not in ("en_rise", "en_fall"):
+            raise PendingError(f"{path}: line {row.line}: {row.key} is not "
+                               "mebus:early-release:KIT/CORNER/CELL/en_rise or en_fall")
+        if parts[1] not in CORNERS:
+            raise PendingError(f"{path}: line {row.line}: {parts[1]} is not a corner")
+        if parts[0] == kit and parts[1] == corner:
+            found.add((parts[2], parts[3]))
+    return found

@@ -7,8 +7,8 @@ import re
 import traceback
 from pathlib import Path
 
-from mebus.check import cpin, heldout, kitmedian
-from mebus.check.pending import omitted_arcs
+from mebus.check import cpin, heldout, kitmedian, stapair
+from mebus.check.pending import early_release_rows, omitted_arcs
 from mebus.liberty.header import read_header
 from mebus.kits import ROOT
 
@@ -28,50 +28,89 @@ def _write(out_dir: Path, name: str, report: dict) -> None:
 
 
 def starts_text(item: dict) -> str:
-    """One enable point: the table beside both starts, in delay and in slew."""
+    """One enable point: both starts beside the late and the early table, in delay and in slew."""
+    parts = []
+    for key, label in (("delay", "delay"), ("slew_out", "slew")):
+        figures = item[key]
+        parts.append(f"{label} DC start {figures['dc'] * 1e12:.2f}, driven {figures['driven'] * 1e12:.2f}, "
+                     f"late table {figures['late'] * 1e12:.2f}, early table {figures['early'] * 1e12:.2f} ps")
+    edge = f"; output {item['v_out_at_edge']:.3f} V before the edge" if "v_out_at_edge" in item else ""
+    return f"at {item['slew'] * 1e12:.1f} ps, {item['load'] * 1e15:.3f} fF: " + "; ".join(parts) + edge
+
+
+def release_text(item: dict) -> str:
     delay, slew = item["delay"], item["slew_out"]
-    return (f"at {item['slew'] * 1e12:.1f} ps, {item['load'] * 1e15:.3f} fF: "
-            f"delay table {delay['table'] * 1e12:.2f}, DC start {delay['dc'] * 1e12:.2f}, driven "
-            f"{delay['driven'] * 1e12:.2f} ps; slew table {slew['table'] * 1e12:.2f}, DC start "
-            f"{slew['dc'] * 1e12:.2f}, driven {slew['driven'] * 1e12:.2f} ps; output "
-            f"{item['v_out_at_edge']:.3f} V before the edge"
-            f"{' SLOWER DELAY' if delay['slower'] else ''}{' SLOWER SLEW' if slew['slower'] else ''}")
+    return (f"{item['cell']} {item['kind']} at {item['slew'] * 1e12:.1f} ps, {item['load'] * 1e15:.3f} fF, "
+            f"released {item['ahead'] * 1e9:.1f} ns ahead: delay {delay['early_release'] * 1e12:.2f} against "
+            f"{delay['at_ramp'] * 1e12:.2f} ps, slew {slew['early_release'] * 1e12:.2f} against "
+            f"{slew['at_ramp'] * 1e12:.2f} ps at the ramp{': SLOWER' if item['slower'] else ''}")
+
+
+def worst_text(worst: dict) -> str:
+    rendering = "" if worst["rendering"] == "both" else f" ({worst['rendering']})"
+    return (f"{worst['percent']:+.2f}% ({worst['error_ps']:+.2f} ps, {worst['ratio']:.2f} of the bound) at "
+            f"{worst['cell']} {worst['kind']} {worst['key']}{rendering}, slew {worst['slew_ps']:.1f} ps, "
+            f"load {worst['load_fF']:.2f} fF")
 
 
 def print_heldout(report: dict) -> None:
-    worst = report["worst"]
     print(f"heldout {report['kit']} {report['corner']}: {report['points']} points, worst "
-          f"{worst['percent']:+.2f}% ({worst['error_ps']:+.2f} ps, {worst['ratio']:.2f} of the bound) at "
-          f"{worst['cell']} {worst['kind']} {worst['key']}, slew {worst['slew_ps']:.1f} ps, "
-          f"load {worst['load_fF']:.2f} fF: {'pass' if report['passed'] else 'FAIL'}")
+          f"{worst_text(report['worst'])}: {'pass' if report['passed'] else 'FAIL'}")
+    for rendering, worst in report["renderings"].items():
+        print(f"  {rendering} rendering: worst {worst_text(worst)}")
     print("  signed error (%)   count")
     for item in report["histogram"]:
         low = "-inf" if item["from"] is None else f"{item['from']:g}"
         high = "+inf" if item["to"] is None else f"{item['to']:g}"
         print(f"  [{low:>5}, {high:>5})  {'#' * min(item['count'], 60)} {item['count']}")
     for key, item in sorted(report["per_arc"].items()):
-        print(f"  {key:<45} worst {item['percent']:+7.2f}%  {item['error_ps']:+8.2f} ps")
+        print(f"  {key:<52} worst {item['percent']:+7.2f}%  {item['error_ps']:+8.2f} ps")
     for item in report["max_capacitance"]:
         kind, value = max(item["transitions"].items(), key=lambda pair: pair[1])
         side = "within" if item["reached"] else "at or below"
         print(f"  max_capacitance {item['cell']}: {kind} slew {value * 1e12:.1f} ps at {item['load'] * 1e15:.2f} fF "
               f"and input slew {item['slew'] * 1e12:.1f} ps, must be {side} max_transition "
               f"{item['max_transition'] * 1e12:.1f} ps (5% or 2 ps)")
-    for item in report["history"]:
-        print(f"  enable {item['cell']} {item['kind']} {starts_text(item)}")
+    rows = [item for item in report["enable"] if item["source"] == "rows"]
+    print(f"  enable points from both starts in the table decks: {len(rows)}; with the whole driven history:")
+    for item in report["enable"]:
+        if item["source"] == "prefix":
+            print(f"    {item['cell']} {item['kind']} {starts_text(item)}")
+    for item in report["early_release"]:
+        print(f"  early release {release_text(item)}")
     for key, item in sorted(report["left_out"].items()):
-        worst = item["worst"]
-        slower = [entry for entry in item["history"] if entry["delay"]["slower"] or entry["slew_out"]["slower"]]
-        text = (f"worst {worst['percent']:+.2f}% ({worst['error_ps']:+.2f} ps, {worst['ratio']:.2f} of the bound) "
-                f"in {worst['key']} over {item['points']} points" if worst else "no table point")
-        print(f"  left out of the library, measured from its JSON: {key}: {text}; "
-              f"{len(slower)} of {len(item['history'])} driven-history points slower than the table")
-        for entry in item["history"]:
-            print(f"    {starts_text(entry)}")
+        text = (f"worst {worst_text(item['worst'])} over {item['points']} points" if item["worst"]
+                else "no table point")
+        print(f"  left out of the library, measured from its JSON: {key}: {text}")
+        for entry in item["enable"]:
+            if entry["source"] == "prefix":
+                print(f"    {starts_text(entry)}")
     if not report["passed"]:
         print(f"heldout {report['kit']} {report['corner']}: numbers outside the bound: {report['points_outside']} "
-              f"table points, {len(report['max_capacitance_misses'])} max_capacitance points, "
-              f"{len(report['history_misses'])} driven-history points")
+              f"table points, {len(report['max_capacitance_misses'])} max_capacitance points")
+
+
+def early_release_listing(items: list[dict], listed: set[tuple[str, str]]) -> dict:
+    """Every enable edge that a hold released early made slower must stand in signoff/pending
+    as mebus:early-release:KIT/CORNER/CELL/KIND, and every such row must still miss."""
+    if not items:
+        raise heldout.CheckError("no early release was run")
+    missed = {(item["cell"], item["kind"]) for item in items if item["slower"]}
+    run = {(item["cell"], item["kind"]) for item in items}
+    unlisted = sorted(missed - listed)
+    stale = sorted(listed - missed)
+    return {"passed": not unlisted and not stale, "points": len(items), "misses": sorted(missed),
+            "unlisted": unlisted, "stale": stale, "not_run": sorted(listed - run)}
+
+
+def print_early_release(report: dict) -> None:
+    print(f"early-release {report['kit']} {report['corner']}: {report['points']} points, "
+          f"{len(report['misses'])} slower than the release at the ramp: {'pass' if report['passed'] else 'FAIL'}")
+    for cell, kind in report["unlisted"]:
+        print(f"  {cell} {kind} is slower with the early release but not listed as "
+              f"mebus:early-release:{report['kit']}/{report['corner']}/{cell}/{kind}")
+    for cell, kind in report["stale"]:
+        print(f"  mebus:early-release:{report['kit']}/{report['corner']}/{cell}/{kind} is listed but does not miss")
 
 
 def print_cpin(report: dict) -> None:
@@ -150,6 +189,18 @@ def run_checks(kit, corner: str, jobs: int, library: Path | None = None, results
                                    kit.kit_median_limit)
 
         reports.append(guarded("kit-median", kit, corner, out_dir, median_body, print_kit_median))
+
+    def release_body():
+        if "early_release" not in reports[0]:
+            raise heldout.CheckError("the held-back check did not run, so no early release was compared")
+        listed = early_release_rows(ROOT / "signoff" / "pending", kit.name, corner)
+        return early_release_listing(reports[0]["early_release"], listed)
+
+    reports.append(guarded("early-release", kit, corner, out_dir, release_body, print_early_release))
+
+    # The early library lies beside the late one as NAME.early.lib.
+    reports.append(guarded("sta-pair", kit, corner, out_dir, lambda: stapair.check(library, out_dir),
+                           stapair.print_report))
     return 0 if all(report["passed"] for report in reports) else 1
 
 

@@ -3,12 +3,14 @@
 from __future__ import annotations
 
 import math
+from dataclasses import replace
 from pathlib import Path
 
 from mebus.liberty.header import Header, read_header
-from mebus.model import Cell, Corner, Pin, Table, Timing, load_cell
+from mebus.model import TIMING_TABLES, Cell, Corner, Pin, Table, Timing, load_cell
 
 RENDERINGS = ("total", "external")
+BOUNDS = ("late", "early")
 
 POWER_TYPES = {"primary_power", "backup_power", "internal_power", "nwell", "deepnwell"}
 GROUND_TYPES = {"primary_ground", "backup_ground", "internal_ground", "pwell", "deeppwell"}
@@ -21,6 +23,13 @@ DISABLE_ATTRIBUTES = (
     ("mebus_disable_criterion", "library"),
     ("mebus_disable_pull_resistance", "timing"),
 )
+
+# Start rule of the enable arcs, declared for the library and for each enable timing group
+ENABLE_ATTRIBUTES = ("mebus_rendering", "mebus_enable_start", "mebus_enable_release")
+ENABLE_VALUES = {
+    "late": {"mebus_rendering": "late", "mebus_enable_start": "larger", "mebus_enable_release": "ramp_start"},
+    "early": {"mebus_rendering": "early", "mebus_enable_start": "smaller", "mebus_enable_release": "ramp_start"},
+}
 
 
 def number(value: float) -> str:
@@ -57,12 +66,15 @@ class _Text:
 class _CellWriter:
     """Renders one cell and notes the templates its tables use."""
 
-    def __init__(self, cell: Cell, header: Header, rendering: str):
+    def __init__(self, cell: Cell, header: Header, rendering: str, bound: str = "late"):
         if rendering not in RENDERINGS:
             raise ValueError(f"rendering must be one of {RENDERINGS}, not {rendering!r}")
+        if bound not in BOUNDS:
+            raise ValueError(f"bound must be one of {BOUNDS}, not {bound!r}")
         self.cell = cell
         self.header = header
         self.rendering = rendering
+        self.bound = bound
         self.time = header.time_unit.scale
         self.capacitance = header.capacitive_load_unit.scale
         self.templates: dict[str, tuple[str, int, int]] = {}
@@ -159,6 +171,12 @@ class _CellWriter:
         where = f"{self.cell.name} pin {pin.name} arc from {arc.related_pin}"
         names = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
         disable = arc.timing_type == "three_state_disable"
+        enable = arc.timing_type == "three_state_enable"
+        if arc.early is not None and not enable:
+            raise ValueError(f"{where}: only a three_state_enable arc carries early tables, "
+                             f"this one is {arc.timing_type}")
+        if enable and self.bound == "early":
+            arc = self._early(arc, where)
         if disable:
             if arc.rise_transition is not None or arc.fall_transition is not None:
                 raise ValueError(f"{where}: a three_state_disable arc carries no transition table")
@@ -173,6 +191,12 @@ class _CellWriter:
         out.attr("timing_sense", arc.timing_sense)
         if arc.when is not None:
             out.attr("when", f'"{arc.when}"')
+        if enable:
+            pick = "larger" if self.bound == "late" else "smaller"
+            out.line(f"/* {self.bound}: {pick} delay and slew of the DC start and the driven history, "
+                     f"hold released at the ramp start */")
+            for name, value in ENABLE_VALUES[self.bound].items():
+                out.attr(name, f'"{value}"')
         if disable:
             load = self.cell.disable
             if arc.cell_fall is not None:
@@ -194,6 +218,18 @@ class _CellWriter:
             out.line('values ("0");')
             out.close()
         out.close()
+
+    def _early(self, arc: Timing, where: str) -> Timing:
+        """The arc with its early tables in place of the late ones."""
+        carried = {name for name in TIMING_TABLES if getattr(arc, name) is not None}
+        early = arc.early or {}
+        if set(early) != carried:
+            missing = sorted(carried - set(early))
+            extra = sorted(set(early) - carried)
+            raise ValueError(f"{where} ({arc.timing_type}, when {arc.when}): the early rendering needs an "
+                             f"early table for each table the arc carries, missing {missing}, "
+                             f"without a late table {extra}")
+        return replace(arc, **early)
 
     def _table(self, name: str, table: Table, pin: Pin, output: bool, value_scale: float) -> None:
         out = self.text
@@ -254,8 +290,8 @@ class _CellWriter:
         out.close()
 
 
-def render_cell(cell: Cell, header: Header, rendering: str = "total") -> str:
-    return "\n".join(_CellWriter(cell, header, rendering).render()) + "\n"
+def render_cell(cell: Cell, header: Header, rendering: str = "total", bound: str = "late") -> str:
+    return "\n".join(_CellWriter(cell, header, rendering, bound).render()) + "\n"
 
 
 def _template_lines(name: str, kind: str, count_1: int, count_2: int) -> list[str]:
@@ -294,10 +330,10 @@ def _voltage_map(cells: list[Cell], vdd: float) -> dict[str, float]:
 
 
 def render_library(cells: list[Cell], header: Header, corner: Corner, library_name: str,
-                   rendering: str = "total") -> str:
+                   rendering: str = "total", bound: str = "late") -> str:
     if not cells:
         raise ValueError("a library needs at least one cell")
-    rendered = [_CellWriter(cell, header, rendering) for cell in cells]
+    rendered = [_CellWriter(cell, header, rendering, bound) for cell in cells]
     bodies = [cell.render() for cell in rendered]
     templates = {}
     for cell in rendered:
@@ -313,6 +349,9 @@ def render_library(cells: list[Cell], header: Header, corner: Corner, library_na
     if disable is not None:
         for name, group in DISABLE_ATTRIBUTES:
             out.line(f"define ({name}, {group}, float);")
+    for group in ("library", "timing"):
+        for name in ENABLE_ATTRIBUTES:
+            out.line(f"define ({name}, {group}, string);")
 
     # Units and thresholds from the kit
     out.line(f"/* Units, thresholds and the starting index grids come from the kit's {Path(header.path).name}. */")
@@ -354,16 +393,30 @@ def render_library(cells: list[Cell], header: Header, corner: Corner, library_na
         out.line(f"   capacitance. The delay runs from the enable pin's {start} crossing until the output")
         out.line(f"   has moved {criterion * 100:g}% of VDD from the level it held. Each disable arc gives its")
         out.line(f"   resistor as mebus_disable_pull_resistance, in {header.pulling_resistance_unit.text}. */")
-        out.line("/* three_state_enable arcs start from the DC operating point with the data pin at its")
-        out.line("   final level and the output held at the opposite rail, which it leaves when the")
-        if rendering == "total":
-            out.line("   enable edge starts. Output tables are indexed by total net capacitance: the external")
-            out.line("   load plus the output pin's own capacitance for that edge, measured with the driver off. */")
-        else:
-            out.line("   enable edge starts. This rendering indexes the output tables by external load alone,")
-            out.line("   for benches that apply the index as the load capacitor. OpenSTA reads the other one. */")
         out.attr("mebus_disable_resistance_ratio", number(ratio))
         out.attr("mebus_disable_criterion", number(criterion))
+
+    # Enable arc starts and rendering
+    pick = "larger" if bound == "late" else "smaller"
+    out.line("/* three_state_enable arcs are simulated from two starts. The DC start is the operating")
+    out.line("   point with the data pin at its final level and the output held at the opposite rail.")
+    out.line("   In the driven history the cell drives the opposite level and is disabled, the data pin")
+    out.line("   moves, and the output is held at the old level through a resistor equal to the cell's")
+    out.line("   own on-resistance, as the bus's other driver would hold it. The hold is released when")
+    out.line("   the enable ramp starts, which is the limit of a break-before-make handover. A later")
+    out.line("   release would be contention, which is not modelled.")
+    out.line(f"   This is the {bound} rendering. Its enable tables take the {pick} delay and the {pick}")
+    out.line("   slew of the two starts, point by point. Every other table is the same in the late and")
+    out.line("   early renderings. OpenSTA reads the late one with read_liberty -max and the early one")
+    out.line("   with read_liberty -min. */")
+    if rendering == "total":
+        out.line("/* Output tables are indexed by total net capacitance: the external load plus the output")
+        out.line("   pin's own capacitance for that edge, measured with the driver off. */")
+    else:
+        out.line("/* This rendering indexes the output tables by external load alone, for benches that")
+        out.line("   apply the index as the load capacitor. OpenSTA reads the total one. */")
+    for name, value in ENABLE_VALUES[bound].items():
+        out.attr(name, f'"{value}"')
 
     # Templates and cells
     for name in sorted(templates):
@@ -403,9 +456,17 @@ def leave_out(cell: Cell, kinds: set[str]) -> list[str]:
     return dropped
 
 
+# file suffix -> (rendering, bound, library name suffix)
+CELL_FILES = {
+    ".lib": ("total", "late", ""),
+    ".external.lib": ("external", "late", ""),
+    ".early.lib": ("total", "early", ".early"),
+}
+
+
 def write_cells(kit, corner_name: str, cell_names: list[str], out_dir: Path,
                 omitted: dict[str, set[str]] | None = None) -> list[Path]:
-    """Both renderings of each characterised cell (CELL.json) at one corner, without the arcs
+    """The three files of each characterised cell (CELL.json) at one corner, without the arcs
     that `omitted` names per cell."""
     corner = kit.corner(corner_name)
     header = read_header(kit.nearest_liberty(corner))
@@ -413,7 +474,8 @@ def write_cells(kit, corner_name: str, cell_names: list[str], out_dir: Path,
     unknown = set(omitted) - set(cell_names)
     if unknown:
         raise ValueError(f"arcs are left out of {', '.join(sorted(unknown))}, which is not being written")
-    written = []
+    # Every file is rendered before any is written, so an error leaves no partial set behind.
+    texts = {}
     for name in cell_names:
         source = out_dir / f"{name}.json"
         if not source.is_file():
@@ -422,8 +484,11 @@ def write_cells(kit, corner_name: str, cell_names: list[str], out_dir: Path,
         if cell.name != name:
             raise ValueError(f"{source} holds cell {cell.name}, not {name}")
         cell.left_out = leave_out(cell, omitted.get(name, set()))
-        for rendering, suffix in (("total", ".lib"), ("external", ".external.lib")):
-            path = out_dir / f"{name}{suffix}"
-            path.write_text(render_library([cell], header, corner, f"mebus_{kit.name}_{corner.name}", rendering))
-            written.append(path)
-    return written
+        for suffix, (rendering, bound, library_suffix) in CELL_FILES.items():
+            library_name = f"mebus_{kit.name}_{corner.name}{library_suffix}"
+            texts[out_dir / f"{name}{suffix}"] = render_library([cell], header, corner, library_name,
+                                                               rendering, bound)
+
+    for path, text in texts.items():
+        path.write_text(text)
+    return list(texts)
