@@ -216,7 +216,8 @@ def read_runs(project: Path) -> list[Run]:
 # Tables
 
 def phase_order(phase: str) -> tuple:
-    simple = {"dc": 0, "leakage": 1, "grid": 2, "heldout": 5, "history": 6, "cpin_ac": 7}
+    simple = {"dc": 0, "leakage": 1, "state": 1.5, "grid": 2, "check-state": 4.5, "heldout": 5, "history": 6,
+              "history-early": 6.5, "cpin_ac": 7}
     if phase in simple:
         return (simple[phase],)
     match = re.fullmatch(r"(refine|fill|disable)(\d+)", phase)

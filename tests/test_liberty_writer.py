@@ -254,7 +254,7 @@ def test_disable_definition_recorded():
     assert library["mebus_disable_resistance_ratio"] == 10
     assert library["mebus_disable_criterion"] == 0.1
     assert "of 10 times the cell's own on-resistance" in text
-    assert "moved 10% of VDD" in text
+    assert "last crosses the level 10% of VDD away" in text
 
     arcs = z_timing(text)
     was_high = arcs[("three_state_disable", "A")]

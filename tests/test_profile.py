@@ -110,6 +110,13 @@ def test_history_state_and_early_release_decks_have_their_phase(tmp_path, label,
     assert (run.phase, run.stage) == (phase, stage)
 
 
+def test_every_phase_has_a_place_in_the_run_order():
+    from bench.profile import phase_order
+    phases = ["dc", "leakage", "state", "grid", "refine1", "fill1", "disable1", "check-state", "heldout",
+              "history", "history-early", "cpin_ac"]
+    assert sorted(phases, key=phase_order) == phases
+
+
 def test_an_unknown_state_label_fails(tmp_path):
     title = "* mebus state-middle.1 transients: sky130A sleep (1.20 V, -40 C)"
     with pytest.raises(ProfileError, match="unknown deck title"):

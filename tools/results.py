@@ -1,4 +1,4 @@
-"""Write doc/results.md from the full build (`make`, then `make check signoff signoff-external pending`).
+"""Write doc/results.md from the full build (`make`, then `make check signoff signoff-external signoff-early pending`).
 
 Usage: python3 tools/results.py [--build DIR] [--out FILE] [--profiles DIR] ["a sentence about the run"]
 """
@@ -30,6 +30,11 @@ DISABLE_TYPES = ("three_state_disable", "three_state_disable_rise", "three_state
 DISABLE_TABLES = ("cell_rise", "cell_fall")
 SIGNOFF_FIGURE = re.compile(r"kit_median_error_tt_(\w+)_pct")
 PENDING_HEADER = re.compile(r"== pending gate, (\S+)\s*")
+# first word of a check's result line in a signoff log
+SIGNOFF_STATUSES = ("PASS", "OPEN", "FAIL", "ERROR", "N/A")
+RENDERINGS = ("late", "early")
+# held-back enable points from the table decks, or from a deck that runs the whole driven history
+SOURCES = ("rows", "prefix")
 # relative distance at which a kit slew counts as a point of our index
 SLEW_MATCH = 1e-6
 
@@ -108,12 +113,21 @@ def pending_verdict(path: Path, config: str) -> str:
     return sections[config][-1]
 
 
+def check_lines(path: Path, check: str) -> list[str]:
+    """The result lines of one signoff check in a log ("PASS  arcs  12 of 12 items passed, 40 s")."""
+    lines = [" ".join(line.split()) for line in nonblank_lines(path)
+             if line.split()[:2] in [[status, check] for status in SIGNOFF_STATUSES]]
+    if not lines:
+        fail(f"{path} holds no {check} verdict")
+    return lines
+
+
 def external_arcs(path: Path) -> str:
-    arcs = [" ".join(line.split()) for line in nonblank_lines(path)
-            if line.split()[:2] in (["PASS", "arcs"], ["OPEN", "arcs"], ["FAIL", "arcs"])]
-    if not arcs:
-        fail(f"{path} holds no arcs verdict")
-    return arcs[0]
+    return check_lines(path, "arcs")[0]
+
+
+def early_liberty(path: Path) -> str:
+    return check_lines(path, "liberty")[-1]
 
 
 def signoff_figure(figures: dict, path: Path) -> tuple[str, float]:
@@ -145,7 +159,7 @@ def run_name(build: Path) -> str:
     state = f"commit {commit}{' with local changes' if dirty else ''}"
     if build.resolve() != (ROOT / "build").resolve():
         return f"the build folder {build.name}/ given with --build, read by the checkout at {state}"
-    return f"the full build at {state} (`make`, then `make check signoff signoff-external pending`)"
+    return f"the full build at {state} (`make`, then `make check signoff signoff-external signoff-early pending`)"
 
 
 def short(cell: str) -> str:
@@ -177,18 +191,31 @@ def config_cells(name: str) -> list[str]:
 
 # Verdicts
 
+def sta_pair_verdict(report: Fields) -> str:
+    if "error" in report:
+        return verdict(report)
+    worst = report["worst"]
+    ratio = number(worst["ratio"], report.path, "worst.ratio")
+    return (f"{verdict(report)}, worst {ratio:.2g} of the bound ({report['bound_pct']:g}% or "
+            f"{report['bound_ps']:g} ps) at {short(worst['cell'])} {worst['arc']}, {worst['bound']}")
+
+
 def verdict_rows(build: Path, kit_name: str) -> list[str]:
     config = KITS[kit_name][1]
     rows = []
     for corner in CORNERS:
-        checks = ["heldout", "cpin_ac"] + (["kit-median"] if corner == "tt" else [])
+        checks = ["heldout", "cpin_ac"] + (["kit-median"] if corner == "tt" else []) + ["early-release"]
         for check in checks:
             report = load(build / f"check/{kit_name}/{corner}/{check}.json")
             rows.append(f"| make check | {check} at {corner} | {verdict(report)} |")
+        report = load(build / f"check/{kit_name}/{corner}/sta-pair.json")
+        rows.append(f"| make check | sta-pair at {corner} | {text(sta_pair_verdict(report))} |")
     rows.append(f"| make signoff | signoff run signoff/{config}.toml | "
                 f"{text(last_line(build / f'signoff.{config}.log'))} |")
     rows.append(f"| make signoff-external | arcs on the external rendering | "
                 f"{text(external_arcs(build / f'signoff.{config}.external.log'))} |")
+    rows.append(f"| make signoff-early | liberty on the early rendering | "
+                f"{text(early_liberty(build / f'signoff.{config}.early.log'))} |")
     rows.append(f"| make pending | the gate on the rows of signoff/{config}.toml and our own | "
                 f"{text(pending_verdict(build / 'pending.log', f'signoff/{config}.toml'))} |")
     return rows
@@ -326,14 +353,20 @@ def disable_section(build: Path, kit_name: str, kit) -> list[str]:
 
 # Held-back table check
 
-def arc_key(key: str) -> tuple[str, str]:
-    """Arc type and table of a per_arc key (cell/comb_rise/delay)."""
-    _, kind, table = key.split("/")
-    return ARC_TYPES[kind.split("_")[0]], table
+def arc_key(key: str) -> tuple[str, str, str]:
+    """Arc type, table and rendering of a per_arc key (cell/comb_rise/delay, cell/en_rise/slew/early)."""
+    parts = key.split("/")
+    kind = parts[1].split("_")[0] if len(parts) > 1 else ""
+    if kind not in ARC_TYPES or len(parts) != (4 if kind == "en" else 3):
+        fail(f"the per_arc key {key!r} is neither cell/kind/table nor cell/en_kind/table/rendering")
+    rendering = parts[3] if kind == "en" else "both"
+    if rendering not in ("both",) + RENDERINGS:
+        fail(f"the per_arc key {key!r} names no rendering of {', '.join(RENDERINGS)}")
+    return ARC_TYPES[kind], parts[2], rendering
 
 
 def worst_per_type(per_arc: dict) -> dict:
-    """The item of largest ratio to the bound for each arc type and table."""
+    """The item of largest ratio to the bound for each arc type, table and rendering."""
     worst = {}
     for key, item in per_arc.items():
         group = arc_key(key)
@@ -342,21 +375,127 @@ def worst_per_type(per_arc: dict) -> dict:
     return worst
 
 
+def group_order(group: tuple[str, str, str]) -> tuple[str, str, int]:
+    arc, table, rendering = group
+    return arc, table, (("both",) + RENDERINGS).index(rendering)
+
+
+def rendering_text(rendering: str) -> str:
+    return "both renderings" if rendering == "both" else f"{rendering} rendering"
+
+
+def where(worst: dict) -> str:
+    """Where a held-back worst lies, as a table cell."""
+    rendering = "" if worst["rendering"] == "both" else f" ({worst['rendering']})"
+    history = ", whole history" if worst["source"] == "prefix" else ""
+    return (f"{short(worst['cell'])} {worst['kind']} {worst['key']}{rendering}, {worst['slew_ps']:.0f} ps, "
+            f"{worst['load_fF']:.1f} fF{history}")
+
+
+def source_of(item: dict, path: Path) -> str:
+    if item["source"] not in SOURCES:
+        fail(f"{path}: an enable point of {item['cell']} {item['kind']} has source {item['source']!r}, "
+             f"not one of {', '.join(SOURCES)}")
+    return item["source"]
+
+
+def table_ratio(item: dict, rendering: str, path: Path) -> float:
+    """An enable point's larger ratio to the bound in delay and slew, for one rendering's table."""
+    return max(number(item[key][f"{rendering}_ratio"], path, f"{key}.{rendering}_ratio")
+               for key in ("delay", "slew_out"))
+
+
+def worse_table(item: dict, path: Path) -> tuple[float, str]:
+    """The larger of the late and the early table's ratio to the bound, in delay or slew, and which."""
+    found = [(number(item[key][f"{rendering}_ratio"], path, f"{key}.{rendering}_ratio"), f"{rendering} {label}")
+             for key, label in (("delay", "delay"), ("slew_out", "slew")) for rendering in RENDERINGS]
+    return max(found, key=lambda pair: pair[0])
+
+
+def starts(figures: dict) -> str:
+    return " / ".join(f"{figures[name] * 1e12:.2f}" for name in ("dc", "driven") + RENDERINGS)
+
+
+def enable_rows(corner: str, held: Fields) -> tuple[list[str], str]:
+    """A table row per point run with the whole driven history, and one row counting the table decks' points."""
+    rows, deck_points = [], []
+    for item in held["enable"]:
+        if source_of(item, held.path) == "rows":
+            deck_points.append(item)
+            continue
+        ratio, which = worse_table(item, held.path)
+        rows.append(f"| {corner} | {short(item['cell'])} {item['kind']} | {item['slew'] * 1e12:.1f} | "
+                    f"{item['load'] * 1e15:.3f} | {starts(item['delay'])} | {starts(item['slew_out'])} | "
+                    f"{item['v_out_at_edge']:.3f} | {ratio:.2f} ({which}) |")
+    if not deck_points:
+        return rows, f"| {corner} | none | | |"
+    late, early = (max(table_ratio(item, rendering, held.path) for item in deck_points) for rendering in RENDERINGS)
+    return rows, f"| {corner} | {len(deck_points)} | {late:.2f} | {early:.2f} |"
+
+
+def release_row(corner: str, item: dict) -> str:
+    delay, slew = item["delay"], item["slew_out"]
+    slower = [name for name, part in (("delay", delay), ("slew", slew)) if part["slower"]]
+    flag = f"yes ({', '.join(slower)})" if item["slower"] else "no"
+    return (f"| {corner} | {short(item['cell'])} {item['kind']} | {item['slew'] * 1e12:.1f} | "
+            f"{item['load'] * 1e15:.3f} | {delay['at_ramp'] * 1e12:.2f} / {delay['early_release'] * 1e12:.2f} | "
+            f"{slew['at_ramp'] * 1e12:.2f} / {slew['early_release'] * 1e12:.2f} | {flag} |")
+
+
+def release_verdict(report: Fields) -> str:
+    """The early-release check of one corner: its verdict, its misses and how signoff/pending lists them."""
+    if "error" in report:
+        return verdict(report)
+
+    def arcs(pairs) -> str:
+        return ", ".join(f"{short(cell)} {kind}" for cell, kind in pairs)
+
+    line = f"{verdict(report)}, {len(report['misses'])} of {report['points']} points slower"
+    if report["misses"]:
+        line += f" ({arcs(report['misses'])})"
+    if report["unlisted"]:
+        line += f", not in signoff/pending: {arcs(report['unlisted'])}"
+    if report["stale"]:
+        line += f", listed in signoff/pending but not slower: {arcs(report['stale'])}"
+    return text(line)
+
+
+def left_out_row(corner: str, key: str, item: dict, path: Path) -> str:
+    parts = key.split("/")
+    if len(parts) != 2:
+        fail(f"{path}: the left_out key {key!r} is not cell/kind")
+    cell, kind = parts
+    worst = item["worst"]
+    table = (f"{worst['percent']:+.2f}% ({worst['key']}, {rendering_text(worst['rendering'])})" if worst
+             else "no point")
+    if kind.startswith("en_"):
+        history = str(sum(1 for entry in item["enable"] if source_of(entry, path) == "prefix"))
+    else:
+        history = "not an enable arc"
+    return f"| {corner} | {short(cell)} {kind} | {item['points']} | {table} | {history} |"
+
+
 def held_back(build: Path, kit_name: str) -> list[str]:
     reports = {}
     for corner in CORNERS:
-        reports[corner] = (load(build / f"check/{kit_name}/{corner}/heldout.json"),
-                           load(build / f"check/{kit_name}/{corner}/cpin_ac.json"))
-    bounds = sorted({held["bound"] for held, _ in reports.values() if "error" not in held})
+        folder = build / f"check/{kit_name}/{corner}"
+        reports[corner] = (load(folder / "heldout.json"), load(folder / "cpin_ac.json"),
+                           load(folder / "early-release.json"))
+    bounds = sorted({held["bound"] for held, _, _ in reports.values() if "error" not in held})
     intro = ("Every output table at points off the grid in both axes and in the last interval, against direct "
              "ngspice runs of a fresh netlist.")
     if bounds:
         intro += f" The bound is {bounds[0]}." if len(bounds) == 1 else f" The bounds are {'; '.join(bounds)}."
+    intro += (" Each rendering is judged on its own enable tables and on the tables it shares with the other, "
+              "and its worst is given as a ratio to the bound beside the overall worst.")
     lines = ["### Held-back table check", "", intro, "",
-             "| corner | points | worst error | at | ratio to bound | cpin_ac (charge against AC) |",
-             "|---|---|---|---|---|---|"]
-    per_arc_rows, limit_rows, history_rows, left_rows = [], [], [], []
-    for corner, (held, cpin) in reports.items():
+             "| corner | points | worst error | at | ratio to bound | late rendering | early rendering | "
+             "cpin_ac (charge against AC) |",
+             "|---|---|---|---|---|---|---|---|"]
+    per_arc_rows, limit_rows, history_rows, deck_rows, release_rows, release_verdicts, left_rows = \
+        [], [], [], [], [], [], []
+    aheads = set()
+    for corner, (held, cpin, release) in reports.items():
         if "error" in cpin:
             capacitance = f"did not run: {text(cpin['error'])}"
         else:
@@ -364,16 +503,19 @@ def held_back(build: Path, kit_name: str) -> list[str]:
                 f"{short(name)} {row['charge_fF']:.2f} fF against {row['ac_fF']:.2f} fF "
                 f"({row['error_pct']:+.1f}%; mid-rail alone {row['mid_rail_fF']:.2f} fF)"
                 for name, row in cpin["cells"].items())
+        release_verdicts.append(f"| {corner} | {release_verdict(release)} |")
         if "error" in held:
-            lines.append(f"| {corner} | did not run: {text(held['error'])} | | | | {capacitance} |")
+            lines.append(f"| {corner} | did not run: {text(held['error'])} | | | | | | {capacitance} |")
             continue
         worst = held["worst"]
+        renderings = [f"{held['renderings'][name]['ratio']:.2f} at {where(held['renderings'][name])}"
+                      for name in RENDERINGS]
         lines.append(f"| {corner} | {held['points']} | {worst['percent']:+.2f}% ({worst['error_ps']:+.2f} ps) | "
-                     f"{short(worst['cell'])} {worst['kind']} {worst['key']}, {worst['slew_ps']:.0f} ps, "
-                     f"{worst['load_fF']:.1f} fF | {worst['ratio']:.2f} | {capacitance} |")
+                     f"{where(worst)} | {worst['ratio']:.2f} | {' | '.join(renderings)} | {capacitance} |")
 
-        for (arc, table), item in sorted(worst_per_type(held["per_arc"]).items()):
-            per_arc_rows.append(f"| {corner} | {arc} | {table} | {item['percent']:+.2f}% | "
+        for group, item in sorted(worst_per_type(held["per_arc"]).items(), key=lambda pair: group_order(pair[0])):
+            arc, table, rendering = group
+            per_arc_rows.append(f"| {corner} | {arc} | {table} | {rendering} | {item['percent']:+.2f}% | "
                                 f"{item['error_ps']:+.2f} ps |")
 
         for item in held["max_capacitance"]:
@@ -383,34 +525,19 @@ def held_back(build: Path, kit_name: str) -> list[str]:
                               f"{item['slew'] * 1e12:.0f} | {kind} {value * 1e12:.1f} | "
                               f"{item['max_transition'] * 1e12:.0f} |")
 
-        for item in held["history"]:
-            delay, slew = item["delay"], item["slew_out"]
-            flags = ", ".join(name for name, part in (("delay", delay), ("slew", slew)) if part["slower"]) or "no"
-            history_rows.append(
-                f"| {corner} | {short(item['cell'])} {item['kind']} | {item['slew'] * 1e12:.1f} | "
-                f"{item['load'] * 1e15:.3f} | {delay['table'] * 1e12:.2f} / {delay['dc'] * 1e12:.2f} / "
-                f"{delay['driven'] * 1e12:.2f} | {slew['table'] * 1e12:.2f} / {slew['dc'] * 1e12:.2f} / "
-                f"{slew['driven'] * 1e12:.2f} | {item['v_out_at_edge']:.3f} | {flags} |")
+        prefix_rows, deck_row = enable_rows(corner, held)
+        history_rows += prefix_rows
+        deck_rows.append(deck_row)
+
+        release_rows += [release_row(corner, item) for item in held["early_release"]]
+        aheads |= {number(item["ahead"], held.path, "early_release.ahead") for item in held["early_release"]}
 
         for key, item in sorted(held["left_out"].items()):
-            cell, kind = key.split("/")
-            history = item["history"]
-            slower = [entry for entry in history if entry["delay"]["slower"] or entry["slew_out"]["slower"]]
-            worst = max(slower, key=lambda entry: entry["slew_out"]["driven"] - entry["slew_out"]["table"],
-                        default=None)
-            if worst:
-                slew_text = (f"{worst['slew_out']['table'] * 1e12:.2f} / {worst['slew_out']['driven'] * 1e12:.2f} "
-                             f"ps at {worst['slew'] * 1e12:.1f} ps, {worst['load'] * 1e15:.3f} fF")
-            else:
-                slew_text = "none slower" if history else "no driven history"
-            table = (f"{item['worst']['percent']:+.2f}% ({item['worst']['key']})" if item["worst"]
-                     else "no point")
-            counted = f"{len(slower)} of {len(history)}" if history else "not run"
-            left_rows.append(f"| {corner} | {short(cell)} {kind} | {item['points']} | {table} | {counted} | "
-                             f"{slew_text} |")
+            left_rows.append(left_out_row(corner, key, item, held.path))
 
-    lines += ["", "Worst held-back error per arc type:", "",
-              "| corner | arc type | table | worst | in ps |", "|---|---|---|---|---|"] + per_arc_rows
+    lines += ["", "Worst held-back error per arc type. Enable tables differ between the renderings and are given "
+              "once for each, every other table once for both.", "",
+              "| corner | arc type | table | rendering | worst | in ps |", "|---|---|---|---|---|---|"] + per_arc_rows
     lines += ["", "#### max_capacitance", "",
               "max_transition is the largest slew of each corner's own index. max_capacitance is where the "
               "slowest output slew reaches it, or the largest index point where it never does. One held-back "
@@ -419,19 +546,45 @@ def held_back(build: Path, kit_name: str) -> list[str]:
               "| corner | cell | rule | external load (fF) | input slew (ps) | simulated slew (ps) | "
               "max_transition (ps) |", "|---|---|---|---|---|---|---|"] + limit_rows
     lines += ["", "#### Enable arcs from two starts", "",
-              "Each enable table that the libraries keep, at three points on its diagonal and at the slowest "
-              "input slew with the smallest load, from the DC start the tables use and from a driven history "
-              "(see the README, section Usage). The figures are table / DC start / driven history, in ps. The "
-              "driven history may be faster than the table but not slower by more than the bound.", "",
+              "Every enable point is characterised from two starts. The DC start is the operating point with the "
+              "output held at the opposite rail. In the driven history the cell drives the opposite level, is "
+              "disabled and sees its data pin move, while the output is held through the cell's own "
+              "on-resistance until the enable ramp starts. The main library (late) takes the larger delay and "
+              "the larger slew of the two starts at each point, and mebus_KIT_CORNER.early.lib (early) takes "
+              "the smaller. Every other table is the same in both.", "",
+              "The held-back check runs both starts at every enable point and judges each table against its "
+              "own start, the late table against the larger figure and the early table against the smaller, "
+              "to the bound of the check. In the table decks the driven start begins from the history's node "
+              "voltages. The points below run the whole driven history instead, at four points of every enable "
+              "table (three on its diagonal, and the slowest input slew with the smallest load) and at the "
+              "points named in DISPUTED in mebus/check/heldout.py. Delay and slew are given as DC start / "
+              "driven history / late table / early table, in ps, and the last column is the larger of the two "
+              "tables' ratios to the bound.", "",
               "| corner | arc | input slew (ps) | external load (fF) | delay | slew | Z before the edge (V) | "
-              "slower |", "|---|---|---|---|---|---|---|---|"] + (history_rows or ["| none | | | | | | | |"])
+              "worst ratio to bound |", "|---|---|---|---|---|---|---|---|"]
+    lines += history_rows or ["| none | | | | | | | |"]
+    lines += ["", "The enable points of the table decks, with each table's worst ratio to the bound in delay or "
+              "slew:", "", "| corner | points | late table | early table |", "|---|---|---|---|"] + deck_rows
+    lead = " or ".join(f"{ahead * 1e9:g} ns" for ahead in sorted(aheads))
+    lines += ["", "#### Hold released early", "",
+              "The driven history releases its hold when the enable ramp starts. At the slowest input slew with "
+              "the smallest load it is also run with the hold released "
+              f"{lead + ' ' if lead else ''}ahead of the ramp. "
+              "That must give no slower edge, or the ramp's start is not the slowest handover between two "
+              "drivers. A release that is slower by more than 1% or 0.5 ps in delay or slew must stand in "
+              "signoff/pending as mebus:early-release:KIT/CORNER/CELL/KIND, and the early-release check fails "
+              "on any that does not, or on a row whose arc no longer misses.", "",
+              "| corner | arc | input slew (ps) | external load (fF) | delay at the ramp / released early (ps) | "
+              "slew at the ramp / released early (ps) | slower |", "|---|---|---|---|---|---|---|"]
+    lines += release_rows or ["| none | | | | | | |"]
+    lines += ["", "| corner | early-release |", "|---|---|"] + release_verdicts
     lines += ["", "#### Arcs left out", "",
               "The libraries leave out the arcs that signoff/pending names under mebus:omitted, each with its "
-              "reason. The held-back check still measures them against the cells' JSON and keeps them out of "
-              "the tables above. The worst table error is from the DC start, and the worst slew is table / "
-              "driven history.", "",
-              "| corner | arc | held-back points | worst table error | driven history slower | worst slew |",
-              "|---|---|---|---|---|---|"] + (left_rows or ["| none | | | | | |"])
+              "reason. The held-back check still measures them against the cells' JSON, an enable arc in both "
+              "renderings, and keeps them out of the tables above. The last column counts the points run with "
+              "the whole driven history.", "",
+              "| corner | arc | held-back points | worst table error | whole-history points |",
+              "|---|---|---|---|---|"] + (left_rows or ["| none | | | | |"])
     return lines
 
 

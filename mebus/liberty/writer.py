@@ -390,9 +390,11 @@ def render_library(cells: list[Cell], header: Header, corner: Corner, library_na
             start = f"{header.input_threshold_pct_rise:g}% (rise) or {header.input_threshold_pct_fall:g}% (fall)"
         out.line("/* three_state_disable arcs: the output is loaded by a resistor to the opposite rail")
         out.line(f"   of {ratio:g} times the cell's own on-resistance at this corner, with no external")
-        out.line(f"   capacitance. The delay runs from the enable pin's {start} crossing until the output")
-        out.line(f"   has moved {criterion * 100:g}% of VDD from the level it held. Each disable arc gives its")
-        out.line(f"   resistor as mebus_disable_pull_resistance, in {header.pulling_resistance_unit.text}. */")
+        out.line(f"   capacitance. The delay runs from the enable pin's {start} crossing until the output,")
+        out.line(f"   moving toward the resistor's rail, last crosses the level {criterion * 100:g}% of VDD away")
+        out.line("   from the level it held. A bump the other way, which a fast enable edge can couple onto")
+        out.line("   the output, does not count. Each disable arc gives its resistor as")
+        out.line(f"   mebus_disable_pull_resistance, in {header.pulling_resistance_unit.text}. */")
         out.attr("mebus_disable_resistance_ratio", number(ratio))
         out.attr("mebus_disable_criterion", number(criterion))
 

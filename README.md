@@ -18,7 +18,7 @@ What is not met or not built yet is listed in `signoff/pending` (see below).
 
 ```
 make                                        # install what is missing, then characterise every cell
-make check signoff signoff-external pending # our checks, signoff and the pending gate on that build
+make check signoff signoff-external signoff-early pending   # our checks, signoff and the pending gate
 make test                                   # everything CI runs, on the sample
 ```
 
@@ -32,7 +32,7 @@ The Makefile builds every kit in `KITS` (sky130A and ihp-sg13g2; `KITS=ihp-sg13g
 | signoff configurations | signoff/sky130a.toml, signoff/ihp_sg13g2.toml | signoff/sky130a_sample.toml, signoff/ihp_sg13g2_sample.toml |
 | logs of signoff and the pending gate | `build/` | `build/sample/` |
 
-`make` leaves one library per kit and corner in `build/lib/KIT/CORNER/mebus_KIT_CORNER.lib`, with its external-load twin beside it (`mebus_KIT_CORNER.external.lib`). Each kit and corner is its own make target, and `make -j3` runs three of them in parallel. Every char call gets `--jobs $(JOBS)`, which defaults to the core count. With `-j3` a smaller value (`make -j3 JOBS=2`) keeps the number of ngspice processes near the number of cores.
+`make` leaves one library per kit and corner in `build/lib/KIT/CORNER/mebus_KIT_CORNER.lib`, with its external-load twin (`mebus_KIT_CORNER.external.lib`) and its early rendering (`mebus_KIT_CORNER.early.lib`) beside it. Each kit and corner is its own make target, and `make -j3` runs three of them in parallel. Every char call gets `--jobs $(JOBS)`, which defaults to the core count. With `-j3` a smaller value (`make -j3 JOBS=2`) keeps the number of ngspice processes near the number of cores.
 
 The Makefile sets `PYTHONPATH` to the repository, so the package does not have to be installed. The SPICE templates in `decks/` and the build folder are found relative to the package's own folder, so a copy of the package in site-packages would not find them. The `mebus` command therefore needs an editable install (`pip install -e .`), and `python3 -m mebus.cli`, run from the repository root, does the same without one.
 
@@ -63,12 +63,13 @@ python3 -m mebus.cli net tests/cases/bus3.spef --driver sky130_fd_sc_hd__ebufn_8
 python3 -m mebus.cli check --nets --jobs 4
 ```
 
-`char` runs the simulations and writes the measured cell data in SI units to `build/lib/KIT/CORNER/CELL.json`. `python3 -m mebus.cli models --kit sky130A --corner tt --cells A,B` writes the corner's model section cut to the devices the cells' netlists use (see "How a deck runs" below); `char` and `check` make the same file themselves. `liberty` writes Liberty from those files without running ngspice, so a change to the writer only rewrites the Liberty (make knows this, and `make lib` after a writer change takes seconds). Every cell gets two files in the same folder:
+`char` runs the simulations and writes the measured cell data in SI units to `build/lib/KIT/CORNER/CELL.json`. `python3 -m mebus.cli models --kit sky130A --corner tt --cells A,B` writes the corner's model section cut to the devices the cells' netlists use (see "How a deck runs" below); `char` and `check` make the same file themselves. `liberty` writes Liberty from those files without running ngspice, so a change to the writer only rewrites the Liberty (make knows this, and `make lib` after a writer change takes seconds). Every cell gets three files in the same folder:
 
 | file | content |
 |---|---|
-| CELL.lib | Liberty with the output tables indexed by total net capacitance, which includes the output pin's own capacitance with the driver off |
+| CELL.lib | the late rendering: Liberty with the output tables indexed by total net capacitance, which includes the output pin's own capacitance with the driver off, and enable tables that take the slower of two starts (below) |
 | CELL.external.lib | the same tables indexed by the external load alone |
+| CELL.early.lib | the early rendering: as CELL.lib, but its enable tables take the faster of the two starts |
 
 No limit comes from the kit's Liberty. An output's max_transition is the largest slew of the corner's own slew index, the range every table of the library covers. Its max_capacitance is the load at which the slowest simulated output slew reaches that max_transition, found by inverse interpolation of the slew tables, or the largest index point where the slew stays below it, and a comment beside it in the file says which. The JSON also lists, under `unresolved_probes`, every refinement probe that still missed by more than 1% or 0.5 ps when its axis had no room for another point (twelve added points per axis); when the cap binds, the intervals with the largest misses get the points.
 
@@ -78,13 +79,30 @@ The per-cell files are merged with `python3 -m mebus.liberty.merge OUT.lib IN1.l
 
 | check | what it compares | bound |
 |---|---|---|
-| heldout | every output table at points off the grid in both axes and in the last interval, disable arcs included, against direct ngspice runs of a fresh netlist (a new `signoff extract` on sky130A, a new copy of the kit's SPICE on IHP SG13G2, never the copy char read), with external load = index less C_pin of that edge; the output slew at max_capacitance against max_transition (both sides, or from above only where max_capacitance is the last index point); and every enable table at four points (three on its diagonal, and the slowest input slew with the smallest load), plus the points listed in `DISPUTED` in mebus/check/heldout.py, from two starts (below) | 5% or 2 ps, whichever is larger, worst case; the driven start may be faster than the table but not slower, in delay or in slew, by more than the bound |
+| heldout | every output table of both renderings at points off the grid in both axes and in the last interval, disable arcs included, against direct ngspice runs of a fresh netlist (a new `signoff extract` on sky130A, a new copy of the kit's SPICE on IHP SG13G2, never the copy char read), with external load = index less C_pin of that edge; every enable point from both starts, the late table against the slower start and the early table against the faster one, in delay and in slew; the same with the whole driven history at four points of every enable table (three on its diagonal, and the slowest input slew with the smallest load) and at the points listed in `DISPUTED` in mebus/check/heldout.py; the output slew at max_capacitance against max_transition (both sides, or from above only where max_capacitance is the last index point) | 5% or 2 ps, whichever is larger, worst case |
+| early-release | at the slowest off-grid input slew with the smallest off-grid load of every enable table, the driven history with its hold released 0.3 ns before the ramp against the one released at the ramp | not slower by more than 1% or 0.5 ps, in delay or in slew; a point that is slower must stand in signoff/pending as `mebus:early-release:KIT/CORNER/CELL/KIND`, and a row whose point is not slower fails |
+| sta-pair | OpenSTA reads the late library with `read_liberty -max` and the early one with `-min` (sta/enable_pair.tcl), and its max and min enable delays at one point are held to our own look-up of the late and early tables | no error or warning line; 0.1% or 0.01 ps |
 | cpin_ac | the output capacitance from the charge method against the AC admittance of the disabled output, averaged over nine biases across the swing (the output capacitance is far from linear, so the mid-rail figure alone differs more; doc/results.md gives both) | 10% |
 | kit-median (tt only) | our tables against the kit's at equal external load; a table the kit does not ship (sg13g2_einvn_2 has no enable fall table) is named and not compared | median 10% on sky130A (extracted netlists), 25% on IHP SG13G2 (plain netlists) |
 
-An enable arc's delay depends on what the cell did before, because the off stack has an inner node that floats while the driver is off. The tables start from the DC operating point with the output held at the opposite rail, which holds that node at the output's rail through the on data device. The held-out check runs each enable point from that start and from a driven history as well: the cell drives the opposite level, is disabled 100 ps in, the data pin moves at 500 ps, and the enable edge comes 2.7 ns later. From 300 ps until 0.7 ns before the edge the output is held at the old level through the cell's own on-resistance, as another bus driver would hold the bus; without that hold, the charge the disable edge injects into a floating output stays there and makes the history slower for that reason alone. tests/test_history.py shows, on a toy stack, an inner node sharing its charge onto a floating output and the holding driver taking that charge, against the closed form of its RC ladder. The check prints the table value and both starts for every point, and the output voltage just before the edge.
+### Enable arcs from two starts
 
-On both kits' cells the driven history is faster in delay than the tables at every point run, but slower in output slew at slow input slews and small loads, where its edge starts with a foot. The enable arcs that miss by this are left out of the libraries (see Pending list), and doc/results.md gives the figures of the run it reports.
+An enable arc's delay depends on what the cell did before, because the off stack has an inner node that floats while the driver is off. So every enable point is simulated from two starts:
+
+| start | what the cell did last |
+|---|---|
+| DC | the operating point with the data pin at its final level and the output held at the opposite rail, as when the cell last drove the level it is about to drive again |
+| driven history | the cell drives the opposite level, is disabled 100 ps in, the data pin moves at 500 ps, and the enable edge comes 2.7 ns later; from 300 ps the output is held at the old level through the cell's own on-resistance, as the bus's other driver would hold it, and that hold is gone when the enable ramp starts |
+
+The handover is break-before-make, and a release at the start of the ramp is its limit. A later release would be contention, which the library does not model. Without the hold, the charge the disable edge injects into a floating output would stay there and make the history slower for that reason alone.
+
+The driven history is faster in delay at almost every point, but its edge starts with a foot, so at long input slews and small loads its output slew is slower (einvp_2 at sleep, 4524 ps and 0.88 fF: 1365 ps and 376 ps against 1409 ps and 329 ps from the DC start, in the run that doc/results.md reports). No single table is within 5% of both, so each enable arc is written twice. The main library (late) takes the larger delay and the larger slew of the two starts at every point, and `mebus_KIT_CORNER.early.lib` (early) the smaller of each. Every other table is the same in both. OpenSTA reads the pair with `read_liberty -max` and `-min`, as sta/enable_pair.tcl shows. Both files say which rendering they are, the start rule and the release, in a comment and in the `define`d attributes `mebus_rendering`, `mebus_enable_start` and `mebus_enable_release`, in the header and in every enable group.
+
+The table decks do not run the 3.3 ns history in every transient. For each load, one run takes the cell through the history up to the enable edge, with the hold still on, and saves every node voltage inside the cell. Each table transient then carries a third instance per load beside the combinational and DC-start ones, which starts from those voltages by `.ic` and is held until the ramp starts. Its `.ic` cannot be altered from row to row, so a deck's rows share their loads. tests/test_history_kits.py runs einvp_2 and sg13g2_ebufn_2 at sleep both ways, with the state and with the whole history in the transient, and requires the same delays and slews within 0.5 ps (0.47 ps and 0.28 ps at most in its last run; the DC start alone, run in both kinds of deck, moves by up to 0.32 ps). tests/test_history.py shows the mechanism on a toy stack whose inner node shares its charge onto a floating output, against the closed form of its RC ladder.
+
+### Disable arcs
+
+A disable arc is loaded by a resistor to the opposite rail of ten times the cell's own on-resistance at that corner, with no external capacitance, so its table is flat over load. Its delay runs from the enable pin's 50% crossing until the output, moving toward the resistor's rail, last crosses the level 10% of VDD away from the level it held. Only crossings toward that rail count, because a fast enable edge couples a bump onto the output: on sg13g2_ebufn_2 at sleep, TE_B edges of 19 ps or less lift the held 0.862 V to 0.95 to 0.97 V before the pull-down takes it, and a criterion that took a move in either direction timed that bump (15.8 ps at 19.2 ps of input slew against 102.7 ps at 19.8 ps). A transient whose output does not end past the level is run again for longer. Both the resistor and the criterion are written into the file.
 
 When the held-out check fails on its numbers it prints `heldout KIT CORNER: numbers outside the bound` with the counts; a check that cannot run prints `heldout KIT CORNER: FAIL:` and the reason.
 
@@ -106,7 +124,7 @@ The case nets are written by `tests/cases/generate.py` (`--check` compares the c
 | thesis_random | the interconnect-delay thesis's random 10-segment line, ten draws from a fixed seed |
 | thesis_two_load, thesis_three_load, thesis_four_load | the thesis's trees of tables 3.2, 3.4 and 3.6, with the topologies stated as assumptions in tests/cases/cases.json |
 
-The library is written twice from the same measurements. `mebus_KIT_CORNER.lib` indexes every output table by total net capacitance, which is what OpenSTA looks up and what the kit's tables do. `mebus_KIT_CORNER.external.lib` indexes the same tables by external load alone. Signoff's arcs bench applies a table's index as the external capacitor, so `make test` also runs signoff's arcs check on the external rendering (`make signoff-external`, here on the sample).
+Besides the early rendering, the library is written twice from the same measurements. `mebus_KIT_CORNER.lib` indexes every output table by total net capacitance, which is what OpenSTA looks up and what the kit's tables do. `mebus_KIT_CORNER.external.lib` indexes the same tables by external load alone. Signoff's arcs bench applies a table's index as the external capacitor, so `make test` also runs signoff's arcs check on the external rendering (`make signoff-external`, here on the sample).
 
 ## How a deck runs
 
@@ -155,6 +173,7 @@ A gate is found wherever its name appears in a key, in any field and in any `/` 
 | check | `mebus check` on each kit's sample library at every corner, and `mebus check --nets`, all into build/sample/check |
 | signoff | `signoff run` on signoff/sky130a_sample.toml and signoff/ihp_sg13g2_sample.toml, each whole |
 | signoff-external | signoff's arcs check alone on each kit's external rendering; its arcs line must read PASS or OPEN |
+| signoff-early | signoff's liberty check alone (OpenSTA and Yosys reading, pins, senses) on each kit's early rendering; its liberty line must read PASS or OPEN |
 | pending | the pending gate once per kit, on the rows of that kit's sample configuration and our own, with build/sample/check |
 
 At the end `make test` prints `signoff/pending` and the step times. `make lock` copies the locked files from the shared folder next to the repository into it. It is a developer's step, and CI never runs it.
