@@ -6,7 +6,9 @@ specification and the plan and who worked concrete cases through it. A second
 set of cases came later from a reading of the plan alone (C1 to C3 below, no
 simulation behind them). A second round (S1 to S9) followed the first landing,
 two sky130A cells at three corners, and came from what its clean-clone runs
-showed and from one more reading of the changed plan. This table keeps what
+showed and from one more reading of the changed plan. A third round (T1 to T4)
+followed the third landing, when 18 of 24 enable arcs were still left out of
+the libraries; T4 came from a reading of the code. This table keeps what
 was found, what was changed and what covers each finding now. A row whose part
 is not built yet says so and gives the ``signoff/pending`` key it stands under,
 or the work it waits for.
@@ -309,3 +311,68 @@ or the work it waits for.
      - Dropped, and R1 no longer carries it. The held-out check on a fresh
        extraction is the bench's independent reference.
      - ``mebus check`` (held-out check)
+   * - T1
+     - Tables from the larger of two starts make the enable delay table the
+       DC start, because the driven history is faster in delay at every
+       point run. einvp_2 at sleep (en_rise, 17.5 ps, 0.882 fF): DC start
+       397.0 ps, driven history 357.6 ps, so a hold check through the arc is
+       39 ps optimistic, and a check against the slower start alone cannot
+       see it.
+     - high
+     - Every enable arc is written twice. The main library (late) takes the
+       larger delay and the larger slew of the two starts at every point, the
+       early rendering (``mebus_KIT_CORNER.early.lib``, read with
+       ``read_liberty -min``) the smaller. Every other table is the same in
+       both. The held-out check judges the late table against the slower
+       start and the early table against the faster one, at every held-out
+       enable point, in delay and in slew. Signoff's arcs bench times the
+       driven history only, so a late item it misses while our driven start
+       and the early rendering meet it is a ``tool:`` row with both figures.
+     - ``tests/test_flow.py`` (the pick, both orders), ``tests/test_heldout.py``
+       (judging both renderings), ``tests/test_liberty_writer.py``,
+       ``tests/test_stapair.py``; ``mebus check`` (heldout and sta-pair at
+       every corner)
+   * - T2
+     - A second start at every enable point had no budget. A driven history
+       run whole costs several table instances, so CI on two cores (44.6 min
+       at a6d3e5f) would pass 60 minutes.
+     - high
+     - The history runs once per load and enable kind, up to the enable edge,
+       and its node voltages start a third instance per load in every table
+       transient by ``.ic``. The rows of a deck share their loads, because
+       ``.ic`` cannot be altered between rows. The second start cost 30% on
+       einvp_2 and 28% on sg13g2_ebufn_2 at sleep, against a budget of 50%.
+     - ``tests/test_history_kits.py`` (state start against the whole history
+       within 0.5 ps on einvp_2 and sg13g2_ebufn_2 at sleep),
+       ``tests/test_history.py``, ``tests/test_packing.py``;
+       ``bench/profile`` and the 2-core CI run in ``doc/performance.md``
+   * - T3
+     - Releasing the hold at the start of the enable ramp is not the slowest
+       handover at long input slews, because another driver can hold the bus
+       until the enabling device conducts, and a later release gave a slower
+       edge (87.9 ps at 0.7 ns ahead, 93.1 ps at 0.08 ns).
+     - medium
+     - The handover is break-before-make, whose limit is the release at the
+       ramp's start, and both renderings say so (``mebus_enable_release``). A
+       later release is contention, which the library does not model. The
+       held-out check also runs the history released 0.3 ns ahead at the
+       slowest input slew with the smallest load of every enable table, which
+       must not be slower by more than 1% or 0.5 ps. A point that is slower
+       must stand in ``signoff/pending``.
+     - ``tests/test_heldout.py`` (the comparison at its limits),
+       ``tests/test_check_run.py`` (the listing); ``mebus check``
+       (early-release at every corner)
+   * - T4
+     - The disable criterion took a 10% move in either direction.
+       sg13g2_ebufn_2 at sleep holds Z at 0.862 V for the pull-down resistor,
+       but a TE_B edge of 19 ps or less first couples Z up to 0.95 to
+       0.97 V, so the fastest table points timed the bump (15.8 ps at
+       19.2 ps against 102.7 ps at 19.8 ps), and the held-out check, which
+       uses the same measurement, could pass on it.
+     - high
+     - Only a crossing toward the resistor's rail counts, and the last one is
+       taken. A transient whose output does not end past the level runs again
+       for longer, like an unsettled edge.
+     - ``tests/test_measure.py`` (a bump the wrong way, a bump the right way
+       that crosses and returns, an output that stays inside the band);
+       ``mebus check`` (heldout, sg13g2_ebufn_2 dis_high at sleep)

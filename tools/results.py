@@ -329,7 +329,8 @@ def disable_section(build: Path, kit_name: str, kit) -> list[str]:
     library = build / f"lib/{kit_name}/tt/mebus_{kit_name}_tt.lib"
     lines = ["### Disable tables at tt beside the kit's", "",
              "Our disable arcs are loaded by ten times the cell's own on-resistance, with no external "
-             "capacitance, and timed to a 10% move. The kit does not state its definition. Both columns are "
+             "capacitance, and timed to the last crossing of a 10% move toward the resistor's rail. The kit does not "
+             "state its definition. Both columns are "
              "the first load point of their table, at the kit's slews that our own slew index holds.", "",
              "| cell | edge | slew (ps) | ours (ps) | kit (ps) |", "|---|---|---|---|---|"]
     notes, unmatched, kit_slews = [], 0, 0

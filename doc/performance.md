@@ -69,6 +69,19 @@ The six take 67.8 CPU-min, against the plan's 3 min a cell-corner (`mebus:budget
 
 The table's step cap costs nothing measurable on IHP either. Three slews (1574, 1702 and 1885 ps) by three loads (1.0, 2.8 and 3.86 fF) of sg13g2_ebufn_2's comb and enable rise at tt, run at tstop/200, tstop/800 and tstop/3200 in a scratch script, differ by at most 0.16 ps. The held-out miss of the enable rise table at 1702 ps and 2.8 fF (-3.4 ps) is therefore interpolation, not step error: the simulated delay there is -8.3 ps and bilinear interpolation of the grid gives -11.7 ps.
 
+## The second enable start
+
+Every enable point now runs from the DC start and from the driven history. The history's node voltages at the enable edge are found once per load and kind, by a state deck that runs the 3.3 ns history up to the edge, and each table transient then carries a third instance per load that starts from them (README, section "Enable arcs from two starts"). The table below is `bench/profile` on the two cell-corners the plan names, from an empty cache, before (93cc61d) and after (7c32f2e, whose simulation code is that of this change). The before runs ran one after the other on cores 2 to 4, beside scratch runs on other cores. The two after runs ran at the same time, on cores 2 to 4 and 5 to 7.
+
+| cell | corner | before: make CPU | after: make CPU | after / before | characterisation ngspice, before / after | check ngspice, before / after | state decks (char + check) |
+|---|---|---|---|---|---|---|---|
+| einvp_2 | sleep | 195.2 s | 254.5 s | 1.30 | 119.1 / 149.0 s | 63.0 / 89.4 s | 13.7 + 5.6 s |
+| sg13g2_ebufn_2 | sleep | 436.2 s | 556.6 s | 1.28 | 227.7 / 352.9 s | 193.8 / 185.3 s | 26.3 + 10.2 s |
+
+Both stay within the plan's "at most half again". A table transient of one edge now carries up to 12 cell instances (four loads, each with the combinational edge and the enable edge from both starts) where it carried 8, and the held-out check runs the same instances at its off-grid points, so the cost lands on every table phase: on einvp_2 the grid rose from 11.7 to 14.0 s and the held-out decks from 59.6 to 78.7 s. On sg13g2_ebufn_2 the held-out decks fell from 186.6 to 169.2 s, because its rows are now packed four slews to a deck with one set of loads, which gives its long-slew rows shorter companions. Refinement added the same points as before on einvp_2 (19 slews by 10 loads) and used its whole cap on sg13g2_ebufn_2 as before.
+
+A whole driven history in every transient would cost more than the state decks. The held-out check's history decks, which run it whole at tstop/2000, took 0.19 s (einvp_2) and 0.26 s (sg13g2_ebufn_2) of CPU a cell instance in the after runs, against 0.077 s and 0.117 s a cell instance in its table decks. tests/test_history_kits.py holds the two ways to 0.5 ps (README).
+
 ## Whole CI runs
 
 Each run below is `.ci/run` on a clean clone, with an empty HOME and the environment cut down to PATH, PDK_ROOT, FLOW_HOME and CI. CI builds the sample from an empty cache: ebufn_1 and einvp_2 at three corners, and from a6d3e5f on also sg13g2_ebufn_2 at three corners.
