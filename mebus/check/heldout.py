@@ -172,9 +172,12 @@ class SiTable:
     values_si: list[list[float]]
 
 
-def early_path(library: Path) -> Path:
-    """The early rendering beside a merged library."""
-    return library.with_name(library.name.removesuffix(".lib") + ".early.lib")
+def early_path(late: Path) -> Path:
+    """The early rendering beside a merged library (NAME.early.lib beside NAME.lib)."""
+    late = Path(late)
+    if late.suffix != ".lib" or late.name.endswith(".early.lib"):
+        raise CheckError(f"{late} is not a late library name (NAME.lib)")
+    return late.with_name(late.name[:-len(".lib")] + ".early.lib")
 
 
 class LeftOutArc:

@@ -55,7 +55,7 @@ def log_problems(text: str) -> list[str]:
     return [line.strip() for line in text.splitlines() if _PROBLEM.search(line)]
 
 
-def _float(text: str, what: str, number: int) -> float:
+def log_float(text: str, what: str, number: int) -> float:
     try:
         value = float(text)
     except ValueError:
@@ -87,7 +87,7 @@ def parse_log(text: str, nets: list[tuple[str, str]]) -> dict[str, StaNet]:
             raise CheckError(f"line {number}: cannot parse '{line}'")
 
         if kind == "end":
-            if _float(rest[0], "net count", number) != len(nets):
+            if log_float(rest[0], "net count", number) != len(nets):
                 raise CheckError(f"line {number}: the end line counts {rest[0]} nets, not {len(nets)}")
             ended = True
             continue
@@ -109,14 +109,14 @@ def parse_log(text: str, nets: list[tuple[str, str]]) -> dict[str, StaNet]:
         if kind == "wire":
             if net.wire is not None:
                 raise CheckError(f"line {number}: a second wire capacitance for {name}")
-            net.wire = _float(rest[1], "wire capacitance", number)
+            net.wire = log_float(rest[1], "wire capacitance", number)
         elif kind == "pin":
             pin, direction, driver, load = rest[1:5]
             if driver not in ("0", "1") or load not in ("0", "1"):
                 raise CheckError(f"line {number}: cannot parse '{line}'")
             if pin in net.pins:
                 raise CheckError(f"line {number}: pin {pin} appears twice on {name}")
-            caps = [_float(value, "pin capacitance", number) for value in rest[5:8]]
+            caps = [log_float(value, "pin capacitance", number) for value in rest[5:8]]
             if min(caps) < 0:
                 raise CheckError(f"line {number}: negative pin capacitance in '{line}'")
             net.pins[pin] = StaPin(direction, driver == "1", load == "1", *caps)
@@ -125,7 +125,7 @@ def parse_log(text: str, nets: list[tuple[str, str]]) -> dict[str, StaNet]:
             if edge not in EDGES or (load, edge) in net.elmore:
                 raise CheckError(f"line {number}: cannot parse '{line}'")
             # find_elmore answers 0 when it holds no delay for the pair
-            value = _float(rest[4], "Elmore delay", number)
+            value = log_float(rest[4], "Elmore delay", number)
             if not value > 0:
                 raise CheckError(f"line {number}: OpenSTA holds no Elmore delay from {net.driver} to {load} ({edge})")
             net.elmore[(load, edge)] = value
@@ -137,7 +137,7 @@ def parse_log(text: str, nets: list[tuple[str, str]]) -> dict[str, StaNet]:
                 raise CheckError(f"line {number}: OpenSTA holds no pi model for {net.driver} ({edge})")
             if len(rest) != 6:
                 raise CheckError(f"line {number}: cannot parse '{line}'")
-            net.pi[edge] = tuple(_float(value, "pi model value", number) for value in rest[3:6])
+            net.pi[edge] = tuple(log_float(value, "pi model value", number) for value in rest[3:6])
 
     # everything asked for
     if not ended:

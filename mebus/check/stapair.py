@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import math
 import os
 import shutil
 import subprocess
@@ -13,8 +12,8 @@ from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
 from mebus.char.measure import bilinear
-from mebus.check.heldout import CheckError
-from mebus.check.nets import log_problems
+from mebus.check.heldout import CheckError, early_path
+from mebus.check.nets import log_float, log_problems
 from mebus.kits import ROOT
 from mebus.liberty.header import LibertyError, read_cell
 from mebus.liberty.merge import read_library
@@ -52,24 +51,7 @@ class StaLog:
     arcs: list[StaArc]
 
 
-def early_path(late: Path) -> Path:
-    late = Path(late)
-    if late.suffix != ".lib" or late.name.endswith(".early.lib"):
-        raise CheckError(f"{late} is not a late library name (NAME.lib)")
-    return late.with_name(late.name[:-len(".lib")] + ".early.lib")
-
-
 # OpenSTA log
-
-def _float(text: str, what: str, number: int) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise CheckError(f"line {number}: {what} '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise CheckError(f"line {number}: {what} {text} is not finite")
-    return value
-
 
 def parse_log(text: str) -> StaLog:
     """The ENABLEPAIR lines of one run; a garbled, misplaced or missing line is an error."""
@@ -105,7 +87,7 @@ def parse_log(text: str) -> StaLog:
                 raise CheckError(f"line {number}: cell {cell} has no cell line")
             if from_edge not in EDGES or to_edge not in EDGES:
                 raise CheckError(f"line {number}: cannot parse '{line}'")
-            figures = [_float(value, "figure", number) for value in rest[5:11]]
+            figures = [log_float(value, "figure", number) for value in rest[5:11]]
             if min(figures[:4]) <= 0:
                 raise CheckError(f"line {number}: a slew or capacitance is not positive in '{line}'")
             when = "".join(rest[11:])
@@ -114,7 +96,7 @@ def parse_log(text: str) -> StaLog:
                                dict(zip(("min", "max"), figures[2:4])),
                                dict(zip(("min", "max"), figures[4:6]))))
         elif kind == "end":
-            if len(rest) != 1 or _float(rest[0], "arc count", number) != len(arcs):
+            if len(rest) != 1 or log_float(rest[0], "arc count", number) != len(arcs):
                 raise CheckError(f"line {number}: the end line counts {' '.join(rest)} arcs, not {len(arcs)}")
             ended = True
         else:

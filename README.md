@@ -133,7 +133,7 @@ Each deck runs in its own folder under `build/runs/` on one worker, single-threa
 | setting | value | why |
 |---|---|---|
 | models | on IHP SG13G2 the whole `mos_tt` section (about 0.3 s a deck with the OSDI loads in the profiles of doc/performance.md); on sky130A the `tt` section of the combined sky130 library cut to the subcircuits, models and parameters the netlists reach (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt), written to `build/models/` and copied into each run folder as `models.spice` | loading and parsing the whole section took 8.47 s in one deck, the cut one 0.07 s; one deck gives identical results both ways (tests/test_models.py) and a device with no model is an ngspice error |
-| loads a transient | at most 4, each transient one output edge (the combinational and enable kinds of that edge, and the disable kind of the opposite level in the first transient of a slew) | solve time grows faster than the instance count, and the stop time follows the edge's own on-resistance; the packing is a fixed count, so tables do not depend on the worker count |
+| loads a transient | at most 4, each transient one output edge: the combinational edge and the enable edge from both starts at each load, so up to 12 cell instances; disable edges run in transients of their own | solve time grows faster than the instance count, and the stop time follows the edge's own on-resistance; the packing is a fixed count, so tables do not depend on the worker count, and the rows of a deck share their loads, because the driven-history start is set by `.ic` |
 | step cap | tstop/200 for the tables, tstop/800 for the held-out check | truncation error sets the step on the edges, the cap only bounds the settling tail; the held-out check runs finer, so it also sees what the tables' cap costs |
 | refinement | no probe on an axis that already has its twelve added points | a miss there could add nothing |
 
