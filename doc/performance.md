@@ -88,6 +88,8 @@ Each run below is `.ci/run` on a clean clone, with an empty HOME and the environ
 
 | run | commit | cores | JOBS | wall time | CPU time (user + system) |
 |---|---|---|---|---|---|
+| `taskset -c 0,1`, its first 16.5 minutes beside the 6-core run below | dc6c724 | 2 | 2 | 40.2 min | 73.7 min |
+| `taskset -c 2-7`, beside the 2-core run above | dc6c724 | 6 | 6 | 16.5 min | 74.8 min |
 | `taskset -c 0,1`, beside a 6-core full build of the same commit on cores 2 to 7 | a6d3e5f | 2 | 2 | 44.6 min | 79.3 min |
 | `taskset -c 2-7`, its first 15 minutes beside the end of the 2-core run above | 9f16b4b | 6 | 6 | 18.5 min | 81.6 min |
 | `taskset -c 0,1`, beside the profiles above on cores 2 to 7 | 47f5ee9 | 2 | 2 | 22.3 min | 38.2 min |
@@ -99,15 +101,18 @@ The runs at 47f5ee9 and d4cd3c9 passed (d4cd3c9 adds a pending row and the resul
 
 Wall time of each step of `make test` (s):
 
-| step | a6d3e5f, 2 cores | 47f5ee9, 2 cores | d4cd3c9, 8 cores | 8436613, 2 cores |
-|---|---|---|---|---|
-| install | 2.2 | 6.3 | 3.8 | 3.2 |
-| pytest | 55.3 | 112.5 | 89.0 | 93.8 |
-| fresh-lib | 1493.0 | 740.8 | 261.8 | 4979.4 |
-| check | 983.6 | 382.9 | 130.3 | 1428.4 |
-| signoff | 124.6 | 86.9 | 51.3 | 78.0 |
-| signoff-external | 14.8 | 9.2 | 5.3 | 10.0 |
-| pending | 0.7 | 0.4 | 0.4 | 0.3 |
+| step | dc6c724, 2 cores | a6d3e5f, 2 cores | 47f5ee9, 2 cores | d4cd3c9, 8 cores | 8436613, 2 cores |
+|---|---|---|---|---|---|
+| install | 1.7 | 2.2 | 6.3 | 3.8 | 3.2 |
+| pytest | 57.5 | 55.3 | 112.5 | 89.0 | 93.8 |
+| fresh-lib | 1439.0 | 1493.0 | 740.8 | 261.8 | 4979.4 |
+| check | 802.2 | 983.6 | 382.9 | 130.3 | 1428.4 |
+| signoff | 99.0 | 124.6 | 86.9 | 51.3 | 78.0 |
+| signoff-external | 10.9 | 14.8 | 9.2 | 5.3 | 10.0 |
+| signoff-early | 2.5 | | | | |
+| pending | 0.7 | 0.7 | 0.4 | 0.4 | 0.3 |
+
+The runs at dc6c724 passed, and they are the runs of this machine with the second enable start (section The second enable start). The clones lay beside the shared folder, so signoff's lock check ran and passed. The sample libraries were equal to the committed ones (rebuilt 6 of 6 for each kit, the early renderings among them), both sample configurations ended SIGNOFF OPEN with every failed item on signoff/pending, the sky130A faults were caught 6 of 6, signoff's liberty check passed on both early renderings, and the pending gate passed for both configurations. The 2-core run is within the specification's 60 minutes. No 2-core run of 93cc61d was made on this machine, so the figures of the older rows, from another machine, are not a before and after for the second start; bench/profile above is.
 
 The runs at a6d3e5f and 9f16b4b passed (9f16b4b moves the kits' shared corner lookup and shipped-Liberty choice into one place, with no change in behaviour). Both kits' sample libraries were identical to the committed samples (signoff's rebuilt items), both sample configurations ended SIGNOFF OPEN with every failed item on signoff/pending, the sky130A faults were caught 6 of 6, and the pending gate passed for both configurations. Adding sg13g2_ebufn_2 at three corners took the 2-core run from 22.3 to 44.6 min. By the profiles above, sg13g2_einvn_2's three cell-corners take 30.0 CPU-min, about 15 min more on two cores, so both IHP cells would bring the run to about the hour; that is why the sample holds sg13g2_ebufn_2 alone (`mebus:budget:ci-sample-ihp`).
 
