@@ -248,7 +248,7 @@ def test_an_enable_point_without_its_driven_start_fails():
     points.driven["en_rise"][(SLEWS[1], LOADS[0])] = {"delay": 1 * PS, "slew_out": 1 * PS}
     with pytest.raises(KeyError):
         points.value("en_rise", "delay", "late", SLEWS[1], LOADS[0])
-    with pytest.raises(CharError, match="late or early"):
+    with pytest.raises(CharError, match="late, early or dc"):
         points.value("en_rise", "delay", "middle", SLEWS[0], LOADS[0])
 
 

@@ -143,7 +143,7 @@ class Points:
 
     def value(self, kind: str, key: str, bound: str, slew: float, load: float) -> float:
         """A table entry: the DC start's, or for an enable edge the larger (late) or smaller
-        (early) of both starts."""
+        (early) of both starts. Energy tables keep the DC start (bound dc)."""
         dc_value = self.driven[kind][(slew, load)][key]
         if kind not in ENABLE or bound == "dc":
             return dc_value
@@ -152,7 +152,7 @@ class Points:
             return max(dc_value, driven_value)
         if bound == "early":
             return min(dc_value, driven_value)
-        raise CharError(f"bound is late or early, not {bound!r}")
+        raise CharError(f"bound is late, early or dc, not {bound!r}")
 
 
 def _probes(axis: list[float]) -> list[tuple[float, float, float]]:
