@@ -342,6 +342,11 @@ def run_sta(case: dict, root: Path, log_path: Path, program: str = "sta") -> str
     command = [executable, "-no_init", "-no_splash", "-exit", str(SCRIPT)]
     result = subprocess.run(command, env=env, cwd=root, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                             text=True)
+    return sta_output(result, log_path)
+
+
+def sta_output(result: subprocess.CompletedProcess, log_path: Path) -> str:
+    """An OpenSTA run's log, kept at log_path; a non-zero exit or any error or warning fails."""
     log_path.write_text(result.stdout)
     if result.returncode != 0:
         raise CheckError(f"OpenSTA exited with {result.returncode}, see {log_path}")

@@ -13,7 +13,7 @@ from liberty.types import EscapedString
 
 from mebus.char.measure import bilinear
 from mebus.check.heldout import CheckError, early_path
-from mebus.check.nets import log_float, log_problems
+from mebus.check.nets import log_float, sta_output
 from mebus.kits import ROOT
 from mebus.liberty.header import LibertyError, read_cell
 from mebus.liberty.merge import read_library
@@ -276,18 +276,10 @@ def run_sta(late: Path, early: Path, slew: float, load: float, work: Path, log_p
                MEBUS_WORK=str(Path(work).resolve()), MEBUS_SLEW=repr(slew), MEBUS_LOAD=repr(load))
     log_path.parent.mkdir(parents=True, exist_ok=True)
     command = [executable, "-no_init", "-no_splash", "-exit", str(Path(script).resolve())]
-    try:
-        result = subprocess.run(command, env=env, cwd=work.parent, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, text=True, timeout=600)
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"OpenSTA ran for more than 600 s on {late}") from None
-    log_path.write_text(result.stdout)
-    if result.returncode != 0:
-        raise CheckError(f"OpenSTA exited with {result.returncode}, see {log_path}")
-    problems = log_problems(result.stdout)
-    if problems:
-        raise CheckError(f"the OpenSTA log holds {len(problems)} error or warning lines, the first: {problems[0]}")
-    return result.stdout
+    # no time limit in seconds: limits are counts in this project, and a hung run is left to CI's own
+    result = subprocess.run(command, env=env, cwd=work.parent, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    return sta_output(result, log_path)
 
 
 def check(late: Path, out_dir: Path, early: Path | None = None, program: str = "sta",

@@ -98,7 +98,7 @@ The handover is break-before-make, and a release at the start of the ramp is its
 
 The driven history is faster in delay at almost every point, but its edge starts with a foot, so at long input slews and small loads its output slew is slower (einvp_2 at sleep, 4524 ps and 0.88 fF: 1365 ps and 376 ps against 1409 ps and 329 ps from the DC start, in the run that doc/results.md reports). No single table is within 5% of both, so each enable arc is written twice. The main library (late) takes the larger delay and the larger slew of the two starts at every point, and `mebus_KIT_CORNER.early.lib` (early) the smaller of each. Every other table is the same in both. OpenSTA reads the pair with `read_liberty -max` and `-min`, as sta/enable_pair.tcl shows. Both files say which rendering they are, the start rule and the release, in a comment and in the `define`d attributes `mebus_rendering`, `mebus_enable_start` and `mebus_enable_release`, in the header and in every enable group.
 
-The table decks do not run the 3.3 ns history in every transient. For each load, one run takes the cell through the history up to the enable edge, with the hold still on, and saves every node voltage inside the cell. Each table transient then carries a third instance per load beside the combinational and DC-start ones, which starts from those voltages by `.ic` and is held until the ramp starts. Its `.ic` cannot be altered from row to row, so a deck's rows share their loads. tests/test_history_kits.py runs einvp_2 and sg13g2_ebufn_2 at sleep both ways, with the state and with the whole history in the transient, and requires the same delays and slews within 0.5 ps (0.47 ps and 0.28 ps at most in its last run; the DC start alone, run in both kinds of deck, moves by up to 0.32 ps). tests/test_history.py shows the mechanism on a toy stack whose inner node shares its charge onto a floating output, against the closed form of its RC ladder.
+The table decks do not run the 3.3 ns history in every transient. For each load, one run takes the cell through the history up to the enable edge, with the hold still on, and saves every node voltage inside the cell. Each table transient then carries a third instance per load beside the combinational and DC-start ones, which starts from those voltages by `.ic` and is held until the ramp starts. Its `.ic` cannot be altered from row to row, so a deck's rows share their loads. tests/test_history_kits.py runs einvp_2 and sg13g2_ebufn_2 at sleep both ways, with the state and with the whole history in the transient, and requires the same delays and slews within 0.5 ps (0.47 ps and 0.28 ps at most when it ran on the tree of 7c32f2e before that commit; a scratch run of the same decks on einvp_2 showed the DC start alone, which is set up alike in both kinds of deck, moving by up to 0.32 ps). tests/test_history.py shows the mechanism on a toy stack whose inner node shares its charge onto a floating output, against the closed form of its RC ladder.
 
 ### Disable arcs
 
