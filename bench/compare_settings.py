@@ -10,11 +10,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from mebus import ROOT  # noqa: E402
 from mebus.char import dc, tran  # noqa: E402
 from mebus.char.flow import (DISABLE_CRITERION, DISABLE_RATIO, ROWS_PER_DECK, Points, cell_info,  # noqa: E402
                              thresholds_of)
 from mebus.char.tran import DISABLE, DRIVEN, Row, Setup, pack, tran_deck  # noqa: E402
-from mebus.kits import ROOT, get_kit  # noqa: E402
+from mebus.kits import get_kit  # noqa: E402
 from mebus.liberty.header import read_header  # noqa: E402
 from mebus.model import load_cell  # noqa: E402
 from mebus.spice.runner import run_many  # noqa: E402
@@ -37,7 +38,7 @@ def grid_of(cell_json: Path) -> tuple[list[float], list[float], list[float]]:
 def run_grid(kit, corner, setup: Setup, slews, loads, disable_slews, steps: int, max_loads: int,
              jobs: int) -> Points:
     tran.MAX_LOADS = max_loads
-    rows = [Row(slew, list(loads), disable=slew in disable_slews) for slew in slews]
+    rows = [Row(slew, list(loads), kinds=DRIVEN + (DISABLE if slew in disable_slews else ())) for slew in slews]
     rows += [Row(slew, []) for slew in disable_slews if slew not in slews]
     decks = [tran_deck(kit, corner, setup, group, f"compare.{number}", steps=steps)
              for number, group in enumerate(pack(rows, ROWS_PER_DECK))]

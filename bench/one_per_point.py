@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from mebus.char import dc  # noqa: E402
 from mebus.char.flow import (DISABLE_CRITERION, DISABLE_RATIO, ROWS_PER_DECK, cell_info, kit_grid,  # noqa: E402
                              thresholds_of)
-from mebus.char.tran import Row, Setup, pack, tran_deck  # noqa: E402
+from mebus.char.tran import DRIVEN, Row, Setup, pack, tran_deck  # noqa: E402
 from mebus.kits import get_kit  # noqa: E402
 from mebus.liberty.header import read_cell, read_header  # noqa: E402
 from mebus.spice.runner import run_one  # noqa: E402
@@ -90,10 +90,10 @@ def main() -> int:
                   thresholds_of(read_header(liberty)))
 
     # the combinational rise table; its transients also carry the enable rise, as every row does
-    single = [tran_deck(kit, corner, setup, [Row(slew, [load], edge="rise", disable=False)], f"point.{number}")
+    single = [tran_deck(kit, corner, setup, [Row(slew, [load], edge="rise", kinds=DRIVEN)], f"point.{number}")
               for number, (slew, load) in enumerate((s, l) for s in slews for l in loads)]
     batched = [tran_deck(kit, corner, setup, group, f"batched.{number}") for number, group in
-               enumerate(pack([Row(slew, list(loads), edge="rise", disable=False) for slew in slews],
+               enumerate(pack([Row(slew, list(loads), edge="rise", kinds=DRIVEN) for slew in slews],
                               ROWS_PER_DECK))]
     ways = {"one deck a point": run_way(single, root / "single"), "batched": run_way(batched, root / "batched")}
 

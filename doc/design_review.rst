@@ -8,7 +8,8 @@ simulation behind them). A second round (S1 to S9) followed the first landing,
 two sky130A cells at three corners, and came from what its clean-clone runs
 showed and from one more reading of the changed plan. A third round (T1 to T4)
 followed the third landing, when 18 of 24 enable arcs were still left out of
-the libraries; T4 came from a reading of the code. This table keeps what
+the libraries; T4 came from a reading of the code. A fourth round (U1 to U7)
+read the code of the landing after it and reran its cases. This table keeps what
 was found, what was changed and what covers each finding now. A row whose part
 is not built yet says so and gives the ``signoff/pending`` key it stands under,
 or the work it waits for.
@@ -55,9 +56,11 @@ or the work it waits for.
        reader's own tree, so a unit fault in the reader cancels.
      - high
      - Case generators write each net twice, as SPEF and as an independent
-       SPICE netlist. Not built yet.
-     - ``mebus:unbuilt:spef-reader``, ``mebus:unbuilt:ac-moments``,
-       ``mebus:unbuilt:fault-bus-capacitance``
+       SPICE netlist (``tests/cases/generate.py``). The AC reference runs on
+       the SPICE copy, which never goes through our SPEF reader.
+     - ``mebus check --nets`` (ac-moments, net-check), a CI gate; the
+       ``bus_capacitance_1000`` and ``y2_sign_flipped`` faults of
+       ``signoff/sky130a_sample.toml``
    * - R4
      - "IECM tends to ECM as tr goes to 0" is false for the thesis's equation
        3.29 (1 kOhm into 1 kOhm and 100 fF gives 68.6 fF against 76.5 fF).
@@ -376,3 +379,58 @@ or the work it waits for.
      - ``tests/test_measure.py`` (a bump the wrong way, a bump the right way
        that crosses and returns, an output that stays inside the band);
        ``mebus check`` (heldout, sg13g2_ebufn_2 dis_high at sleep)
+   * - U1
+     - One grid served every table kind of a cell. On IHP SG13G2 the enable
+       rise delay crosses zero at small loads and long input slews, both
+       axes had their twelve added points by the second round, and the
+       enable table still missed by 1.69 of the bound between grid points.
+     - high
+     - Each edge kind has a grid of its own and its tables are written on
+       that index. A missed cell centre splits its load interval when a load
+       probe of that interval has missed, else its slew interval. A miss
+       whose interval gets no point waits, and each round splits the largest
+       misses so far, at most half the room left on the axis. Refinement
+       runs up to six rounds.
+     - ``tests/test_grids.py`` (a toy cell refined per kind, each kind's
+       index, toy tables off both grids in the last interval, the cap in
+       both orders, the centre rule both ways); ``mebus check`` (heldout)
+   * - U2
+     - The pending gate passed a row ``mebus:unbuilt:ac-moments`` when the
+       results folder held no ac-moments result, though the check is built.
+     - medium
+     - A check that ``mebus check`` runs is never unbuilt, whatever the
+       results folder holds.
+     - ``tests/test_pending.py``
+   * - U3
+     - A ``DISPUTED`` held-out point at sense lay on einvp_2's grid, so it
+       measured repeatability, not interpolation.
+     - medium
+     - A held-out point on an index point of its table, in either axis, is
+       refused. The sense point is now signoff's between-points item.
+     - ``tests/test_heldout.py``
+   * - U4
+     - Load-probe rows ran the disable edge again at every grid slew, 38
+       transients a round on a 19 by 7 grid.
+     - low
+     - Rows are planned from the points each kind wants, and a point that
+       has run is never run again.
+     - ``tests/test_grids.py`` (every point runs once),
+       ``tests/test_packing.py``
+   * - U5
+     - Only y2 > 0 was tested as a refused pi model; y3 <= 0, and y2 = 0 with
+       y3 != 0, were not.
+     - low
+     - Both are tested (the code already refused them).
+     - ``tests/test_wire.py``
+   * - U6
+     - ``mebus net`` printed y1, C_near and C_far to 0.0001 fF, so a 0.05 fF
+       stub read 0.075% off from rounding alone.
+     - low
+     - Moments and pi capacitances print to seven significant digits.
+     - ``tests/test_net_report.py``
+   * - U7
+     - mebus/spice/runner.py took the repository root from mebus.kits, the
+       one import that ran up the layers.
+     - low
+     - The root lives in the mebus package, below both.
+     - ``tests/test_layers.py``

@@ -7,7 +7,8 @@ import os
 import sys
 from pathlib import Path
 
-from mebus.kits import ROOT, KitError, get_kit
+from mebus import ROOT
+from mebus.kits import KitError, get_kit
 
 
 def _cells(text: str) -> list[str]:

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from mebus.char import measure
-from mebus.char.flow import CharError, Points, _probes, kit_grid, max_load, misses, probe_rows, snap, split, disable_misses
+from mebus.char.flow import (CharError, Points, _probes, disable_misses, kit_grid, max_load, misses, plan_rows,
+                             probe_points, snap, split, wanted_points)
 from mebus.char.tran import DISABLE, DRIVEN, ENABLE
 from mebus.liberty.header import KitCell, KitPin, KitTable, KitTiming
 from mebus.model import Table, Timing
@@ -74,9 +75,9 @@ def test_probes_at_three_tenths():
     assert [item[0] for item in found] == pytest.approx([item[0] for item in expected], abs=1e-20)
 
 
-def test_probe_rows_cover_every_interval_once():
+def test_probe_points_cover_every_interval_once():
     done = set()
-    rows, points = probe_rows(SLEWS, LOADS, done)
+    points = probe_points(SLEWS, LOADS, done)
     assert done == {("s", SLEWS[0], SLEWS[1]), ("s", SLEWS[1], SLEWS[2]),
                     ("l", LOADS[0], LOADS[1]), ("l", LOADS[1], LOADS[2])}
 
@@ -91,16 +92,17 @@ def test_probe_rows_cover_every_interval_once():
         assert (slew, load) == (pytest.approx(want_slew, abs=1e-20), pytest.approx(want_load, abs=1e-20))
 
     # every probe point is in a row at its slew
+    rows = plan_rows(Points(), wanted_points({"comb_rise": points}))
     for slew, load, _ in points:
-        assert any(row.slew == slew and load in row.loads for row in rows)
+        assert any(row.slew == slew and load in row.loads and row.kinds == ("comb_rise",) for row in rows)
 
-    again, more = probe_rows(SLEWS, LOADS, done)
-    assert again == [] and more == []
+    assert probe_points(SLEWS, LOADS, done) == []
 
 
-def test_probe_rows_skip_probed_intervals():
+def test_probe_points_skip_probed_intervals():
     done = {("s", SLEWS[0], SLEWS[1]), ("l", LOADS[1], LOADS[2])}
-    rows, points = probe_rows(SLEWS, LOADS, done)
+    points = probe_points(SLEWS, LOADS, done)
+    rows = plan_rows(Points(), wanted_points({"en_rise": points}))
     assert sorted({slew for slew, _, axis in points if axis == "s"}) == pytest.approx([26 * PS], abs=1e-20)
     assert sorted({load for _, load, axis in points if axis == "l"}) == pytest.approx([1.6 * FF], abs=1e-20)
     assert sorted({(s, l) for s, l, axis in points if axis == "c"}) == [(snap(30 * PS), snap(2 * FF)),
@@ -166,7 +168,8 @@ def test_exact_probes_add_nothing():
     points = grid_points()
     for probe in (SLEW_PROBE, LOAD_PROBE, CENTRE_PROBE):
         add_probe(points, probe)
-    assert misses(points, SLEWS, LOADS, [SLEW_PROBE, LOAD_PROBE, CENTRE_PROBE]) == ({}, {})
+    for kind in DRIVEN:
+        assert misses(points, kind, SLEWS, LOADS, [SLEW_PROBE, LOAD_PROBE, CENTRE_PROBE]) == ({}, {}, {})
 
 
 # The relative bound applies to delays near 110 ps (1% is 1.1 ps), the 0.5 ps floor to
@@ -180,7 +183,7 @@ CASES = [
     (CENTRE_PROBE, "en_rise", "slew_out", 34.25, 0.499, 0.501),
     (CENTRE_PROBE, "comb_rise", "slew_out", 32.25, -0.499, -0.501),
 ]
-ADDED = {"s": ({30 * PS}, set()), "l": (set(), {6 * FF}), "c": ({15 * PS}, set())}
+ADDED = {"s": ({30 * PS}, set(), set()), "l": (set(), {6 * FF}, set()), "c": (set(), set(), {(15 * PS, 2 * FF)})}
 
 
 @pytest.mark.parametrize("probe, kind, key, predicted, under, over", CASES)
@@ -190,13 +193,17 @@ def test_probe_miss_adds_points(probe, kind, key, predicted, under, over):
     simulated = points.driven[kind][(probe[0], probe[1])][key]
     assert simulated == pytest.approx(predicted * PS)
 
-    for error, expected in ((under, (set(), set())), (over, ADDED[probe[2]])):
+    for error, expected in ((under, (set(), set(), set())), (over, ADDED[probe[2]])):
         points = grid_points()
         add_probe(points, probe, (kind, key), error * PS)
-        found = misses(points, SLEWS, LOADS, [probe])
-        assert (set(found[0]), set(found[1])) == expected, error
-        if expected != (set(), set()):
-            ratio = max(list(found[0].values()) + list(found[1].values()))
+        found = misses(points, kind, SLEWS, LOADS, [probe])
+        assert tuple(set(item) for item in found) == expected, error
+        # the other kinds' grids see no miss
+        for other in DRIVEN:
+            if other != kind:
+                assert misses(points, other, SLEWS, LOADS, [probe]) == ({}, {}, {})
+        if expected != (set(), set(), set()):
+            ratio = max(value for item in found for value in item.values())
             assert 1 < ratio < 1.01, ratio
 
 
@@ -209,8 +216,11 @@ def test_disable_probe_miss_is_found(kind):
         points = grid_points()
         add_probe(points, SLEW_PROBE, (kind, "delay"), error * PS)
         assert points.disable[kind][30 * PS]["delay"] == pytest.approx((58 + offset + error) * PS)
-        assert set(disable_misses(points, SLEWS, [SLEW_PROBE[0]])) == expected, error
-        assert misses(points, SLEWS, LOADS, [SLEW_PROBE]) == ({}, {})
+        assert set(disable_misses(points, kind, SLEWS, [SLEW_PROBE[0]])) == expected, error
+        other = DISABLE[1 - DISABLE.index(kind)]
+        assert disable_misses(points, other, SLEWS, [SLEW_PROBE[0]]) == {}
+        for driven in DRIVEN:
+            assert misses(points, driven, SLEWS, LOADS, [SLEW_PROBE]) == ({}, {}, {})
 
 
 # Two enable starts
@@ -258,7 +268,7 @@ def test_a_probe_that_misses_only_in_the_early_table_adds_a_point():
     points = grid_points()
     add_probe(points, LOAD_PROBE)
     points.history["en_fall"][(LOAD_PROBE[0], LOAD_PROBE[1])]["delay"] -= 3 * PS
-    assert misses(points, SLEWS, LOADS, [LOAD_PROBE]) == ({}, {6 * FF: pytest.approx(3 / 1.425, rel=1e-3)})
+    assert misses(points, "en_fall", SLEWS, LOADS, [LOAD_PROBE]) == ({}, {6 * FF: pytest.approx(3 / 1.425, rel=1e-3)}, {})
 
 
 # Largest load
@@ -327,40 +337,6 @@ def test_split_rejects_a_probe_off_the_index():
         split([10 * PS, 20 * PS], {snap(25 * PS)})
 
 
-def test_disable_refinement_uses_probes_the_main_rounds_already_ran(monkeypatch):
-    from types import SimpleNamespace
-
-    from mebus.char import flow
-
-    def truth(slew: float, offset: int) -> float:
-        """The grid's line with a 5 ps dip at 30 ps, gone at 20 and 40 ps."""
-        line = float(np.interp(slew, SLEWS, DISABLE_DELAY)) + offset
-        return (line - 5 * max(0.0, 1 - abs(slew - 30 * PS) / (10 * PS))) * PS
-
-    def simulate(points, slew):
-        for offset, kind in enumerate(DISABLE):
-            points.disable[kind][slew] = {"delay": truth(slew, offset)}
-
-    points = grid_points()
-    for low, high in zip(SLEWS, SLEWS[1:]):
-        for slew in (snap(low + 0.3 * (high - low)), snap((low + high) / 2)):
-            simulate(points, slew)
-    run = SimpleNamespace(info=SimpleNamespace(name="cell"), slews=list(SLEWS), loads=list(LOADS),
-                          points=points, disable_slews=[], disable_probed=set(), disable_added=0,
-                          unresolved=[])
-    asked = []
-
-    def fake_rows(kit, corner, runs, rows, phase, jobs, counters):
-        asked.append([row.slew for row in rows["cell"]])
-        for row in rows["cell"]:
-            simulate(points, row.slew)
-
-    monkeypatch.setattr(flow, "_run_rows", fake_rows)
-    flow.refine_disable(None, None, [run], 1, flow.Counters())
-    assert run.disable_slews == [SLEWS[0], SLEWS[1], snap(30 * PS), SLEWS[2]]
-    assert asked[0] == []
-
-
 def test_the_largest_misses_are_split_first():
     from mebus.char.flow import worst_first
     axis = [10 * PS, 20 * PS, 40 * PS, 80 * PS]
@@ -370,18 +346,3 @@ def test_the_largest_misses_are_split_first():
     swapped = {snap(13 * PS): 4.0, snap(26 * PS): 1.5, snap(52 * PS): 2.0}
     assert worst_first(axis, swapped, 1) == [snap(15 * PS)]
     assert worst_first(axis, missed, 0) == []
-
-
-def test_a_full_axis_keeps_its_worst_misses():
-    # three intervals miss; with room for one point the worst (52 ps, ratio 3) is split,
-    # not the lowest interval
-    from mebus.char.flow import left_over, worst_first
-    axis = [10 * PS, 20 * PS, 40 * PS, 80 * PS]
-    missed = {snap(13 * PS): 1.2, snap(26 * PS): 1.1, snap(52 * PS): 3.0}
-    added = worst_first(axis, missed, 1)
-    assert added == [snap(60 * PS)]
-    kept = left_over("slew", axis, missed, added, 4)
-    assert [(item["value"], item["ratio"]) for item in kept] == [(snap(13 * PS), 1.2), (snap(26 * PS), 1.1)]
-    assert all(item["axis"] == "slew" and item["round"] == 4 for item in kept)
-    assert left_over("slew", axis, missed, worst_first(axis, missed, 3), 4) == []
-

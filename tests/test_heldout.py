@@ -2,8 +2,8 @@ import pytest
 
 from mebus.char.bench import Logic
 from mebus.check.cpin import compare
-from mebus.check.heldout import (CheckError, Point, allowed, histogram, limit_point, logic_from_strings,
-                                 off_grid, summarise)
+from mebus.check.heldout import (ON_INDEX, CheckError, Point, allowed, histogram, limit_point, logic_from_strings,
+                                 off_grid, refuse_on_index, summarise)
 
 PS = 1e-12
 FF = 1e-15
@@ -422,3 +422,26 @@ def test_json_disable_fails_on_a_missing_or_garbled_file(tmp_path, text):
         path.write_text(text)
     with pytest.raises(CheckError, match="disable resistors"):
         json_disable(path)
+
+
+# Held-out points must lie off the index
+
+INDEX_SLEWS = [100e-12, 863.0837e-12, 1500e-12]
+INDEX_LOADS = [1e-15, 5.8376e-15, 20e-15]
+
+
+@pytest.mark.parametrize("slew, load", [
+    (863.1e-12, 5.838e-15),         # einvp_2's sense point, a grid point to four digits
+    (863.1e-12, 3e-15),             # on the slew index alone
+    (700e-12, 5.838e-15),           # on the load index alone
+    (100e-12 * (1 + 0.9 * ON_INDEX), 3e-15),
+])
+def test_a_held_out_point_on_the_index_is_refused(slew, load):
+    with pytest.raises(CheckError, match="lies on the"):
+        refuse_on_index("einvp_2 en_fall", slew, load, INDEX_SLEWS, INDEX_LOADS)
+
+
+@pytest.mark.parametrize("slew, load", [(969.2e-12, 6.478e-15), (100e-12 * (1 + 1.1 * ON_INDEX), 3e-15),
+                                        (700e-12, 20e-15 * (1 - 1.1 * ON_INDEX))])
+def test_a_held_out_point_between_index_points_is_taken(slew, load):
+    refuse_on_index("einvp_2 en_fall", slew, load, INDEX_SLEWS, INDEX_LOADS)

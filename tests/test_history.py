@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from mebus.char import measure, tran
-from mebus.char.tran import Row, history_deck, pack, state_deck, state_key, tran_deck
+from mebus.char.tran import DRIVEN, Row, history_deck, pack, state_deck, state_key, tran_deck
 from mebus.spice.raw import read_raw
 from mebus.spice.runner import run_one
 from toykit import CORNER, VDD, ToyKit, toy_setup
@@ -147,7 +147,7 @@ def from_state(tmp_path_factory, history):
     deck, measure = state_deck(kit, CORNER, setup, [("en_rise", LOAD), ("en_fall", LOAD)], "share-state")
     states = {state_key(item["kind"], item["load"]): item for item in run_one(deck, measure, root=root)["states"]}
     found = {}
-    for group in pack([Row(SLEW, [LOAD], disable=False)], 4):
+    for group in pack([Row(SLEW, [LOAD], kinds=DRIVEN)], 4):
         deck, measure = tran_deck(kit, CORNER, setup, group, "share-rows", states=states, steps=2000)
         for row in run_one(deck, measure, root=root)["rows"]:
             for entry in row["results"]:

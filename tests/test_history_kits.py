@@ -4,7 +4,7 @@ import pytest
 
 from mebus.char import dc
 from mebus.char.flow import DISABLE_CRITERION, DISABLE_RATIO, cell_info, thresholds_of
-from mebus.char.tran import ENABLE, Row, Setup, history_deck, pack, state_deck, state_key, tran_deck
+from mebus.char.tran import DRIVEN, ENABLE, Row, Setup, history_deck, pack, state_deck, state_key, tran_deck
 from mebus.kits import get_kit
 from mebus.liberty.header import read_header
 from mebus.spice.runner import run_many, run_one
@@ -37,7 +37,7 @@ def both_ways(kit_name: str, cell: str, root):
     states = {state_key(item["kind"], item["load"]): item
               for result in run_many(state_jobs, 2, root=root) for item in result["states"]}
     jobs = [tran_deck(kit, corner, setup, group, f"kits-rows.{number}", steps=STEPS, states=states)
-            for number, group in enumerate(pack([Row(slew, loads, disable=False) for slew in slews], 4))]
+            for number, group in enumerate(pack([Row(slew, loads, kinds=DRIVEN) for slew in slews], 4))]
     prefix = [(kind, slew, load) for kind in ENABLE for slew in slews for load in loads]
     jobs += [history_deck(kit, corner, setup, prefix[start:start + 2], f"kits-prefix.{start // 2}")
              for start in range(0, len(prefix), 2)]

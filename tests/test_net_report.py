@@ -6,8 +6,8 @@ import pytest
 
 from mebus import cli
 from mebus.liberty.header import read_cell
-from mebus.wire.report import parse_slew, run
-from mebus.wire.tree import WireError
+from mebus.wire.report import format_report, net_report, parse_slew, run
+from mebus.wire.tree import Resistor, WireError, build
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -91,6 +91,30 @@ def test_cli_prints_the_tables(capsys):
     out = capsys.readouterr().out
     assert "net bus0: driver u_drv0/Z (sky130_fd_sc_hd__ebufn_8), 6 sinks" in out
     assert "u_rx3/A" in out and "C_near (fF)" in out
+
+
+def test_printed_node_table_keeps_a_small_stub():
+    # a 0.0537537 fF stub printed to 0.0001 fF would read 0.09% high
+    tree = build("n", "drv", [Resistor("drv", "a", 100.0), Resistor("a", "stub", 2e3), Resistor("a", "far", 500.0)],
+                 {"a": 3.21987e-15, "stub": 0.0537537e-15, "far": 7.31234e-15},
+                 pins={"drv": "u0/Z", "stub": "u2/A", "far": "u1/A"})
+    report = net_report(tree, None)
+    lines = format_report(report, None, None).splitlines()
+    assert float(lines[0].split("wire ")[1].split()[0]) == pytest.approx(report["wire_capacitance"] * 1e15, rel=1e-5)
+
+    table = lines[lines.index(next(line for line in lines if line.startswith("node "))) + 1:]
+    assert len(table) == len(report["nodes"]) == 4
+    scales = {"y1": 1e15, "y2": 1e27, "y3": 1e39, "c_near": 1e15, "c_far": 1e15}
+    misses = []
+    for line, row in zip(table, report["nodes"]):
+        words = line.split()
+        assert words[0] == row["node"]
+        printed = dict(zip(("y1", "y2", "y3", "c_near", "r_pi", "c_far"), map(float, words[1:])))
+        misses += [(row["node"], key, printed[key]) for key, scale in scales.items()
+                   if printed[key] != pytest.approx(row[key] * scale, rel=1e-5, abs=0.0)]
+    assert misses == []
+    stub = next(row for row in report["nodes"] if row["node"] == "stub")
+    assert stub["y1"] == stub["c_near"] == pytest.approx(0.0537537e-15)
 
 
 def test_cli_stops_on_a_garbled_spef_and_prints_nothing(tmp_path, capsys):

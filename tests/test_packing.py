@@ -2,9 +2,9 @@
 
 import pytest
 
-from mebus.char.flow import ROWS_PER_DECK, Points, probe_rows
-from mebus.char.tran import (DEPART_RC, EDGE_KINDS, EXTRA_CAP, MAX_LOADS, SETTLE_MARGIN, Row, pack, split_rows,
-                             state_key, stop_time, tran_deck)
+from mebus.char.flow import ROWS_PER_DECK, Points, probe_points
+from mebus.char.tran import (DEPART_RC, DISABLE, DRIVEN, EDGE_KINDS, EXTRA_CAP, KINDS, MAX_LOADS, SETTLE_MARGIN,
+                             Row, build, is_disable, merge_rows, pack, split_rows, state_key, stop_time, tran_deck)
 from mebus.spice.runner import run_many, run_one
 from test_bench_toy import toy_ebufn
 from toykit import CORNER, ToyKit
@@ -18,21 +18,52 @@ def test_rows_split_by_edge_and_load_count():
     found = split_rows([Row(10 * PS, loads, tag="table")])
     assert [row.edge for row in found] == ["rise"] * 4 + ["fall"] * 4
     assert [len(row.loads) for row in found] == [MAX_LOADS, MAX_LOADS, 1, 0] * 2
-    assert [row.disable for row in found] == [False, False, False, True] * 2
+    assert [is_disable(row) for row in found] == [False, False, False, True] * 2
+    assert [row.kinds for row in found[:4]] == [("comb_rise", "en_rise")] * 3 + [("dis_low",)]
+    assert [row.kinds for row in found[4:]] == [("comb_fall", "en_fall")] * 3 + [("dis_high",)]
     assert all(row.tag == "table" for row in found)
     assert sum((row.loads for row in found[:3]), []) == loads
 
 
 def test_row_without_disable_gets_no_disable_transient():
-    found = split_rows([Row(PS, [FF], disable=False)])
-    assert [(row.edge, row.loads, row.disable) for row in found] == [("rise", [FF], False), ("fall", [FF], False)]
-    assert split_rows([Row(PS, [], edge="fall")]) == [Row(PS, [], 1.0, "fall", True, "")]
+    found = split_rows([Row(PS, [FF], kinds=DRIVEN)])
+    assert [(row.edge, row.loads, is_disable(row)) for row in found] == [("rise", [FF], False), ("fall", [FF], False)]
+    assert split_rows([Row(PS, [], edge="fall")]) == [Row(PS, [], 1.0, "fall", ("dis_high",), "")]
+
+
+def test_a_row_of_one_kind_runs_that_kind_alone():
+    assert split_rows([Row(PS, [FF], kinds=("en_fall",))]) == [Row(PS, [FF], 1.0, "fall", ("en_fall",), "")]
+    assert split_rows([Row(PS, [FF], kinds=("dis_low",))]) == [Row(PS, [], 1.0, "rise", ("dis_low",), "")]
+    # a row with loads and a disable kind runs the disable edge once, without the loads
+    found = split_rows([Row(PS, [FF, 2 * FF], kinds=("comb_rise", "dis_high"))])
+    assert [(row.edge, row.loads, row.kinds) for row in found] == [("rise", [FF, 2 * FF], ("comb_rise",)),
+                                                                   ("fall", [], ("dis_high",))]
+
+
+@pytest.mark.parametrize("kinds", [(), ("comb_up",), ("nokit",)])
+def test_a_row_of_no_known_kind_is_refused(kinds):
+    with pytest.raises(ValueError, match="a row measures"):
+        Row(PS, [FF], kinds=kinds)
+
+
+def test_kinds_keep_one_order_whatever_order_they_come_in():
+    assert Row(PS, [FF], kinds=("en_fall", "comb_rise")).kinds == ("comb_rise", "en_fall")
+    assert Row(PS, [FF], kinds=("comb_rise", "en_fall")).kinds == ("comb_rise", "en_fall")
+
+
+def test_merged_rows_measure_the_kinds_of_both():
+    rows = [Row(PS, [FF], kinds=("en_rise",)), Row(PS, [FF], kinds=("comb_fall",)),
+            Row(PS, [2 * FF], kinds=("en_rise",)), Row(PS, [], kinds=("dis_low",))]
+    merged = merge_rows(rows)
+    assert [(row.loads, row.kinds) for row in merged] == [([FF], ("comb_fall", "en_rise")), ([2 * FF], ("en_rise",)),
+                                                          ([], ("dis_low",))]
+    assert rows[0].kinds == ("en_rise",)
 
 
 def test_row_of_exactly_max_loads_stays_whole_and_one_more_splits():
-    whole = split_rows([Row(PS, [FF] * MAX_LOADS, edge="rise", disable=False)])
+    whole = split_rows([Row(PS, [FF] * MAX_LOADS, edge="rise", kinds=DRIVEN)])
     assert len(whole) == 1
-    longer = split_rows([Row(PS, [FF] * (MAX_LOADS + 1), edge="rise", disable=False)])
+    longer = split_rows([Row(PS, [FF] * (MAX_LOADS + 1), edge="rise", kinds=DRIVEN)])
     assert [len(row.loads) for row in longer] == [MAX_LOADS, 1]
 
 
@@ -58,19 +89,36 @@ def test_rows_of_other_loads_with_a_driven_start_are_refused(toy):
     states = {state_key(kind, load): {"output": 0.0, "nodes": {"pu": 0.0}}
               for kind in ("en_rise", "en_fall") for load in (FF, 2 * FF)}
     with pytest.raises(ValueError, match="share their loads"):
-        tran_deck(ToyKit(), CORNER, toy, [Row(PS, [FF], edge="rise", disable=False),
-                                          Row(2 * PS, [2 * FF], edge="rise", disable=False)], "mixed", states=states)
+        tran_deck(ToyKit(), CORNER, toy, [Row(PS, [FF], edge="rise", kinds=DRIVEN),
+                                          Row(2 * PS, [2 * FF], edge="rise", kinds=DRIVEN)], "mixed", states=states)
     with pytest.raises(ValueError, match="no driven-history state"):
-        tran_deck(ToyKit(), CORNER, toy, [Row(PS, [3 * FF], edge="rise", disable=False)], "missing", states=states)
+        tran_deck(ToyKit(), CORNER, toy, [Row(PS, [3 * FF], edge="rise", kinds=DRIVEN)], "missing", states=states)
 
 
 def test_full_axis_gets_no_probe():
     slews, loads = [1.0, 2.0, 3.0], [1.0, 2.0]
-    rows, points = probe_rows(slews, loads, set(), (True, False))
+    points = probe_points(slews, loads, set(), (True, False))
     assert {axis for _, _, axis in points} == {"l"}
-    rows, points = probe_rows(slews, loads, set(), (False, True))
+    points = probe_points(slews, loads, set(), (False, True))
     assert {axis for _, _, axis in points} == {"s", "c"}
-    assert probe_rows(slews, loads, set(), (True, True)) == ([], [])
+    assert probe_points(slews, loads, set(), (True, True)) == []
+
+
+def test_decks_hold_one_set_of_kinds():
+    rows = [Row(k * PS, [FF], kinds=("comb_rise",)) for k in (1, 2)] + [Row(3 * PS, [FF], kinds=("en_rise",))]
+    decks = pack(rows, ROWS_PER_DECK)
+    assert sorted([row.slew for row in deck] for deck in decks) == [[PS, 2 * PS], [3 * PS]]
+
+
+def test_a_deck_places_the_instances_of_its_kinds_only(toy):
+    _, plan, _ = build(toy, [Row(PS, [FF, 2 * FF], edge="fall", kinds=("en_fall",))], 1.8, False)
+    assert [(kind, start, len(placed)) for kind, start, placed in plan["slots"]] == [("en_fall", "dc", 2)]
+    _, plan, _ = build(toy, [Row(PS, [FF], edge="fall")], 1.8, False)
+    assert [kind for kind, _, _ in plan["slots"]] == ["comb_fall", "en_fall"]
+    with pytest.raises(ValueError, match="same kinds"):
+        build(toy, [Row(PS, [FF], edge="fall", kinds=("en_fall",)), Row(PS, [FF], edge="fall")], 1.8, False)
+    with pytest.raises(ValueError, match="no driven kind"):
+        build(toy, [Row(PS, [FF], edge="fall", kinds=("en_rise",))], 1.8, False)
 
 
 @pytest.fixture(scope="module")
@@ -133,7 +181,7 @@ def test_disable_output_that_has_not_left_its_level_is_unsettled(toy, tmp_path):
     assert [entry["kind"] for entry in short["results"]] == ["dis_high"]
     assert short["results"][0]["settled"] is False and "delay" not in short["results"][0]
     points = Points()
-    assert points.take({"rows": [short], "zcap": []}) == [Row(PS, [], 0.4, "fall", True, "")]
+    assert points.take({"rows": [short], "zcap": []}) == [Row(PS, [], 0.4, "fall", ("dis_high",), "")]
     deck, measure = tran_deck(ToyKit(), CORNER, toy, [Row(PS, [], edge="fall")], "whole")
     whole = run_one(deck, measure, root=tmp_path)["rows"][0]["results"][0]
     assert whole["settled"] is True and whole["delay"] > 0

@@ -1,4 +1,6 @@
+import ast
 import json
+from pathlib import Path
 
 import pytest
 
@@ -348,21 +350,93 @@ def test_failed_gate_results_also_count(tmp_path):
     assert run(tmp_path, write_pending(tmp_path, row)) == 1
 
 
-def test_net_results_count_for_every_kit(tmp_path):
+def test_net_results_count_for_every_kit(tmp_path, capsys):
     folder = tmp_path / "check" / "nets"
     folder.mkdir(parents=True)
-    (folder / "net-check.json").write_text(json.dumps({"check": "net-check", "passed": True}))
-    row = "sky130a:unbuilt:net-check  not built for this kit"
+    (folder / "stage-two-pole.json").write_text(json.dumps({"check": "stage-two-pole", "passed": True}))
+    row = "sky130a:unbuilt:stage-two-pole  not built for this kit"
     assert run(tmp_path, write_pending(tmp_path, row)) == 1
+    assert "gate stage-two-pole exists and writes results (nets/stage-two-pole.json)" in capsys.readouterr().out
 
 
 def test_gate_results_of_another_kit_do_not_count(tmp_path):
     write_configs(tmp_path, "ihp_sg13g2")
+    write_result(tmp_path, "tt", True, kit="sky130A", check="timed-paths")
+    row = "ihp_sg13g2:unbuilt:timed-paths  timed paths not built for this kit"
+    assert run(tmp_path, write_pending(tmp_path, row), config="ihp_sg13g2") == 0
+    write_result(tmp_path, "tt", True, kit="ihp-sg13g2", check="timed-paths")
+    assert run(tmp_path, write_pending(tmp_path, row), config="ihp_sg13g2") == 1
+
+
+# built checks
+
+def built_check_names():
+    """The check names mebus/check/run.py writes results under."""
+    tree = ast.parse((Path(pending.__file__).parent / "run.py").read_text())
+    names = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Call) and getattr(node.func, "id", None) == "guarded":
+            names.add(node.args[0].value)
+        if isinstance(node, ast.FunctionDef) and node.name == "run_net_checks":
+            loops = [item for item in ast.walk(node) if isinstance(item, ast.For)]
+            names.update(item.elts[0].value for item in loops[0].iter.elts)
+    return names
+
+
+def test_built_checks_are_those_mebus_check_runs():
+    names = built_check_names()
+    assert {"heldout", "cpin_ac", "ac-moments", "net-check"} <= names
+    assert set(pending.BUILT) == names
+
+
+@pytest.mark.parametrize("row", [
+    "mebus:unbuilt:ac-moments  moment check not built yet",
+    "mebus:unbuilt:net-check  net check not built yet",
+    "mebus:unbuilt:cpin-ac  input capacitance check not built yet",
+    "mebus:unbuilt:kit_median  kit comparison not built yet",
+    "mebus:unbuilt:early-release  early release not built yet",
+    "mebus:unbuilt:sta-pair  library pair check not built yet",
+    "sky130a:unbuilt:heldout  held-out check not built for this kit",
+    "mebus:unbuilt:Heldout  held-out check not built yet",
+])
+def test_unbuilt_row_of_built_check_fails_whatever_the_results(tmp_path, capsys, row):
+    write_result(tmp_path, "tt", True)
+    assert run(tmp_path, write_pending(tmp_path, row)) == 1
+    key = row.split()[0]
+    out = capsys.readouterr().out
+    assert f"FAIL  {key}  covers" in out
+    assert f"{key} lists" in out
+    assert "pending gate FAIL: 1 of 1" in out
+
+
+@pytest.mark.parametrize("config", ["ihp_sg13g2", "sky130a"])
+def test_ihp_heldout_unbuilt_without_ihp_results_fails(tmp_path, capsys, config):
+    write_configs(tmp_path, "ihp_sg13g2")
     write_result(tmp_path, "tt", True, kit="sky130A")
     row = "ihp_sg13g2:unbuilt:heldout  held-out check not built for this kit"
-    assert run(tmp_path, write_pending(tmp_path, row), config="ihp_sg13g2") == 0
-    write_result(tmp_path, "tt", True, kit="ihp-sg13g2")
-    assert run(tmp_path, write_pending(tmp_path, row), config="ihp_sg13g2") == 1
+    assert run(tmp_path, write_pending(tmp_path, row), config=config) == 1
+    assert "ihp_sg13g2:unbuilt:heldout lists heldout as not built" in capsys.readouterr().out
+
+
+def test_unbuilt_row_of_two_built_checks_names_both(tmp_path, capsys):
+    (tmp_path / "check").mkdir()
+    row = "mebus:unbuilt:sta-pair/net-check  not built yet here"
+    assert run(tmp_path, write_pending(tmp_path, row)) == 1
+    assert "lists sta-pair, net-check as not built" in capsys.readouterr().out
+
+
+def test_built_gate_outside_unbuilt_without_results_fails(tmp_path, capsys):
+    (tmp_path / "check").mkdir()
+    row = "mebus:ac-moments:bus3  moments miss the bound"
+    assert run(tmp_path, write_pending(tmp_path, row)) == 1
+    assert "gate ac-moments is built" in capsys.readouterr().out
+
+
+def test_rows_of_a_built_check_outside_unbuilt_are_no_accuracy_rows(tmp_path, capsys):
+    (tmp_path / "check").mkdir()
+    row = "mebus:early-release:sky130A/tt/cell_a/en_rise  slower with the early release"
+    assert run(tmp_path, write_pending(tmp_path, row)) == 0
+    assert "pending gate PASS: 0 accuracy rows" in capsys.readouterr().out
 
 
 def test_gate_outside_unbuilt_fails(tmp_path, capsys):
@@ -484,6 +558,9 @@ def test_missing_pending_file_fails(tmp_path, capsys):
     ("mebus:wire:bus3/net-check", True),
     ("mebus:net-check:*", True),
     ("sky130a:unbuilt:heldout", True),
+    ("mebus:unbuilt:sta-pair", True),
+    ("mebus:unbuilt:early-release", True),
+    ("mebus:early-release:sky130A/tt/cell_a/en_rise", False),
     ("mebus:wire:moments", False),
     ("mebus:study:thesis", False),
 ])

@@ -104,6 +104,24 @@ def test_pi_model_refuses_non_passive_moments():
         pi_model(Moments(C, +R * C ** 2, R ** 2 * C ** 3))
 
 
+@pytest.mark.parametrize("y3", [0.0, -1e-30 * R ** 2 * C ** 3, -R ** 2 * C ** 3])
+def test_pi_model_refuses_y3_not_above_zero(y3):
+    with pytest.raises(WireError, match="y2 < 0 < y3"):
+        pi_model(Moments(C, -R * C ** 2, y3))
+
+
+@pytest.mark.parametrize("y3", [R ** 2 * C ** 3, -R ** 2 * C ** 3, 1e-30 * R ** 2 * C ** 3])
+def test_pi_model_refuses_y2_zero_with_y3(y3):
+    with pytest.raises(WireError, match="y2 < 0 < y3"):
+        pi_model(Moments(C, 0.0, y3))
+
+
+def test_pi_model_takes_y3_just_above_zero():
+    y2, y3 = -R * C ** 2, 1e-30 * R ** 2 * C ** 3
+    pi = pi_model(Moments(C, y2, y3))
+    assert close(pi.c_far, y2 * y2 / y3)
+
+
 # Elmore
 
 def test_elmore_hand_sum():

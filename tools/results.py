@@ -619,11 +619,13 @@ def runs_and_time(build: Path, kit_name: str, kit, profiles: list[dict] | None) 
     lines = ["### Runs and time", "",
              "One char call per corner characterises every cell of the kit, so these figures are for all "
              "cells together. A deck found in the cache counts as cached and adds no model load or transient.",
-             "", "| corner | grid (slews x loads) | decks | cached | model loads | transients | wall time (s) |",
+             "", "| corner | grid of each kind (slews x loads, slews of a disable kind) | decks | cached | model loads | transients | wall time (s) |",
              "|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         summary = load(build / f"lib/{kit_name}/{corner}/char_summary.json")
-        grid = ", ".join(f"{short(name)} {slews}x{loads}" for name, (slews, loads) in summary["grid"].items())
+        grid = "; ".join(f"{short(name)} " + ", ".join(f"{kind} {slews}x{loads}" if loads else f"{kind} {slews}"
+                                                        for kind, (slews, loads) in kinds.items())
+                         for name, kinds in summary["grid"].items())
         lines.append(f"| {corner} | {grid} | {summary['decks']} | {summary['cached']} | "
                      f"{summary['model_loads']} | {summary['transients']} | {summary['wall_s']} |")
 

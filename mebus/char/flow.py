@@ -10,8 +10,8 @@ from pathlib import Path
 
 from mebus.char import dc, measure
 from mebus.char.bench import CellInfo
-from mebus.char.tran import (DISABLE, DRIVEN, ENABLE, MAX_LOADS, Row, Setup, Thresholds, pack, state_deck,
-                              state_key, tran_deck)
+from mebus.char.tran import (DISABLE, DRIVEN, ENABLE, KINDS, MAX_LOADS, Row, Setup, Thresholds, pack,
+                              state_deck, state_key, tran_deck)
 from mebus.liberty.header import read_cell, read_header
 from mebus.model import (Cell, DisableLoad, InternalPower, Leakage, Pin, Table, Timing,
                          save_cell)
@@ -22,7 +22,7 @@ DISABLE_CRITERION = 0.10
 PROBE_REL = 0.01
 PROBE_ABS = 0.5e-12
 MAX_ADDED = 12
-MAX_REFINE = 4
+MAX_REFINE = 6
 # The disable index refines on rows of one load, so it may take more rounds and points.
 MAX_DISABLE_ADDED = 24
 MAX_DISABLE_REFINE = 6
@@ -125,7 +125,7 @@ class Points:
             if not all(entry["settled"] for entry in row["results"]):
                 spec = row["row"]
                 unsettled.append(Row(spec["slew"], spec["loads"], 2 * spec["stretch"], spec["edge"],
-                                     spec["disable"], spec["tag"]))
+                                     tuple(spec["kinds"]), spec["tag"]))
                 continue
             for entry in row["results"]:
                 key = (snap(entry["slew"]), snap(entry["load"]))
@@ -137,9 +137,13 @@ class Points:
                     self.driven[entry["kind"]][key] = entry
         return unsettled
 
-    def has(self, slew: float, load: float) -> bool:
-        return (all((slew, load) in self.driven[kind] for kind in DRIVEN)
-                and all((slew, load) in self.history[kind] for kind in ENABLE))
+    def has(self, kind: str, slew: float, load: float | None = None) -> bool:
+        """Whether a point of one edge kind has run (from both starts for an enable kind); a
+        disable point has a slew only."""
+        if kind in DISABLE:
+            return slew in self.disable[kind]
+        found = (slew, load) in self.driven[kind]
+        return found and ((slew, load) in self.history[kind] if kind in ENABLE else True)
 
     def value(self, kind: str, key: str, bound: str, slew: float, load: float) -> float:
         """A table entry: the DC start's, or for an enable edge the larger (late) or smaller
@@ -160,9 +164,9 @@ def _probes(axis: list[float]) -> list[tuple[float, float, float]]:
     return [(snap(low + PROBE_AT * (high - low)), low, high) for low, high in zip(axis, axis[1:])]
 
 
-def probe_rows(slews: list[float], loads: list[float], done: set,
-               full: tuple[bool, bool] = (False, False)) -> tuple[list[Row], list[tuple]]:
-    """Rows for the probes of intervals not probed yet; probe points as (slew, load, axis).
+def probe_points(slews: list[float], loads: list[float], done: set,
+                 full: tuple[bool, bool] = (False, False)) -> list[tuple]:
+    """Probes of the intervals not probed yet, as (slew, load, axis).
 
     Each new interval is probed near t = 0.3 on the grid lines of the other axis, where
     bilinear interpolation of a convex curve misses most, and every table cell of a new
@@ -172,30 +176,46 @@ def probe_rows(slews: list[float], loads: list[float], done: set,
     slew_probes = [] if full[0] else [p for p in _probes(slews) if ("s", p[1], p[2]) not in done]
     load_probes = [] if full[1] else [p for p in _probes(loads) if ("l", p[1], p[2]) not in done]
     load_centres = [snap((a + b) / 2) for a, b in zip(loads, loads[1:])]
-    rows, points = [], []
+    points = []
     for value, low, high in slew_probes:
-        rows.append(Row(value, list(loads)))
         points += [(value, load, "s") for load in loads]
         middle = snap((low + high) / 2)
-        rows.append(Row(middle, load_centres))
         points += [(middle, load, "c") for load in load_centres]
         done.add(("s", low, high))
     for slew in slews:
-        if load_probes:
-            rows.append(Row(slew, [p[0] for p in load_probes]))
-            points += [(slew, p[0], "l") for p in load_probes]
+        points += [(slew, p[0], "l") for p in load_probes]
     for _, low, high in load_probes:
         done.add(("l", low, high))
-    return rows, points
+    return points
 
 
-def missing_rows(points: Points, slews: list[float], loads: list[float]) -> list[Row]:
+def disable_probes(slews: list[float], done: set) -> list[float]:
+    """The t = 0.3 point and the midpoint of every disable interval not probed yet."""
+    found = []
+    for value, low, high in _probes(slews):
+        if (low, high) not in done:
+            done.add((low, high))
+            found += [value, snap((low + high) / 2)]
+    return found
+
+
+def plan_rows(points: Points, wanted: dict[str, dict[float, set]]) -> list[Row]:
+    """Rows that run every wanted point (kind -> slew -> loads, no load for a disable kind)
+    that has not run yet. At each slew the loads that the same kinds want share a row."""
     rows = []
-    for slew in slews:
-        need = [load for load in loads if not points.has(slew, load)]
-        disable = any(slew not in points.disable[kind] for kind in DISABLE)
-        if need or disable:
-            rows.append(Row(slew, need, disable=disable))
+    for slew in sorted({slew for by_slew in wanted.values() for slew in by_slew}):
+        kinds_at = {}
+        for kind in DRIVEN:
+            for load in wanted.get(kind, {}).get(slew, ()):
+                if not points.has(kind, slew, load):
+                    kinds_at.setdefault(load, set()).add(kind)
+        groups: dict[tuple, list[float]] = {}
+        for load in sorted(kinds_at):
+            groups.setdefault(tuple(kind for kind in KINDS if kind in kinds_at[load]), []).append(load)
+        rows += [Row(slew, loads, kinds=kinds) for kinds, loads in sorted(groups.items())]
+        disable = tuple(kind for kind in DISABLE if slew in wanted.get(kind, {}) and not points.has(kind, slew))
+        if disable:
+            rows.append(Row(slew, [], kinds=disable))
     return rows
 
 
@@ -203,54 +223,56 @@ def table_values(points: Points, kind: str, key: str, slews, loads, bound: str =
     return [[points.value(kind, key, bound, s, l) for l in loads] for s in slews]
 
 
+def kind_table(points: Points, grid: "Grid", key: str, bound: str = "late") -> Table:
+    """One table of an edge kind on that kind's own index."""
+    return Table(list(grid.slews), list(grid.loads),
+                 table_values(points, grid.kind, key, grid.slews, grid.loads, bound))
+
+
 def bounds(kind: str) -> tuple[str, ...]:
     return ("late", "early") if kind in ENABLE else ("late",)
 
 
-def misses(points: Points, slews, loads, probes) -> tuple[dict, dict]:
-    """Probes where bilinear interpolation misses, by axis, with the miss as a multiple of
-    the allowed 1% or 0.5 ps (the largest over the written tables, both renderings)."""
-    add_slews, add_loads = {}, {}
-    for kind in DRIVEN:
-        for key, bound in [(key, bound) for key in ("delay", "slew_out") for bound in bounds(kind)]:
-            values = table_values(points, kind, key, slews, loads, bound)
-            for slew, load, axis in probes:
-                simulated = points.value(kind, key, bound, slew, load)
-                predicted = measure.bilinear(slews, loads, values, slew, load)
-                ratio = abs(predicted - simulated) / max(PROBE_REL * abs(simulated), PROBE_ABS)
-                if ratio <= 1:
-                    continue
-                # A centre that misses splits the slew interval only: the load axis is
-                # close to linear and has probes of its own on every grid slew.
-                if axis in ("s", "c"):
-                    add_slews[slew] = max(ratio, add_slews.get(slew, 0.0))
-                if axis == "l":
-                    add_loads[load] = max(ratio, add_loads.get(load, 0.0))
-    return add_slews, add_loads
-
-
-def left_over(axis_name: str, axis: list[float], missed: dict[float, float], added: list[float],
-              round_number: int) -> list[dict]:
-    """Missed probes whose interval got no new point, because the axis was full."""
-    items = []
-    for value, ratio in sorted(missed.items()):
-        if not split(axis, {value}) & set(added):
-            items.append({"axis": axis_name, "value": value, "ratio": ratio, "round": round_number})
-    return items
-
-
-def disable_misses(points: Points, slews: list[float], probes: list[float]) -> dict[float, float]:
-    """Probe slews where linear interpolation of a disable table misses, with the miss as
-    a multiple of the allowed 1% or 0.5 ps (the larger over the two disable tables)."""
-    missed = {}
-    for kind in DISABLE:
-        ys = [points.disable[kind][s]["delay"] for s in slews]
-        for slew in probes:
-            predicted = float(_interp1(slews, ys, slew))
-            simulated = points.disable[kind][slew]["delay"]
+def misses(points: Points, kind: str, slews, loads, probes) -> tuple[dict, dict, dict]:
+    """Probes where bilinear interpolation of one edge kind's tables misses, with the miss as a
+    multiple of the allowed 1% or 0.5 ps (the largest over its written tables, both
+    renderings): slew probes by slew, load probes by load and cell centres by (slew, load)."""
+    if kind not in DRIVEN:
+        raise CharError(f"{kind} has no two-axis tables")
+    found = {"s": {}, "l": {}, "c": {}}
+    for key, bound in [(key, bound) for key in ("delay", "slew_out") for bound in bounds(kind)]:
+        values = table_values(points, kind, key, slews, loads, bound)
+        for slew, load, axis in probes:
+            simulated = points.value(kind, key, bound, slew, load)
+            predicted = measure.bilinear(slews, loads, values, slew, load)
             ratio = abs(predicted - simulated) / max(PROBE_REL * abs(simulated), PROBE_ABS)
-            if ratio > 1:
-                missed[slew] = max(ratio, missed.get(slew, 0.0))
+            if ratio <= 1:
+                continue
+            where = {"s": slew, "l": load, "c": (slew, load)}[axis]
+            found[axis][where] = max(ratio, found[axis].get(where, 0.0))
+    return found["s"], found["l"], found["c"]
+
+
+def interval_of(axis: list[float], value: float) -> tuple[float, float]:
+    for low, high in zip(axis, axis[1:]):
+        if low < value < high:
+            return low, high
+    raise CharError(f"probe {value:g} lies in no interval of the index")
+
+
+def disable_misses(points: Points, kind: str, slews: list[float], probes: list[float]) -> dict[float, float]:
+    """Probe slews where linear interpolation of a disable table misses, with the miss as a
+    multiple of the allowed 1% or 0.5 ps."""
+    if kind not in DISABLE:
+        raise CharError(f"{kind} is not a disable kind")
+    missed = {}
+    ys = [points.disable[kind][s]["delay"] for s in slews]
+    for slew in probes:
+        predicted = float(_interp1(slews, ys, slew))
+        simulated = points.disable[kind][slew]["delay"]
+        ratio = abs(predicted - simulated) / max(PROBE_REL * abs(simulated), PROBE_ABS)
+        if ratio > 1:
+            missed[slew] = ratio
     return missed
 
 
@@ -284,6 +306,97 @@ def _interp1(xs, ys, x):
 
 
 @dataclass
+class Grid:
+    """The index of one edge kind's tables. A disable kind's tables are flat over load, so its
+    grid has slews only."""
+    kind: str
+    slews: list[float]
+    loads: list[float]
+    added: dict = field(default_factory=lambda: {"slew": 0, "load": 0})
+    probed: set = field(default_factory=set)
+    # misses whose interval has no point yet, by axis: probe value -> ratio
+    missed: dict = field(default_factory=lambda: {"slew": {}, "load": {}})
+
+    @property
+    def cap(self) -> int:
+        return MAX_ADDED if self.kind in DRIVEN else MAX_DISABLE_ADDED
+
+    @property
+    def rounds(self) -> int:
+        return MAX_REFINE if self.kind in DRIVEN else MAX_DISABLE_REFINE
+
+    def probe(self) -> list[tuple]:
+        """Probe points (slew, load, axis) of the intervals not probed yet; a disable probe
+        has no load."""
+        if self.kind in DISABLE:
+            if self.added["slew"] >= self.cap:
+                return []
+            return [(slew, None, "s") for slew in disable_probes(self.slews, self.probed)]
+        full = (self.added["slew"] >= self.cap, self.added["load"] >= self.cap)
+        return probe_points(self.slews, self.loads, self.probed, full)
+
+    def waiting(self) -> bool:
+        """Misses are left that an axis with room could still split."""
+        return any(found and self.added[axis] < self.cap for axis, found in self.missed.items())
+
+    def grow(self, points: Points, probes: list[tuple]) -> bool:
+        """Judge the probes, and split the intervals with the largest misses so far, at most
+        half the room left on an axis in one round, so later rounds can still split worse
+        misses that the new intervals show. Returns whether the grid grew."""
+        if self.kind in DISABLE:
+            found = {"slew": disable_misses(points, self.kind, self.slews, [slew for slew, _, _ in probes])}
+        else:
+            slew_misses, load_misses, centres = misses(points, self.kind, self.slews, self.loads, probes)
+            # A centre whose load interval misses along load too is bent by load, and splitting
+            # its slew interval would spend the slew cap on it.
+            bent = {interval_of(self.loads, value) for value in list(load_misses) + list(self.missed["load"])}
+            for (slew, load), ratio in centres.items():
+                if interval_of(self.loads, load) in bent:
+                    load_misses[load] = max(ratio, load_misses.get(load, 0.0))
+                else:
+                    slew_misses[slew] = max(ratio, slew_misses.get(slew, 0.0))
+            found = {"slew": slew_misses, "load": load_misses}
+        grew = False
+        for axis_name, new_misses in found.items():
+            pool = self.missed[axis_name]
+            for value, ratio in new_misses.items():
+                pool[value] = max(ratio, pool.get(value, 0.0))
+            axis = self.slews if axis_name == "slew" else self.loads
+            room = self.cap - self.added[axis_name]
+            new = worst_first(axis, pool, (room + 1) // 2)
+            split_now = set(new)
+            self.missed[axis_name] = {value: ratio for value, ratio in pool.items()
+                                      if not split(axis, {value}) & split_now}
+            self.added[axis_name] += len(new)
+            if axis_name == "slew":
+                self.slews = sorted(set(self.slews) | split_now)
+            else:
+                self.loads = sorted(set(self.loads) | split_now)
+            grew = grew or bool(new)
+        return grew
+
+    def unresolved(self) -> list[dict]:
+        """Misses left without a point when refinement ended."""
+        name = {"slew": "slew", "load": "load"} if self.kind in DRIVEN else {"slew": "disable_slew"}
+        return [{"kind": self.kind, "axis": name[axis], "value": value, "ratio": ratio}
+                for axis in name for value, ratio in sorted(self.missed[axis].items())]
+
+    def wanted(self) -> dict[float, set]:
+        return {slew: set(self.loads) for slew in self.slews}
+
+
+def wanted_points(probes: dict[str, list[tuple]]) -> dict[str, dict[float, set]]:
+    """Probe points by kind as plan_rows takes them."""
+    wanted: dict[str, dict[float, set]] = {}
+    for kind, found in probes.items():
+        for slew, load, _ in found:
+            loads = wanted.setdefault(kind, {}).setdefault(slew, set())
+            if load is not None:
+                loads.add(load)
+    return wanted
+
+
+@dataclass
 class CellRun:
     info: CellInfo
     setup: Setup
@@ -291,17 +404,18 @@ class CellRun:
     three_state: str
     leakage: list[Leakage]
     points: Points = field(default_factory=Points)
+    # the kit's grid, where every kind starts
     slews: list[float] = field(default_factory=list)
     loads: list[float] = field(default_factory=list)
-    added: dict = field(default_factory=lambda: {"slew": 0, "load": 0})
-    probed: set = field(default_factory=set)
+    grids: dict[str, Grid] = field(default_factory=dict)
     kit_cell: object = None
-    disable_slews: list[float] = field(default_factory=list)
-    disable_probed: set = field(default_factory=set)
-    disable_added: int = 0
     unresolved: list[dict] = field(default_factory=list)
     # the driven history's node voltages when the enable ramp starts, by (kind, external load)
     states: dict = field(default_factory=dict)
+
+    def start_grids(self) -> None:
+        self.grids = {kind: Grid(kind, list(self.slews), list(self.loads) if kind in DRIVEN else [])
+                      for kind in KINDS}
 
 
 def _run_states(kit, corner, runs: list[CellRun], rows_by_cell: dict, phase: str, jobs: int,
@@ -310,8 +424,9 @@ def _run_states(kit, corner, runs: list[CellRun], rows_by_cell: dict, phase: str
     state yet, MAX_LOADS loads of one kind a deck."""
     jobs_list, order = [], []
     for run in runs:
-        loads = sorted({load for row in rows_by_cell.get(run.info.name, []) for load in row.loads})
+        rows = rows_by_cell.get(run.info.name, [])
         for kind in ENABLE:
+            loads = sorted({load for row in rows if kind in row.kinds for load in row.loads})
             need = [load for load in loads if state_key(kind, load) not in run.states]
             for start in range(0, len(need), MAX_LOADS):
                 group = [(kind, load) for load in need[start:start + MAX_LOADS]]
@@ -391,40 +506,14 @@ def characterise(kit, corner_name: str, cell_names: list[str], jobs: int, out_di
         run.kit_cell = kit_cell
         runs.append(run)
 
-    # grid
-    _run_rows(kit, corner, runs, {r.info.name: [Row(s, r.loads) for s in r.slews] for r in runs},
-              "grid", jobs, counters)
+    # grid: every kind starts on the kit's
+    for run in runs:
+        run.start_grids()
+    _run_rows(kit, corner, runs, {run.info.name: plan_rows(run.points, {kind: grid.wanted() for kind, grid
+                                                                           in run.grids.items()})
+                                  for run in runs}, "grid", jobs, counters)
 
-    # refinement by probes
-    for iteration in range(1, MAX_REFINE + 1):
-        plans = {}
-        for run in runs:
-            full = (run.added["slew"] >= MAX_ADDED, run.added["load"] >= MAX_ADDED)
-            rows, probes = probe_rows(run.slews, run.loads, run.probed, full)
-            plans[run.info.name] = (rows, probes)
-        if not any(rows for rows, _ in plans.values()):
-            break
-        _run_rows(kit, corner, runs, {name: rows for name, (rows, _) in plans.items()},
-                  f"refine{iteration}", jobs, counters)
-        grew = False
-        for run in runs:
-            add_slews, add_loads = misses(run.points, run.slews, run.loads, plans[run.info.name][1])
-            new_s = worst_first(run.slews, add_slews, MAX_ADDED - run.added["slew"])
-            new_l = worst_first(run.loads, add_loads, MAX_ADDED - run.added["load"])
-            run.unresolved += left_over("slew", run.slews, add_slews, new_s, iteration)
-            run.unresolved += left_over("load", run.loads, add_loads, new_l, iteration)
-            run.added["slew"] += len(new_s)
-            run.added["load"] += len(new_l)
-            run.slews = sorted(set(run.slews) | set(new_s))
-            run.loads = sorted(set(run.loads) | set(new_l))
-            grew = grew or bool(new_s or new_l)
-        # fill the grid at the new points
-        _run_rows(kit, corner, runs, {r.info.name: missing_rows(r.points, r.slews, r.loads) for r in runs},
-                  f"fill{iteration}", jobs, counters)
-        if not grew:
-            break
-
-    refine_disable(kit, corner, runs, jobs, counters)
+    refine(kit, corner, runs, jobs, counters)
 
     cells = []
     for run in runs:
@@ -436,49 +525,43 @@ def characterise(kit, corner_name: str, cell_names: list[str], jobs: int, out_di
     summary = {"kit": kit.name, "corner": corner.name, "cells": cell_names, "decks": counters.decks,
                "cached": counters.cached, "model_loads": counters.model_loads,
                "transients": counters.transients, "wall_s": round(counters.wall, 1),
-               "grid": {run.info.name: [len(run.slews), len(run.loads)] for run in runs},
-               "added": {run.info.name: run.added for run in runs},
-               "disable_slews": {run.info.name: len(run.disable_slews) for run in runs}}
+               "grid": {run.info.name: {kind: [len(grid.slews), len(grid.loads)] for kind, grid in run.grids.items()}
+                        for run in runs},
+               "added": {run.info.name: {kind: grid.added for kind, grid in run.grids.items()} for run in runs}}
     (out_dir / "char_summary.json").write_text(json.dumps(summary, indent=1))
     return cells
 
 
-def refine_disable(kit, corner, runs: list[CellRun], jobs: int, counters: Counters) -> None:
-    """Give the disable tables a slew index of their own, refined by the same probe rule.
+def refine(kit, corner, runs: list[CellRun], jobs: int, counters: Counters) -> None:
+    """Refine every kind's grid by probes, all kinds of all cells in one round of decks.
 
-    A disable delay can bend sharply over input slew (a scratch run of ebufn_1 at sleep
-    lost 34 ps between 528 and 550 ps of slew, then 4 ps up to 570 ps), so it may need
-    points the driven tables do not. Each probe row carries one load only.
+    A probe point that another kind has run already is read, not run again. A disable delay
+    can bend sharply over input slew (a scratch run of ebufn_1 at sleep lost 34 ps between
+    528 and 550 ps of slew, then 4 ps up to 570 ps), so the disable grids may take more
+    rounds and points than the two-axis ones.
     """
-    for run in runs:
-        run.disable_slews = list(run.slews)
-    for iteration in range(1, MAX_DISABLE_REFINE + 1):
-        rows, probes = {}, {}
+    for iteration in range(1, max(MAX_REFINE, MAX_DISABLE_REFINE) + 1):
+        probes = {}
         for run in runs:
-            found = []
-            for value, low, high in _probes(run.disable_slews):
-                if (low, high) in run.disable_probed:
-                    continue
-                run.disable_probed.add((low, high))
-                found += [value, snap((low + high) / 2)]
-            probes[run.info.name] = found
-            need = [slew for slew in found if any(slew not in run.points.disable[kind] for kind in DISABLE)]
-            rows[run.info.name] = [Row(slew, []) for slew in need]
+            found = {kind: grid.probe() for kind, grid in run.grids.items() if iteration <= grid.rounds}
+            probes[run.info.name] = {kind: points for kind, points in found.items()
+                                     if points or run.grids[kind].waiting()}
         if not any(probes.values()):
-            return
-        # the main refinement has often simulated these slews already
-        _run_rows(kit, corner, runs, rows, f"disable{iteration}", jobs, counters)
-        grew = False
+            break
+        _run_rows(kit, corner, runs, {run.info.name: plan_rows(run.points, wanted_points(probes[run.info.name]))
+                                      for run in runs}, f"refine{iteration}", jobs, counters)
+
         for run in runs:
-            missed = disable_misses(run.points, run.disable_slews, probes[run.info.name])
-            room = MAX_DISABLE_ADDED - run.disable_added
-            new = worst_first(run.disable_slews, missed, room)
-            run.unresolved += left_over("disable_slew", run.disable_slews, missed, new, iteration)
-            run.disable_added += len(new)
-            run.disable_slews = sorted(set(run.disable_slews) | set(new))
-            grew = grew or bool(new)
-        if not grew:
-            return
+            for kind, found in probes[run.info.name].items():
+                run.grids[kind].grow(run.points, found)
+
+        # fill each grid at its new points
+        _run_rows(kit, corner, runs, {run.info.name: plan_rows(run.points, {kind: grid.wanted() for kind, grid
+                                                                               in run.grids.items()})
+                                      for run in runs}, f"fill{iteration}", jobs, counters)
+
+    for run in runs:
+        run.unresolved = [item for grid in run.grids.values() for item in grid.unresolved()]
 
 
 def _median(values: list[float]) -> float:
@@ -490,16 +573,17 @@ def _median(values: list[float]) -> float:
 def build_cell(kit, corner, run: CellRun, header) -> Cell:
     info, logic, points = run.info, run.setup.logic, run.points
     slews, loads = run.slews, run.loads
+    # every kind ran the kit's second load
     second = loads[1]
 
     def table(kind, key, bound="late"):
-        return Table(list(slews), list(loads), table_values(points, kind, key, slews, loads, bound))
+        return kind_table(points, run.grids[kind], key, bound)
 
     def early(kind, delay_name, slew_name):
         return {delay_name: table(kind, "delay", "early"), slew_name: table(kind, "slew_out", "early")}
 
     def flat(kind):
-        index = run.disable_slews or slews
+        index = run.grids[kind].slews
         row = [points.disable[kind][s]["delay"] for s in index]
         return Table(list(index), list(loads), [[value] * len(loads) for value in row])
 

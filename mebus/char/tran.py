@@ -38,19 +38,26 @@ class Thresholds:
     derate: float = 1.0
 
 
+# Output edge of each kind. A transient carries the kinds of one edge only, so its stop time
+# follows that edge's own on-resistance.
+EDGE_KINDS = {"rise": ("comb_rise", "en_rise", "dis_low"), "fall": ("comb_fall", "en_fall", "dis_high")}
+KINDS = DRIVEN + DISABLE
+
+
 @dataclass
 class Row:
     slew: float
     loads: list[float]
     stretch: float = 1.0            # multiplies the estimated stop time
     edge: str = ""                  # output edge, rise or fall; empty for both
-    disable: bool = True            # measure the disable edge at this slew
+    kinds: tuple[str, ...] = KINDS  # edge kinds measured: driven ones at the loads, disable ones alone
     tag: str = ""                   # carried into the results for the caller
 
-
-# Output edge of each kind. A transient carries the kinds of one edge only, so its stop time
-# follows that edge's own on-resistance.
-EDGE_KINDS = {"rise": ("comb_rise", "en_rise", "dis_low"), "fall": ("comb_fall", "en_fall", "dis_high")}
+    def __post_init__(self):
+        unknown = set(self.kinds) - set(KINDS)
+        if unknown or not self.kinds:
+            raise ValueError(f"a row measures some of {', '.join(KINDS)}, not {sorted(self.kinds)}")
+        self.kinds = tuple(kind for kind in KINDS if kind in self.kinds)
 # Loads per transient. Solve time grows faster than the instance count, and a fixed count
 # keeps every table independent of the machine (the instances of a transient share its steps).
 MAX_LOADS = 4
@@ -66,29 +73,48 @@ def split_rows(rows: list[Row]) -> list[Row]:
     found = []
     for row in rows:
         for edge in ([row.edge] if row.edge else list(EDGE_KINDS)):
-            for start in range(0, len(row.loads), MAX_LOADS):
-                found.append(Row(row.slew, list(row.loads[start:start + MAX_LOADS]), row.stretch, edge,
-                                 False, row.tag))
-            if row.disable:
-                found.append(Row(row.slew, [], row.stretch, edge, True, row.tag))
+            driven = tuple(kind for kind in EDGE_KINDS[edge] if kind in row.kinds and kind in DRIVEN)
+            disable = tuple(kind for kind in EDGE_KINDS[edge] if kind in row.kinds and kind in DISABLE)
+            if driven:
+                for start in range(0, len(row.loads), MAX_LOADS):
+                    found.append(Row(row.slew, list(row.loads[start:start + MAX_LOADS]), row.stretch, edge,
+                                     driven, row.tag))
+            if disable:
+                found.append(Row(row.slew, [], row.stretch, edge, disable, row.tag))
     return found
 
 
+def is_disable(row: Row) -> bool:
+    return all(kind in DISABLE for kind in row.kinds)
+
+
 def pack(rows: list[Row], per_deck: int) -> list[list[Row]]:
-    """Split rows and group them into decks of one edge, one sort (driven or disable) and one
-    set of loads, a fixed count a deck. The loads are shared because a driven-history start
-    is set per load with `.ic`, which no row can alter."""
+    """Split rows and group them into decks of one edge, one set of kinds and one set of
+    loads, a fixed count a deck. The loads are shared because a driven-history start is set
+    per load with `.ic`, which no row can alter."""
     split = split_rows(rows)
     decks = []
     for edge in EDGE_KINDS:
         for disable in (False, True):
             groups: dict[tuple, list[Row]] = {}
             for row in split:
-                if row.edge == edge and bool(row.loads) != disable:
-                    groups.setdefault(tuple(row.loads), []).append(row)
+                if row.edge == edge and is_disable(row) == disable:
+                    groups.setdefault((row.kinds, tuple(row.loads)), []).append(row)
             for same in groups.values():
                 decks += [same[start:start + per_deck] for start in range(0, len(same), per_deck)]
     return decks
+
+
+def merge_rows(rows: list[Row]) -> list[Row]:
+    """One row per slew, loads, stretch, edge and tag, measuring the kinds of them all."""
+    merged: dict[tuple, Row] = {}
+    for row in rows:
+        key = (row.slew, tuple(row.loads), row.stretch, row.edge, row.tag)
+        if key in merged:
+            merged[key].kinds = tuple(kind for kind in KINDS if kind in merged[key].kinds + row.kinds)
+        else:
+            merged[key] = Row(row.slew, list(row.loads), row.stretch, row.edge, row.kinds, row.tag)
+    return list(merged.values())
 
 
 @dataclass
@@ -152,16 +178,19 @@ def build(setup: Setup, rows: list[Row], vdd: float, with_zcap: bool, steps: int
     edges = {row.edge for row in rows}
     if len(edges) != 1 or not edges <= set(EDGE_KINDS):
         raise ValueError(f"the rows of a deck must share one output edge, not {sorted(edges)}")
-    kinds = EDGE_KINDS[edges.pop()]
     if len({bool(row.loads) for row in rows}) != 1:
         raise ValueError("a deck holds either driven rows or disable rows")
+    if len({row.kinds for row in rows}) != 1:
+        raise ValueError("the rows of a deck must measure the same kinds")
+    # a row with loads runs its driven kinds, one without them its disable kinds
     slots = max(len(row.loads) for row in rows)
+    kinds = [kind for kind in EDGE_KINDS[edges.pop()] if kind in rows[0].kinds and (kind in DRIVEN) == bool(slots)]
+    if not kinds:
+        raise ValueError(f"the rows measure no {'driven' if slots else 'disable'} kind of the {rows[0].edge} edge")
     circuit = Circuit(vdd)
     first = rows[0]
     plan = {"slots": [], "zcap": []}
     for kind in kinds:
-        if (kind in DISABLE) == bool(slots):
-            continue
         levels = _levels(setup, kind, vdd)
         count = slots if kind in DRIVEN else 1
         starts = ("dc", "driven") if kind in ENABLE and states is not None else ("dc",)
@@ -224,7 +253,8 @@ def _row_plan(setup: Setup, plan: dict, row: Row, vdd: float, steps: int) -> dic
     return {"label": f"slew {number(row.slew)}, output {row.edge}", "alters": alters, "save": sorted(save),
             "tstop": number(tstop), "tmax": number(tmax), "tstep": number(tmax),
             "instances": instances, "row": {"slew": row.slew, "loads": row.loads, "stretch": row.stretch,
-                                            "edge": row.edge, "disable": row.disable, "tag": row.tag}}
+                                            "edge": row.edge, "kinds": list(dict.fromkeys(kind for kind, _, _ in plan["slots"])),
+                                            "tag": row.tag}}
 
 
 def measure_rows(rows: list[dict], zcap: list[dict], vdd: float, thresholds: dict, criterion: float,

@@ -12,8 +12,8 @@ from mebus.char import dc, measure, tran
 from mebus.char.bench import Logic
 from mebus.char.flow import (DISABLE_CRITERION, DISABLE_RATIO, PROBE_ABS, PROBE_REL, ROWS_PER_DECK, cell_info,
                              thresholds_of)
-from mebus.char.tran import (DISABLE, DRIVEN, ENABLE, MAX_LOADS, Row, Setup, history_deck, pack, state_deck,
-                             state_key, tran_deck)
+from mebus.char.tran import (DISABLE, DRIVEN, ENABLE, MAX_LOADS, Row, Setup, history_deck, merge_rows, pack,
+                             state_deck, state_key, tran_deck)
 from mebus.liberty.header import read_cell, read_header
 from mebus.model import load_cell
 from mebus.spice.runner import run_many
@@ -23,13 +23,17 @@ BOUND_ABS = 2e-12
 SLEW_FRACTION = 0.41
 LOAD_FRACTION = 0.63
 RESISTANCE_TOL = 0.01
+# a held-out coordinate this close to an index point, relative, counts as on it
+ON_INDEX = 1e-4
 
 # Enable points where signoff's arcs bench, which reaches the disabled state through a driven
-# history, read our enable table as too slow (external-load rendering, 4b3b1fd). The driven
-# history is run with its whole prefix at these points beside a few of every enable table's own.
+# history, read our enable table as too slow (external-load rendering, 4b3b1fd, and the
+# between-points items of the sense rows in signoff/pending). The driven history is run with
+# its whole prefix at these points beside a few of every enable table's own. A point that
+# lands on the index is refused, because there it would measure repeatability.
 DISPUTED = {
     ("sky130A", "tt", "sky130_fd_sc_hd__einvp_2", "en_fall"): [(756.9e-12, 0.693e-15)],
-    ("sky130A", "sense", "sky130_fd_sc_hd__einvp_2", "en_fall"): [(863.1e-12, 5.838e-15)],
+    ("sky130A", "sense", "sky130_fd_sc_hd__einvp_2", "en_fall"): [(969.2e-12, 6.478e-15)],
 }
 HISTORY_PER_DECK = 2
 # The direct runs take a step cap four times finer than the tables', so the check also sees
@@ -95,6 +99,16 @@ def off_grid(axis: list[float], fraction: float) -> list[float]:
     if len(axis) < 2:
         raise CheckError("an index needs two points to lie between")
     return [low + fraction * (high - low) for low, high in zip(axis, axis[1:])]
+
+
+def refuse_on_index(where: str, slew: float, load: float, index_1: list[float], index_2: list[float]) -> None:
+    """A held-out point must lie off the index in both axes (external load against the index
+    less C_pin), else it measures repeatability rather than interpolation."""
+    for name, value, index in (("slew", slew, index_1), ("load", load, index_2)):
+        for point in index:
+            if abs(value - point) <= ON_INDEX * abs(point):
+                raise CheckError(f"{where}: the held-out point at slew {slew:.6g} s, load {load:.6g} F lies on "
+                                 f"the {name} index ({point:.6g})")
 
 
 def logic_from_strings(function: str, three_state: str, inputs: list[str]) -> Logic:
@@ -284,29 +298,47 @@ def check_corner(kit, corner_name: str, cells: list[str], library: Path, jobs: i
                        if kind in left else find_arc(out_pin, kind, logic)) for kind in ARCS}
         early = {kind: (left_out_arc(early_pin, cell_json, kind, logic, "early")
                         if kind in left else find_arc(early_pin, kind, logic)) for kind in ENABLE}
-        reference = arcs["comb_rise"].cell_rise
         c_rise = out_pin.rise_capacitance
         c_fall = out_pin.fall_capacitance
-        slews = off_grid(reference.index_1_si, SLEW_FRACTION)
-        loads = [value - c_rise for value in off_grid(reference.index_2_si, LOAD_FRACTION)]
-        if min(loads) <= 0:
-            raise CheckError(f"{name}: an off-grid index less C_pin is not positive")
-        rows = [Row(slew, loads, disable=False, tag="table") for slew in slews]
+
+        # each kind between the points of its own index, both renderings' index for an enable kind
+        rows, between = [], {}
+        for kind in DRIVEN:
+            own = c_rise if ARCS[kind][1] == "cell_rise" else c_fall
+            tables = [arcs[kind]] + ([early[kind]] if kind in ENABLE else [])
+            indexes = [(getattr(arc, table).index_1_si, getattr(arc, table).index_2_si)
+                       for arc in tables for table in ARCS[kind][1:]]
+            if any(index != indexes[0] for index in indexes):
+                raise CheckError(f"{name} {kind}: the delay and transition tables of both renderings "
+                                 "must share one index")
+            index_1, index_2 = indexes[0]
+            slews = off_grid(index_1, SLEW_FRACTION)
+            loads = [value - own for value in off_grid(index_2, LOAD_FRACTION)]
+            if min(loads) <= 0:
+                raise CheckError(f"{name}: an off-grid index less C_pin is not positive")
+            between[kind] = (slews, loads, index_1, [value - own for value in index_2])
+            rows += [Row(slew, loads, kinds=(kind,), tag="table") for slew in slews]
 
         # disable tables carry a slew index of their own, flat over load
-        disable_slews = sorted({value for kind in DISABLE
-                                for value in off_grid(getattr(arcs[kind], ARCS[kind][1]).index_1_si, SLEW_FRACTION)})
-        rows += [Row(slew, [], tag="disable") for slew in disable_slews]
+        for kind in DISABLE:
+            rows += [Row(slew, [], kinds=(kind,), tag="disable")
+                     for slew in off_grid(getattr(arcs[kind], ARCS[kind][1]).index_1_si, SLEW_FRACTION)]
+        rows = merge_rows(rows)
 
         # max_capacitance, at the input slew whose output slew is largest there
         c_max = out_pin.max_capacitance - max(c_rise, c_fall)
         limit_slew, reached = limit_point(arcs, c_rise, c_fall, c_max, out_pin.max_capacitance)
-        rows.append(Row(limit_slew, [c_max], disable=False, tag="limit"))
+        rows.append(Row(limit_slew, [c_max], kinds=DRIVEN, tag="limit"))
 
         # the whole driven history at a few points, and released early at the slowest slew
-        prefix = [(kind, slew, load) for kind in ENABLE
-                  for slew, load in history_points(slews, loads) + DISPUTED.get((kit.name, corner_name, name, kind), [])]
-        early_release = [(kind, slews[-1], loads[0]) for kind in ENABLE]
+        prefix, early_release = [], []
+        for kind in ENABLE:
+            slews, loads, index_1, index_2 = between[kind]
+            disputed = DISPUTED.get((kit.name, corner_name, name, kind), [])
+            for slew, load in disputed:
+                refuse_on_index(f"{name} {kind}", slew, load, index_1, index_2)
+            prefix += [(kind, slew, load) for slew, load in history_points(slews, loads) + disputed]
+            early_release.append((kind, slews[-1], loads[0]))
         plans[name] = (rows, prefix, early_release)
         context[name] = (info, setup, arcs, early, c_rise, c_fall, out_pin, c_max, reached)
 
@@ -314,8 +346,8 @@ def check_corner(kit, corner_name: str, cells: list[str], library: Path, jobs: i
     state_jobs, owners = [], []
     for name, (rows, _, _) in plans.items():
         setup, netlist = context[name][1], infos[name].netlist
-        wanted = sorted({load for row in rows for load in row.loads})
         for kind in ENABLE:
+            wanted = sorted({load for row in rows if kind in row.kinds for load in row.loads})
             for start in range(0, len(wanted), MAX_LOADS):
                 state_jobs.append(state_deck(kit, corner, setup, [(kind, load) for load in wanted[start:start + MAX_LOADS]],
                                              f"check-state.{len(owners)}", netlist=netlist))

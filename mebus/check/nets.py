@@ -11,8 +11,8 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from mebus import ROOT
 from mebus.check.heldout import CheckError
-from mebus.kits import ROOT
 from mebus.wire.moments import elmore, moments, pi_model
 from mebus.wire.spef import read_spef
 

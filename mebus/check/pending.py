@@ -17,6 +17,11 @@ TABLE_KINDS = ("delay", "slew")
 GATES = ("heldout", "kit-median", "cpin_ac", "ac-moments", "net-check",
          "timed-paths", "stage-check", "pi-driver", "stage-two-pole")
 
+# Checks that mebus check runs and writes results for (mebus/check/run.py). A row
+# never lists one of them as not built, whatever a results folder holds.
+BUILT = ("heldout", "cpin_ac", "kit-median", "early-release", "sta-pair", "ac-moments", "net-check")
+UNBUILT = "unbuilt"
+
 # The one own check that may stand in for each kind of signoff check
 STAND_INS = {"reference": "kit-median", "arcs": "heldout"}
 KINDS = {"reference": "signoff's reference check", "arcs": "signoff's arcs delay and slew items"}
@@ -136,13 +141,13 @@ def signoff_kinds(row: Row) -> list[str]:
     return kinds
 
 
-def gates_named(row: Row) -> list[str]:
+def named_in(row: Row, names: tuple[str, ...]) -> list[str]:
     # A bare * in a signoff key ranges over cells, corners and arcs, so it names
-    # our gates only in our own keys, where it can mean nothing else.
+    # our checks only in our own keys, where it can mean nothing else.
     own = glob_matches(fold(row.name), "mebus")
     words = [row.name, row.check, *row.item.split("/")]
     named = []
-    for name in GATES:
+    for name in names:
         for word in words:
             if not word or (word == "*" and not own):
                 continue
@@ -152,9 +157,23 @@ def gates_named(row: Row) -> list[str]:
     return named
 
 
+def gates_named(row: Row) -> list[str]:
+    return named_in(row, GATES)
+
+
+def built_named(row: Row) -> list[str]:
+    """Built checks that a row lists as not built. Rows such as mebus:early-release:...
+    name a built check without claiming it is missing, so only unbuilt rows count."""
+    if not glob_matches(fold(row.check), UNBUILT):
+        return []
+    return named_in(row, BUILT)
+
+
 def covered(row: Row) -> list[str]:
-    """What a row covers among the accuracy checks; empty for any other row."""
-    return [KINDS[kind] for kind in signoff_kinds(row)] + [f"own gate {name}" for name in gates_named(row)]
+    """What a row covers among the accuracy checks and built checks; empty for any other row."""
+    gates = gates_named(row)
+    return ([KINDS[kind] for kind in signoff_kinds(row)] + [f"own gate {name}" for name in gates]
+            + [f"built check {name}" for name in built_named(row) if name not in gates])
 
 
 def corners_of(row: Row) -> tuple[str, ...]:
@@ -284,7 +303,9 @@ def judge_gate(row: Row, name: str, results: Path) -> tuple[bool, str]:
     if files:
         shown = ", ".join(str(path.relative_to(results)) for path in files)
         return False, f"gate {name} exists and writes results ({shown}), so it cannot stand on the list"
-    if fold(row.check) != "unbuilt":
+    if name in BUILT:
+        return False, f"gate {name} is built and run by mebus check, so it cannot stand on the list"
+    if fold(row.check) != UNBUILT:
         return False, f"gate {name} writes no results, so it can stand on the list only as mebus:unbuilt:{name}"
     where = f" for {kit}" if kit else ""
     return True, f"not built: no {name} results{where} under {results}"
@@ -296,6 +317,14 @@ def judge(row: Row, results: Path, config: str, configs: list[str]) -> Verdict:
     if "*" in row.name:
         return Verdict(row, covers, False, "an accuracy row must not have '*' in its NAME, "
                                            "since another kit's results would then count")
+
+    # The code alone decides this, so every configuration's run fails the row, even
+    # with no results at all for its kit.
+    built = built_named(row)
+    if built:
+        them = "it" if len(built) == 1 else "each"
+        return Verdict(row, covers, False, f"{row.key} lists {', '.join(built)} as not built, but mebus check "
+                                           f"runs {them}, so the row cannot stand on the list")
 
     if not own_key(row):
         owner = config_of(row.name, configs)

@@ -7,10 +7,10 @@ import re
 import traceback
 from pathlib import Path
 
+from mebus import ROOT
 from mebus.check import cpin, heldout, kitmedian, stapair
 from mebus.check.pending import early_release_rows, omitted_arcs
 from mebus.liberty.header import read_header
-from mebus.kits import ROOT
 
 
 def library_cells(path: Path) -> list[str]:

@@ -11,10 +11,10 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
+from mebus import ROOT
 from mebus.char.measure import bilinear
 from mebus.check.heldout import CheckError, early_path
 from mebus.check.nets import log_float, sta_output
-from mebus.kits import ROOT
 from mebus.liberty.header import LibertyError, read_cell
 from mebus.liberty.merge import read_library
 

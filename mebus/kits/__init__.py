@@ -10,8 +10,6 @@ from pathlib import Path
 
 from mebus.model import Corner
 
-ROOT = Path(__file__).resolve().parents[2]
-
 
 class KitError(Exception):
     pass

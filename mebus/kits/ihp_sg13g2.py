@@ -7,8 +7,8 @@ import re
 import shutil
 from pathlib import Path
 
-from mebus.kits import (ROOT, KitError, LefCells, Supply, include_closure, nearest_shipped, pdk_root,
-                        read_corners)
+from mebus import ROOT
+from mebus.kits import KitError, LefCells, Supply, include_closure, nearest_shipped, pdk_root, read_corners
 from mebus.model import Corner
 
 NAME = "ihp-sg13g2"

@@ -8,8 +8,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from mebus.kits import (ROOT, KitError, LefCells, Supply, include_closure, nearest_shipped, pdk_root,
-                        read_corners)
+from mebus import ROOT
+from mebus.kits import KitError, LefCells, Supply, include_closure, nearest_shipped, pdk_root, read_corners
 from mebus.model import Corner
 from mebus.spice.models import ModelError, devices_of, trimmed
 

@@ -16,8 +16,7 @@ from typing import Callable
 
 import jinja2
 
-from mebus import MEASURE_VERSION
-from mebus.kits import ROOT
+from mebus import MEASURE_VERSION, ROOT
 
 DECKS = ROOT / "decks"
 

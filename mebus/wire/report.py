@@ -86,9 +86,9 @@ def net_report(tree: Tree, loads: PinLoads | None) -> dict:
 def format_report(report: dict, slew: float | None, cell: str | None) -> str:
     lines = [f"net {report['net']}: driver {report['driver']}" + (f" ({cell})" if cell else "")
              + f", {len(report['sinks'])} sinks, {len(report['nodes'])} nodes, "
-             f"wire {report['wire_capacitance'] * 1e15:.3f} fF"]
+             f"wire {report['wire_capacitance'] * 1e15:.7g} fF"]
     if report["loads"]:
-        lines.append(f"sink pin loads from {report['loads']}: {report['pin_capacitance_rise'] * 1e15:.3f} fF "
+        lines.append(f"sink pin loads from {report['loads']}: {report['pin_capacitance_rise'] * 1e15:.7g} fF "
                      "(rise); the node table is for the rise loads")
     else:
         lines.append("sink pin loads: none (no --corner), wire only")
@@ -101,11 +101,12 @@ def format_report(report: dict, slew: float | None, cell: str | None) -> str:
         lines.append(f"{row['pin']:<24} {row['elmore_rise'] * 1e12:12.3f} {row['scaled_elmore_rise'] * 1e12:10.3f} "
                      f"{row['elmore_fall'] * 1e12:12.3f} {row['scaled_elmore_fall'] * 1e12:10.3f}")
     lines.append("")
-    lines.append(f"{'node':<24} {'y1 (fF)':>10} {'y2 (fF ps)':>12} {'y3 (fF ps2)':>13} "
-                 f"{'C_near (fF)':>12} {'R_pi (ohm)':>11} {'C_far (fF)':>11}")
+    # Seven significant digits rather than fixed decimals, since a stub node can hold well under 0.1 fF.
+    lines.append(f"{'node':<24} {'y1 (fF)':>13} {'y2 (fF ps)':>14} {'y3 (fF ps2)':>14} "
+                 f"{'C_near (fF)':>14} {'R_pi (ohm)':>11} {'C_far (fF)':>13}")
     for row in report["nodes"]:
-        lines.append(f"{row['node']:<24} {row['y1'] * 1e15:10.4f} {row['y2'] * 1e27:12.5g} {row['y3'] * 1e39:13.5g} "
-                     f"{row['c_near'] * 1e15:12.4f} {row['r_pi']:11.3f} {row['c_far'] * 1e15:11.4f}")
+        lines.append(f"{row['node']:<24} {row['y1'] * 1e15:13.7g} {row['y2'] * 1e27:14.7g} {row['y3'] * 1e39:14.7g} "
+                     f"{row['c_near'] * 1e15:14.7g} {row['r_pi']:11.3f} {row['c_far'] * 1e15:13.7g}")
     return "\n".join(lines)
 
 

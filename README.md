@@ -71,7 +71,7 @@ python3 -m mebus.cli check --nets --jobs 4
 | CELL.external.lib | the same tables indexed by the external load alone |
 | CELL.early.lib | the early rendering: as CELL.lib, but its enable tables take the faster of the two starts |
 
-No limit comes from the kit's Liberty. An output's max_transition is the largest slew of the corner's own slew index, the range every table of the library covers. Its max_capacitance is the load at which the slowest simulated output slew reaches that max_transition, found by inverse interpolation of the slew tables, or the largest index point where the slew stays below it, and a comment beside it in the file says which. The JSON also lists, under `unresolved_probes`, every refinement probe that still missed by more than 1% or 0.5 ps when its axis had no room for another point (twelve added points per axis); when the cap binds, the intervals with the largest misses get the points.
+No limit comes from the kit's Liberty. An output's max_transition is the largest slew of the corner's own slew index, the range every table of the library covers. Its max_capacitance is the load at which the slowest simulated output slew reaches that max_transition, found by inverse interpolation of the slew tables, or the largest index point where the slew stays below it, and a comment beside it in the file says which. The JSON also lists, under `unresolved_probes`, every refinement probe that still missed by more than 1% or 0.5 ps when refinement ended, with its edge kind and axis (see Index grids below).
 
 The per-cell files are merged with `python3 -m mebus.liberty.merge OUT.lib IN1.lib IN2.lib ...`.
 
@@ -84,6 +84,20 @@ The per-cell files are merged with `python3 -m mebus.liberty.merge OUT.lib IN1.l
 | sta-pair | OpenSTA reads the late library with `read_liberty -max` and the early one with `-min` (sta/enable_pair.tcl), and its max and min enable delays at one point are held to our own look-up of the late and early tables | no error or warning line; 0.1% or 0.01 ps |
 | cpin_ac | the output capacitance from the charge method against the AC admittance of the disabled output, averaged over nine biases across the swing (the output capacitance is far from linear, so the mid-rail figure alone differs more; doc/results.md gives both) | 10% |
 | kit-median (tt only) | our tables against the kit's at equal external load; a table the kit does not ship (sg13g2_einvn_2 has no enable fall table) is named and not compared | median 10% on sky130A (extracted netlists), 25% on IHP SG13G2 (plain netlists) |
+
+### Index grids
+
+Every edge kind of a cell has a grid of its own, and its tables are written on that index: the combinational, enable and disable tables of each output edge (comb_rise, comb_fall, en_rise, en_fall on slew and load, dis_high and dis_low on slew alone, flat over load). All start on the kit's grid, which the grid phase runs for every kind at once. Refinement then probes each new interval of a kind's grid near t = 0.3 on the grid lines of the other axis and at its midpoint, and each new table cell at its centre. A probe where bilinear interpolation of the kind's own tables (both renderings for an enable kind) misses by more than 1% or 0.5 ps asks for the midpoint of its interval:
+
+| probe | interval it splits |
+|---|---|
+| slew probe, on a grid load | its slew interval |
+| load probe, on a grid slew | its load interval |
+| cell centre | its load interval when a load probe of that interval has missed, else its slew interval |
+
+The centre rule keeps load curvature from spending the slew cap. On IHP SG13G2 the enable rise delay crosses zero at small loads and long input slews, and bends most along load there, so the centres of those cells miss in every slew interval.
+
+Each axis may gain twelve points (twenty-four for a disable kind). A miss whose interval gets no point waits, and each round splits the intervals with the largest misses so far, at most half the room left on the axis, so a later round can still give a point to a worse miss that a new interval shows. Refinement runs up to six rounds. Each round runs the probes of every kind and cell in one set of decks, and a probe point that another kind's grid has already run is read, not run again (the disable edge of a grid slew runs once).
 
 ### Enable arcs from two starts
 
@@ -133,7 +147,7 @@ Each deck runs in its own folder under `build/runs/` on one worker, single-threa
 | setting | value | why |
 |---|---|---|
 | models | on IHP SG13G2 the whole `mos_tt` section (about 0.3 s a deck with the OSDI loads in the profiles of doc/performance.md); on sky130A the `tt` section of the combined sky130 library cut to the subcircuits, models and parameters the netlists reach (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt), written to `build/models/` and copied into each run folder as `models.spice` | loading and parsing the whole section took 8.47 s in one deck, the cut one 0.07 s; one deck gives identical results both ways (tests/test_models.py) and a device with no model is an ngspice error |
-| loads a transient | at most 4, each transient one output edge: the combinational edge and the enable edge from both starts at each load, so up to 12 cell instances; disable edges run in transients of their own | solve time grows faster than the instance count, and the stop time follows the edge's own on-resistance; the packing is a fixed count, so tables do not depend on the worker count, and the rows of a deck share their loads, because the driven-history start is set by `.ic` |
+| loads a transient | at most 4, each transient one output edge and the kinds whose grids want its points: the combinational edge and the enable edge from both starts at each load, so up to 12 cell instances; disable edges run in transients of their own | solve time grows faster than the instance count, and the stop time follows the edge's own on-resistance; the packing is a fixed count, so tables do not depend on the worker count, and the rows of a deck share their kinds and their loads, because the instances are placed once and the driven-history start is set by `.ic` |
 | step cap | tstop/200 for the tables, tstop/800 for the held-out check | truncation error sets the step on the edges, the cap only bounds the settling tail; the held-out check runs finer, so it also sees what the tables' cap costs |
 | refinement | no probe on an axis that already has its twelve added points | a miss there could add nothing |
 
@@ -155,7 +169,7 @@ The pending gate (`python3 -m mebus.check.pending signoff/pending --config signo
 |---|---|
 | signoff's `reference` check | only under a reason that starts with `tool:` and names `stand-in: kit-median`, whose result `RESULTS/KIT/CORNER/kit-median.json` must say `"passed": true` at every corner the row covers |
 | signoff's `arcs` items for delay and slew tables | the same, with `stand-in: heldout` |
-| our own gates (heldout, kit-median, cpin_ac, ac-moments, net-check, timed-paths, stage-check, pi-driver, stage-two-pole) | never while the gate writes results; a row in area `unbuilt` may list a gate that has no results yet |
+| our own gates (heldout, kit-median, cpin_ac, ac-moments, net-check, timed-paths, stage-check, pi-driver, stage-two-pole) | never while the gate writes results; a row in area `unbuilt` may list a gate that is not built yet (timed-paths, stage-check, pi-driver, stage-two-pole), but a gate that `mebus check` runs (heldout, cpin_ac, kit-median, early-release, sta-pair, ac-moments, net-check) fails the pending gate as `unbuilt`, whatever the results folder holds |
 
 An arc whose model misses is left out of the written library and stands on the list as `mebus:omitted:KIT/CORNER/CELL/KIND` (KIND is en_rise, en_fall, dis_high or dis_low) with its measured error. `mebus liberty` reads these rows and writes a comment in the cell for each arc it leaves out, and the held-out check still measures the arc against the cell's JSON and prints it, without judging it.
 
