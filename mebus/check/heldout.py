@@ -26,14 +26,16 @@ RESISTANCE_TOL = 0.01
 # a held-out coordinate this close to an index point, relative, counts as on it
 ON_INDEX = 1e-4
 
-# Enable points where signoff's arcs bench, which reaches the disabled state through a driven
-# history, read our enable table as too slow (external-load rendering, 4b3b1fd, and the
-# between-points items of the sense rows in signoff/pending). The driven history is run with
-# its whole prefix at these points beside a few of every enable table's own. A point that
-# lands on the index is refused, because there it would measure repeatability.
+# Enable points near those where signoff's arcs bench, which reaches the disabled state through
+# a driven history, read our enable table as too slow (4b3b1fd and the einvp_2 rows of
+# signoff/pending). The driven history is run with its whole prefix at these points beside a
+# few of every enable table's own. Refinement has since put the disputed slews (756.9 and
+# 969.2 ps) on the index, so the points lie 0.41 of the way into the next slew interval of
+# 0734bc1's index. A point that lands on the index is refused, because there it would
+# measure repeatability rather than interpolation.
 DISPUTED = {
-    ("sky130A", "tt", "sky130_fd_sc_hd__einvp_2", "en_fall"): [(756.9e-12, 0.693e-15)],
-    ("sky130A", "sense", "sky130_fd_sc_hd__einvp_2", "en_fall"): [(969.2e-12, 6.478e-15)],
+    ("sky130A", "tt", "sky130_fd_sc_hd__einvp_2", "en_fall"): [(800.4e-12, 0.693e-15)],
+    ("sky130A", "sense", "sky130_fd_sc_hd__einvp_2", "en_fall"): [(1012.7e-12, 6.478e-15)],
 }
 HISTORY_PER_DECK = 2
 # The direct runs take a step cap four times finer than the tables', so the check also sees

@@ -82,6 +82,21 @@ Both stay within the plan's "at most half again". A table transient of one edge 
 
 A whole driven history in every transient would cost more than the state decks. The held-out check's history decks, which run it whole at tstop/2000, took 0.19 s (einvp_2) and 0.26 s (sg13g2_ebufn_2) of CPU a cell instance in the after runs, against 0.077 s and 0.117 s a cell instance in its table decks. tests/test_history_kits.py holds the two ways to 0.5 ps (README).
 
+## A grid per edge kind
+
+Each edge kind now refines a grid of its own (README, section "Index grids"). The table below is `bench/profile` on sg13g2_ebufn_2 at tt from an empty cache, before (c6cdc38, one grid for every kind) and after (0734bc1). Both ran on cores 5 to 7. The before run shared the machine with a scratch characterisation on cores 2 to 4 and the after run with the full build of 0734bc1 on cores 0 to 4.
+
+| | before (c6cdc38) | after (0734bc1) | after / before |
+|---|---|---|---|
+| make CPU | 798.5 s | 621.9 s | 0.78 |
+| characterisation ngspice | 446.6 s | 404.3 s | 0.91 |
+| check ngspice | 328.9 s | 195.4 s | 0.59 |
+| transients (char + check) | 898 + 241 | 823 + 220 | |
+| cell instances a transient, mean (char, check) | 6.6, 8.1 | 5.9, 5.5 | |
+| refinement rounds | 4 | 6 | |
+
+The combinational and enable fall grids stop at 11 to 13 slews by 11 to 13 loads, while the enable rise grid takes its whole cap (19 by 19), where the one shared grid was 19 by 19 for every kind. A transient carries only the kinds whose grids want its points, and a held-out row only the kinds whose off-grid points it runs, so the check's transients carry fewer instances. The two extra rounds are short (refine5 and refine6 together 25.7 s of ngspice CPU).
+
 ## Whole CI runs
 
 Each run below is `.ci/run` on a clean clone, with an empty HOME and the environment cut down to PATH, PDK_ROOT, FLOW_HOME and CI. CI builds the sample from an empty cache: ebufn_1 and einvp_2 at three corners, and from a6d3e5f on also sg13g2_ebufn_2 at three corners.
