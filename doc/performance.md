@@ -103,6 +103,8 @@ Each run below is `.ci/run` on a clean clone, with an empty HOME and the environ
 
 | run | commit | cores | JOBS | wall time | CPU time (user + system) |
 |---|---|---|---|---|---|
+| `taskset -c 0,1`, its first 17 minutes beside the 6-core run below, then beside two scratch characterisations on cores 2 to 7 | 2fec159 | 2 | 2 | 32.0 min | 58.7 min |
+| `taskset -c 2-7`, beside the 2-core run above | 2fec159 | 6 | 6 | 17.0 min | 61.9 min |
 | `taskset -c 0,1`, its first 16.5 minutes beside the 6-core run below | dc6c724 | 2 | 2 | 40.2 min | 73.7 min |
 | `taskset -c 2-7`, beside the 2-core run above | dc6c724 | 6 | 6 | 16.5 min | 74.8 min |
 | `taskset -c 0,1`, beside a 6-core full build of the same commit on cores 2 to 7 | a6d3e5f | 2 | 2 | 44.6 min | 79.3 min |
@@ -116,16 +118,18 @@ The runs at 47f5ee9 and d4cd3c9 passed (d4cd3c9 adds a pending row and the resul
 
 Wall time of each step of `make test` (s):
 
-| step | dc6c724, 2 cores | a6d3e5f, 2 cores | 47f5ee9, 2 cores | d4cd3c9, 8 cores | 8436613, 2 cores |
-|---|---|---|---|---|---|
-| install | 1.7 | 2.2 | 6.3 | 3.8 | 3.2 |
-| pytest | 57.5 | 55.3 | 112.5 | 89.0 | 93.8 |
-| fresh-lib | 1439.0 | 1493.0 | 740.8 | 261.8 | 4979.4 |
-| check | 802.2 | 983.6 | 382.9 | 130.3 | 1428.4 |
-| signoff | 99.0 | 124.6 | 86.9 | 51.3 | 78.0 |
-| signoff-external | 10.9 | 14.8 | 9.2 | 5.3 | 10.0 |
-| signoff-early | 2.5 | | | | |
-| pending | 0.7 | 0.7 | 0.4 | 0.4 | 0.3 |
+| step | 2fec159, 2 cores | dc6c724, 2 cores | a6d3e5f, 2 cores | 47f5ee9, 2 cores | d4cd3c9, 8 cores | 8436613, 2 cores |
+|---|---|---|---|---|---|---|
+| install | 2.0 | 1.7 | 2.2 | 6.3 | 3.8 | 3.2 |
+| pytest | 86.0 | 57.5 | 55.3 | 112.5 | 89.0 | 93.8 |
+| fresh-lib | 1215.0 | 1439.0 | 1493.0 | 740.8 | 261.8 | 4979.4 |
+| check | 515.1 | 802.2 | 983.6 | 382.9 | 130.3 | 1428.4 |
+| signoff | 87.5 | 99.0 | 124.6 | 86.9 | 51.3 | 78.0 |
+| signoff-external | 11.4 | 10.9 | 14.8 | 9.2 | 5.3 | 10.0 |
+| signoff-early | 2.5 | 2.5 | | | | |
+| pending | 0.7 | 0.7 | 0.7 | 0.4 | 0.4 | 0.3 |
+
+The runs at 2fec159 passed, with the grid per edge kind (section A grid per edge kind). The clones lay beside the shared folder, so signoff's lock check ran and passed. The sample libraries were equal to the committed ones (rebuilt 6 of 6 for each kit), both sample configurations ended SIGNOFF OPEN with every failed item on signoff/pending, the sky130A faults were caught 6 of 6, signoff's liberty check passed on both early renderings, and the pending gate passed for both configurations. The 2-core run took 32.0 min against dc6c724's 40.2 min, and fresh-lib 1215 s against 1439 s. The two runs did not share the machine alike, so the difference is not all the grid's.
 
 The runs at dc6c724 passed, and they are the runs of this machine with the second enable start (section The second enable start). The clones lay beside the shared folder, so signoff's lock check ran and passed. The sample libraries were equal to the committed ones (rebuilt 6 of 6 for each kit, the early renderings among them), both sample configurations ended SIGNOFF OPEN with every failed item on signoff/pending, the sky130A faults were caught 6 of 6, signoff's liberty check passed on both early renderings, and the pending gate passed for both configurations. The 2-core run is within the specification's 60 minutes. No 2-core run of 93cc61d was made on this machine, so the figures of the older rows, from another machine, are not a before and after for the second start; bench/profile above is.
 
