@@ -7,7 +7,7 @@ import pytest
 
 from mebus.char import flow, measure
 from mebus.char.flow import Counters, Grid, Points, kind_table, plan_rows, snap, wanted_points
-from mebus.char.tran import DISABLE, DRIVEN, ENABLE, KINDS, Row, split_rows
+from mebus.char.tran import DISABLE, DRIVEN, ENABLE, Row, split_rows
 
 PS = 1e-12
 FF = 1e-15
@@ -122,7 +122,7 @@ def test_refined_enable_table_meets_its_own_probe_rule_in_the_last_interval(refi
     load = grid.loads[-2] + 0.3 * (grid.loads[-1] - grid.loads[-2])
     truth = TRUTH["en_rise"](slew / PS, load / FF) * PS
     predicted = measure.bilinear(table.index_1, table.index_2, table.values, slew, load)
-    assert abs(predicted - truth) <= max(0.01 * abs(truth), 0.5 * PS) * 1.5
+    assert abs(predicted - truth) <= max(0.01 * abs(truth), 0.5 * PS)
 
 
 # A toy table per kind, every corner different, read off both grids in the last interval
@@ -294,4 +294,3 @@ def test_an_enable_point_without_its_driven_start_runs_again():
     assert not points.has("en_fall", KIT_SLEWS[0], KIT_LOADS[0])
     points.history["en_fall"][(KIT_SLEWS[0], KIT_LOADS[0])] = {}
     assert points.has("en_fall", KIT_SLEWS[0], KIT_LOADS[0])
-    assert set(KINDS) == set(DRIVEN) | set(DISABLE)

@@ -289,15 +289,7 @@ def worst_first(axis: list[float], missed: dict[float, float], room: int) -> lis
 
 def split(axis: list[float], probes: set) -> set:
     """Midpoints of the intervals that hold a missed probe, one point an interval."""
-    found = set()
-    for value in probes:
-        for low, high in zip(axis, axis[1:]):
-            if low < value < high:
-                found.add(snap((low + high) / 2))
-                break
-        else:
-            raise CharError(f"probe {value:g} lies in no interval of the index")
-    return found
+    return {snap(sum(interval_of(axis, value)) / 2) for value in probes}
 
 
 def _interp1(xs, ys, x):

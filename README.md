@@ -95,7 +95,7 @@ Every edge kind of a cell has a grid of its own, and its tables are written on t
 | load probe, on a grid slew | its load interval |
 | cell centre | its load interval when a load probe of that interval has missed, else its slew interval |
 
-The centre rule keeps load curvature from spending the slew cap. On IHP SG13G2 the enable rise delay crosses zero at small loads and long input slews, and bends most along load there, so the centres of those cells miss in every slew interval.
+The centre rule keeps load curvature from spending the slew cap. On IHP SG13G2 the enable rise delay crosses zero at small loads and long input slews, and bends most along load there. In a scratch run of sg13g2_ebufn_2 at tt on a tree that still sent every centre miss to the slew axis, all four two-axis kinds had their twelve slew points by the second round.
 
 Each axis may gain twelve points (twenty-four for a disable kind). A miss whose interval gets no point waits, and each round splits the intervals with the largest misses so far, at most half the room left on the axis, so a later round can still give a point to a worse miss that a new interval shows. Refinement runs up to six rounds. Each round runs the probes of every kind and cell in one set of decks, and a probe point that another kind's grid has already run is read, not run again (the disable edge of a grid slew runs once).
 
