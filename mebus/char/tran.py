@@ -58,6 +58,8 @@ class Row:
         if unknown or not self.kinds:
             raise ValueError(f"a row measures some of {', '.join(KINDS)}, not {sorted(self.kinds)}")
         self.kinds = tuple(kind for kind in KINDS if kind in self.kinds)
+
+
 # Loads per transient. Solve time grows faster than the instance count, and a fixed count
 # keeps every table independent of the machine (the instances of a transient share its steps).
 MAX_LOADS = 4
