@@ -9,8 +9,14 @@ PYTHON ?= python3
 ifndef JOBS
 JOBS := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 endif
-# Corners run side by side, so each char call gets its share of the cores.
-CHAR_JOBS := $(shell echo $$(( ($(JOBS) + 2) / 3 )))
+# Each char or check call gets its share of the cores among the kit-corners that make runs at
+# once: make's -j, at most every kit-corner. Make's flags are read when the recipe runs,
+# because a plain make runs one corner after another and should give it every core.
+jobs_flag = $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS)))
+kit_corners = $(words $(foreach kit,$(KITS),$(CORNERS)))
+at_once = $(if $(jobs_flag),$(shell echo $$(( $(jobs_flag) < $(kit_corners) ? $(jobs_flag) : $(kit_corners) ))),\
+	$(if $(filter -j,$(MAKEFLAGS)),$(kit_corners),1))
+CHAR_JOBS = $(shell echo $$(( ($(JOBS) + $(at_once) - 1) / $(at_once) )))
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 export OMP_NUM_THREADS ?= 1
 

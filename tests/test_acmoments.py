@@ -185,7 +185,7 @@ def write_case(root, net="line"):
 @pytest.fixture
 def local_runs(tmp_path, monkeypatch):
     monkeypatch.setattr(acmoments, "run_many",
-                        lambda jobs, workers: [run_one(deck, measure, root=tmp_path) for deck, measure in jobs])
+                        lambda jobs, workers, progress=None: [run_one(deck, measure, root=tmp_path) for deck, measure in jobs])
 
 
 def test_check_passes_a_plain_net(tmp_path, local_runs, capsys):

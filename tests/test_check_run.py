@@ -42,7 +42,7 @@ def test_results_go_to_the_given_folder(tmp_path, monkeypatch):
 def test_library_without_corner_is_refused(capsys):
     from mebus import cli
     assert cli.main(["check", "--nets", "--library", "some.lib"]) == 2
-    assert "--library needs --corner" in capsys.readouterr().err
+    assert "--library and --kit need --corner" in capsys.readouterr().err
 
 
 # Enable edges slower after an early release

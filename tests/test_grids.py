@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import pytest
 
 from mebus.char import flow, measure
-from mebus.char.flow import Counters, Grid, Points, kind_table, plan_rows, snap, wanted_points
+from mebus.char.flow import Counters, Grid, Points, kind_table, plan_rows, snap, table_name, wanted_points
 from mebus.char.tran import DISABLE, DRIVEN, ENABLE, Row, split_rows
 
 PS = 1e-12
@@ -193,8 +193,10 @@ def test_the_worst_interval_takes_the_last_point(ratios, kept):
     assert grid.grow(points, [(slew, None, "s") for slew in probes])
     assert grid.slews == sorted(KIT_SLEWS + [kept])
     assert grid.added["slew"] == grid.cap
-    assert [(item["kind"], item["axis"], item["ratio"]) for item in grid.unresolved()] == \
-        [("dis_high", "disable_slew", pytest.approx(min(ratios) / (1 + min(ratios) / 100), rel=1e-6))]
+    assert [(item["kind"], item["axis"], item["ratio"], item["table"], item["slew"], item["load"])
+            for item in grid.unresolved()] == \
+        [("dis_high", "disable_slew", pytest.approx(min(ratios) / (1 + min(ratios) / 100), rel=1e-6), "cell_fall",
+          probes[ratios.index(min(ratios))], None)]
     assert grid.probe() == [] and not grid.waiting()
 
 
@@ -254,6 +256,25 @@ def test_a_centre_miss_splits_the_load_interval_where_load_bends():
     grid, points, probes = centre_grid(True)
     grid.grow(points, probes)
     assert grid.slews == KIT_SLEWS and grid.loads == sorted(KIT_LOADS + [CENTRE[1]])
+
+
+@pytest.mark.parametrize("load_miss, axis", [(False, "slew"), (True, "load")])
+def test_a_centre_miss_left_waiting_names_its_table_and_point(load_miss, axis):
+    grid, points, probes = centre_grid(load_miss)
+    grid.added = {"slew": grid.cap, "load": grid.cap}
+    grid.grow(points, probes)
+    value = CENTRE[0] if axis == "slew" else CENTRE[1]
+    missed = [item for item in grid.unresolved() if item["axis"] == axis and item["value"] == value]
+    # the centre runs 3 ps over the plane, 64.5 ps there, so 3 / 0.645 times the 1% tolerance
+    assert missed == [{"kind": "comb_rise", "axis": axis, "value": value, "ratio": pytest.approx(3 / 0.645, rel=1e-6),
+                       "table": "cell_rise", "slew": CENTRE[0], "load": CENTRE[1]}]
+
+
+def test_table_names_follow_the_output_edge():
+    assert [table_name(kind, "delay") for kind in ("comb_rise", "comb_fall", "dis_high", "dis_low")] == \
+        ["cell_rise", "cell_fall", "cell_fall", "cell_rise"]
+    assert table_name("en_fall", "slew_out", "early") == "fall_transition (early)"
+    assert table_name("en_rise", "delay") == "cell_rise (late)"
 
 
 def test_a_full_two_axis_grid_probes_neither_axis():

@@ -21,12 +21,12 @@ def manifest_net(case, net):
     return next(item for item in entry["nets"] if item["net"] == net)
 
 
-@pytest.mark.parametrize("text", ["100ps", "0.1ns", "1e-10", " 100 ps "])
+@pytest.mark.parametrize("text", ["100ps", "0.1ns", "1e2ps", " 100 ps "])
 def test_slew_forms(text):
     assert parse_slew(text) == pytest.approx(100e-12)
 
 
-@pytest.mark.parametrize("text", ["fast", "100 fs", "0ps", "-5ps", ""])
+@pytest.mark.parametrize("text", ["fast", "100 fs", "0ps", "-5ps", "", "100", "1e-10", "100s"])
 def test_garbled_slew_fails(text):
     with pytest.raises(WireError):
         parse_slew(text)
@@ -64,12 +64,29 @@ def test_pin_loads_from_the_library_match_a_hand_sum():
 def test_root_pi_model_of_a_lumped_node_and_of_the_net():
     (report, _), = run(CASES / "thesis_two_load.spef", None, None, DRIVER, None)
     root = report["nodes"][0]
-    assert root["node"] == "u_drv0:Z"
+    assert root["node"] == "u_drv0/Z"
     assert root["c_near"] + root["c_far"] == pytest.approx(root["y1"])
     assert root["c_far"] == pytest.approx(root["y2"] ** 2 / root["y3"])
     assert root["r_pi"] == pytest.approx(-root["y3"] ** 2 / root["y2"] ** 3)
     leaves = [row for row in report["nodes"] if row["y2"] == 0.0]
     assert leaves and all(row["r_pi"] == 0.0 and row["c_near"] == row["y1"] for row in leaves)
+
+
+def test_pins_are_spelled_one_way_and_other_drivers_are_marked():
+    (report, _), = run(CASES / "bus3.spef", "bus0", None, DRIVER, None)
+    roles = {row["pin"]: row["role"] for row in report["sinks"]}
+    assert roles == {"u_drv1/Z": "disabled driver", "u_rx1/A": "receiver", "u_drv2/Z": "disabled driver",
+                     "u_rx2/A": "receiver", "u_drv3/Z": "disabled driver", "u_rx3/A": "receiver"}
+    names = [row["node"] for row in report["nodes"]]
+    assert set(roles) | {"u_drv0/Z"} <= set(names)
+    assert not [name for name in names if name.startswith("u_")
+                and "/" not in name], "an instance pin kept its SPEF spelling"
+    assert "bus0:12" in names
+
+    text = format_report(report, None, DRIVER)
+    assert ":Z" not in text and ":A" not in text
+    assert next(line for line in text.splitlines() if line.startswith("u_drv1/Z ")).endswith("disabled driver")
+    assert next(line for line in text.splitlines() if line.startswith("u_rx1/A ")).endswith("receiver")
 
 
 def test_two_nets_in_one_file_and_a_pin_that_names_one():
@@ -82,7 +99,7 @@ def test_two_nets_in_one_file_and_a_pin_that_names_one():
 def test_missing_library_and_unknown_sink_cell_fail(tmp_path):
     with pytest.raises(WireError, match="is missing"):
         run(CASES / "bus3.spef", "bus0", None, DRIVER, tmp_path / "none.lib")
-    with pytest.raises(WireError, match="cannot read cell sg13g2_einvn_2"):
+    with pytest.raises(WireError, match="no Liberty file holds cell sg13g2_einvn_2"):
         run(CASES / "ihp_bus3.spef", "bus0", None, "sg13g2_ebufn_2", LIBRARY)
 
 
@@ -113,7 +130,7 @@ def test_printed_node_table_keeps_a_small_stub():
         misses += [(row["node"], key, printed[key]) for key, scale in scales.items()
                    if printed[key] != pytest.approx(row[key] * scale, rel=1e-5, abs=0.0)]
     assert misses == []
-    stub = next(row for row in report["nodes"] if row["node"] == "stub")
+    stub = next(row for row in report["nodes"] if row["node"] == "u2/A")
     assert stub["y1"] == stub["c_near"] == pytest.approx(0.0537537e-15)
 
 

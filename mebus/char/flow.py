@@ -15,6 +15,7 @@ from mebus.char.tran import (DISABLE, DRIVEN, ENABLE, KINDS, MAX_LOADS, Row, Set
 from mebus.liberty.header import read_cell, read_header
 from mebus.model import (Cell, DisableLoad, InternalPower, Leakage, Pin, Table, Timing,
                          save_cell)
+from mebus.progress import Progress
 from mebus.spice.runner import SpiceError, run_many
 
 DISABLE_RATIO = 10.0
@@ -233,10 +234,18 @@ def bounds(kind: str) -> tuple[str, ...]:
     return ("late", "early") if kind in ENABLE else ("late",)
 
 
-def misses(points: Points, kind: str, slews, loads, probes) -> tuple[dict, dict, dict]:
+def table_name(kind: str, key: str, bound: str = "late") -> str:
+    """The Liberty table of an edge kind's figure, with the rendering for an enable kind."""
+    edge = "rise" if kind in ("comb_rise", "en_rise", "dis_low") else "fall"
+    name = f"cell_{edge}" if key == "delay" else f"{edge}_transition"
+    return f"{name} ({bound})" if kind in ENABLE else name
+
+
+def misses(points: Points, kind: str, slews, loads, probes, details: dict | None = None) -> tuple[dict, dict, dict]:
     """Probes where bilinear interpolation of one edge kind's tables misses, with the miss as a
     multiple of the allowed 1% or 0.5 ps (the largest over its written tables, both
-    renderings): slew probes by slew, load probes by load and cell centres by (slew, load)."""
+    renderings): slew probes by slew, load probes by load and cell centres by (slew, load).
+    `details`, when given, gets the worst table and point of each miss by (axis, where)."""
     if kind not in DRIVEN:
         raise CharError(f"{kind} has no two-axis tables")
     found = {"s": {}, "l": {}, "c": {}}
@@ -249,7 +258,10 @@ def misses(points: Points, kind: str, slews, loads, probes) -> tuple[dict, dict,
             if ratio <= 1:
                 continue
             where = {"s": slew, "l": load, "c": (slew, load)}[axis]
-            found[axis][where] = max(ratio, found[axis].get(where, 0.0))
+            if ratio > found[axis].get(where, 0.0):
+                found[axis][where] = ratio
+                if details is not None:
+                    details[(axis, where)] = {"table": table_name(kind, key, bound), "slew": slew, "load": load}
     return found["s"], found["l"], found["c"]
 
 
@@ -260,7 +272,8 @@ def interval_of(axis: list[float], value: float) -> tuple[float, float]:
     raise CharError(f"probe {value:g} lies in no interval of the index")
 
 
-def disable_misses(points: Points, kind: str, slews: list[float], probes: list[float]) -> dict[float, float]:
+def disable_misses(points: Points, kind: str, slews: list[float], probes: list[float],
+                   details: dict | None = None) -> dict[float, float]:
     """Probe slews where linear interpolation of a disable table misses, with the miss as a
     multiple of the allowed 1% or 0.5 ps."""
     if kind not in DISABLE:
@@ -273,6 +286,8 @@ def disable_misses(points: Points, kind: str, slews: list[float], probes: list[f
         ratio = abs(predicted - simulated) / max(PROBE_REL * abs(simulated), PROBE_ABS)
         if ratio > 1:
             missed[slew] = ratio
+            if details is not None:
+                details[("s", slew)] = {"table": table_name(kind, "delay"), "slew": slew, "load": None}
     return missed
 
 
@@ -308,6 +323,8 @@ class Grid:
     probed: set = field(default_factory=set)
     # misses whose interval has no point yet, by axis: probe value -> ratio
     missed: dict = field(default_factory=lambda: {"slew": {}, "load": {}})
+    # the worst table and point behind each of those misses
+    where: dict = field(default_factory=lambda: {"slew": {}, "load": {}})
 
     @property
     def cap(self) -> int:
@@ -335,30 +352,39 @@ class Grid:
         """Judge the probes, and split the intervals with the largest misses so far, at most
         half the room left on an axis in one round, so later rounds can still split worse
         misses that the new intervals show. Returns whether the grid grew."""
+        details = {}
         if self.kind in DISABLE:
-            found = {"slew": disable_misses(points, self.kind, self.slews, [slew for slew, _, _ in probes])}
+            found = {"slew": disable_misses(points, self.kind, self.slews, [slew for slew, _, _ in probes], details)}
+            origin = {"slew": {slew: ("s", slew) for slew in found["slew"]}}
         else:
-            slew_misses, load_misses, centres = misses(points, self.kind, self.slews, self.loads, probes)
+            slew_misses, load_misses, centres = misses(points, self.kind, self.slews, self.loads, probes, details)
+            origin = {"slew": {slew: ("s", slew) for slew in slew_misses},
+                      "load": {load: ("l", load) for load in load_misses}}
             # A centre whose load interval misses along load too is bent by load, and splitting
             # its slew interval would spend the slew cap on it.
             bent = {interval_of(self.loads, value) for value in list(load_misses) + list(self.missed["load"])}
             for (slew, load), ratio in centres.items():
-                if interval_of(self.loads, load) in bent:
-                    load_misses[load] = max(ratio, load_misses.get(load, 0.0))
-                else:
-                    slew_misses[slew] = max(ratio, slew_misses.get(slew, 0.0))
+                axis, value, pool = (("load", load, load_misses) if interval_of(self.loads, load) in bent
+                                     else ("slew", slew, slew_misses))
+                if ratio > pool.get(value, 0.0):
+                    pool[value] = ratio
+                    origin[axis][value] = ("c", (slew, load))
             found = {"slew": slew_misses, "load": load_misses}
         grew = False
         for axis_name, new_misses in found.items():
             pool = self.missed[axis_name]
             for value, ratio in new_misses.items():
-                pool[value] = max(ratio, pool.get(value, 0.0))
+                if ratio > pool.get(value, 0.0):
+                    pool[value] = ratio
+                    self.where[axis_name][value] = details[origin[axis_name][value]]
             axis = self.slews if axis_name == "slew" else self.loads
             room = self.cap - self.added[axis_name]
             new = worst_first(axis, pool, (room + 1) // 2)
             split_now = set(new)
             self.missed[axis_name] = {value: ratio for value, ratio in pool.items()
                                       if not split(axis, {value}) & split_now}
+            self.where[axis_name] = {value: spot for value, spot in self.where[axis_name].items()
+                                     if value in self.missed[axis_name]}
             self.added[axis_name] += len(new)
             if axis_name == "slew":
                 self.slews = sorted(set(self.slews) | split_now)
@@ -370,7 +396,8 @@ class Grid:
     def unresolved(self) -> list[dict]:
         """Misses left without a point when refinement ended."""
         name = {"slew": "slew", "load": "load"} if self.kind in DRIVEN else {"slew": "disable_slew"}
-        return [{"kind": self.kind, "axis": name[axis], "value": value, "ratio": ratio}
+        return [{"kind": self.kind, "axis": name[axis], "value": value, "ratio": ratio,
+                 **self.where[axis].get(value, {"table": None, "slew": None, "load": None})}
                 for axis in name for value, ratio in sorted(self.missed[axis].items())]
 
     def wanted(self) -> dict[float, set]:
@@ -424,7 +451,8 @@ def _run_states(kit, corner, runs: list[CellRun], rows_by_cell: dict, phase: str
                 group = [(kind, load) for load in need[start:start + MAX_LOADS]]
                 jobs_list.append(state_deck(kit, corner, run.setup, group, f"state-{phase}.{len(order)}"))
                 order.append(run)
-    for run, result in zip(order, run_many(jobs_list, jobs)):
+    progress = Progress(f"char {kit.name} {corner.name}", f"state-{phase}", [run.info.name for run in order])
+    for run, result in zip(order, run_many(jobs_list, jobs, progress=progress)):
         counters.add(result, 1)
         for state in result["states"]:
             run.states[state_key(state["kind"], state["load"])] = state
@@ -453,7 +481,8 @@ def _run_rows(kit, corner, runs: list[CellRun], rows_by_cell: dict, phase: str, 
                 jobs_list.append(tran_deck(kit, corner, run.setup, group, f"{label}.{number}", with_zcap=zcap,
                                            states=run.states))
                 order.append(run)
-        results = run_many(jobs_list, jobs)
+        progress = Progress(f"char {kit.name} {corner.name}", label, [run.info.name for run in order])
+        results = run_many(jobs_list, jobs, progress=progress)
         pending, decks = {}, []
         for run, result in zip(order, results):
             counters.add(result, len(result["rows"]))
@@ -475,8 +504,10 @@ def characterise(kit, corner_name: str, cell_names: list[str], jobs: int, out_di
 
     # DC: logic, on-resistance, leakage
     states = [(info, vector) for info in infos for vector in dc.vectors(info.inputs)]
+    progress = Progress(f"char {kit.name} {corner.name}", "dc", [None] + [info.name for info, _ in states])
     results = run_many([dc.dc_deck(kit, corner, infos)] +
-                       [dc.leakage_deck(kit, corner, info, vector) for info, vector in states], jobs)
+                       [dc.leakage_deck(kit, corner, info, vector) for info, vector in states], jobs,
+                       progress=progress)
     dc_result, leak_result = results[0], {}
     for result in results:
         counters.add(result, 0)
@@ -514,14 +545,45 @@ def characterise(kit, corner_name: str, cell_names: list[str], jobs: int, out_di
         cells.append(cell)
 
     counters.wall = time.time() - started
-    summary = {"kit": kit.name, "corner": corner.name, "cells": cell_names, "decks": counters.decks,
-               "cached": counters.cached, "model_loads": counters.model_loads,
-               "transients": counters.transients, "wall_s": round(counters.wall, 1),
-               "grid": {run.info.name: {kind: [len(grid.slews), len(grid.loads)] for kind, grid in run.grids.items()}
-                        for run in runs},
-               "added": {run.info.name: {kind: grid.added for kind, grid in run.grids.items()} for run in runs}}
-    (out_dir / "char_summary.json").write_text(json.dumps(summary, indent=1))
+    call = {"cells": cell_names, "decks": counters.decks, "cached": counters.cached,
+            "model_loads": counters.model_loads, "transients": counters.transients,
+            "wall_s": round(counters.wall, 1)}
+    per_cell = {"grid": {run.info.name: {kind: [len(grid.slews), len(grid.loads)] for kind, grid in run.grids.items()}
+                         for run in runs},
+                "added": {run.info.name: {kind: grid.added for kind, grid in run.grids.items()} for run in runs},
+                "unresolved": {run.info.name: len(run.unresolved) for run in runs}}
+    path = out_dir / "char_summary.json"
+    path.write_text(json.dumps(merge_summary(path, kit.name, corner.name, call, per_cell), indent=1))
     return cells
+
+
+COUNTS = ("decks", "cached", "model_loads", "transients", "wall_s")
+
+
+def merge_summary(path: Path, kit: str, corner: str, call: dict, per_cell: dict) -> dict:
+    """The corner's summary with one more char call: every cell characterised at the corner
+    keeps its entry, and the counts add up the calls that made the cells it lists. An earlier
+    call whose cells this one characterised again is dropped."""
+    calls, cells, tables = [], [], {key: {} for key in per_cell}
+    if path.exists():
+        try:
+            old = json.loads(path.read_text())
+            if old["kit"] != kit or old["corner"] != corner:
+                raise CharError(f"{path} is for {old['kit']} {old['corner']}, not {kit} {corner}")
+            calls = old.get("calls") or [{"cells": old["cells"], **{key: old[key] for key in COUNTS}}]
+            cells = list(old["cells"])
+            for key in tables:
+                tables[key] = dict(old.get(key, {}))
+        except (ValueError, KeyError, TypeError) as error:
+            raise CharError(f"{path} cannot be read ({error}); remove it to start the corner's summary again") from None
+    calls = [item for item in calls if not set(item["cells"]) <= set(call["cells"])] + [call]
+    cells += [name for name in call["cells"] if name not in cells]
+    for key, values in per_cell.items():
+        tables[key].update(values)
+    return {"kit": kit, "corner": corner, "cells": cells,
+            **{key: round(sum(item[key] for item in calls), 1) if key == "wall_s" else
+               sum(item[key] for item in calls) for key in COUNTS},
+            "calls": calls, **tables}
 
 
 def refine(kit, corner, runs: list[CellRun], jobs: int, counters: Counters) -> None:

@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from mebus.check.heldout import CheckError
+from mebus.progress import Progress
 from mebus.spice.raw import read_raw
 from mebus.spice.runner import Deck, deck_path, render, run_many
 from mebus.wire.moments import Moments, moments
@@ -195,7 +196,8 @@ def check(cases_json: Path, jobs: int) -> dict:
     if not plan:
         raise CheckError(f"{cases_json} lists no net")
 
-    results = run_many([(deck, measure) for *_, deck, measure in plan], jobs)
+    progress = Progress("check nets", "ac-moments", [label for label, *_ in plan])
+    results = run_many([(deck, measure) for *_, deck, measure in plan], jobs, progress=progress)
 
     spefs, rows = {}, {}
     for (label, case, net, time_constant, _, _), result in zip(plan, results):

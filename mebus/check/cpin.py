@@ -16,6 +16,7 @@ from mebus.char.bench import Circuit
 from mebus.char.flow import cell_info
 from mebus.check.heldout import CheckError, logic_from_strings
 from mebus.liberty.header import read_cell
+from mebus.progress import Progress
 from mebus.spice.raw import read_raw
 from mebus.spice.runner import Deck, deck_path, render, run_many
 
@@ -97,7 +98,8 @@ def check_corner(kit, corner_name: str, cells: list[str], library: Path, netlist
         infos.append(info)
     deck, measure_fn = ac_deck(kit, corner, infos, logics)
     biases = measure_fn.args[1]
-    result = run_many([(deck, measure_fn)], 1)[0]
+    progress = Progress(f"check {kit.name} {corner_name}", "cpin", [None])
+    result = run_many([(deck, measure_fn)], 1, progress=progress)[0]
     rows = {}
     for name in cells:
         ac = max(averaged(biases, entry["caps"]) for entry in result[name])

@@ -16,6 +16,7 @@ from mebus.char.tran import (DISABLE, DRIVEN, ENABLE, MAX_LOADS, Row, Setup, his
                              state_deck, state_key, tran_deck)
 from mebus.liberty.header import read_cell, read_header
 from mebus.model import load_cell
+from mebus.progress import Progress
 from mebus.spice.runner import run_many
 
 BOUND_REL = 0.05
@@ -267,7 +268,9 @@ def check_corner(kit, corner_name: str, cells: list[str], library: Path, jobs: i
     fresh = kit.fresh(cells, netlist_dir)
     infos = {name: cell_info(kit, name, fresh[name]) for name in cells}
 
-    dc_result = run_many([dc.dc_deck(kit, corner, list(infos.values()))], 1)[0]
+    title = f"check {kit.name} {corner_name}"
+    dc_result = run_many([dc.dc_deck(kit, corner, list(infos.values()))], 1,
+                         progress=Progress(title, "heldout-dc", [None]))[0]
     plans, context = {}, {}
     for name, info in infos.items():
         lib_cell = read_cell(library, name)
@@ -355,7 +358,7 @@ def check_corner(kit, corner_name: str, cells: list[str], library: Path, jobs: i
                                              f"check-state.{len(owners)}", netlist=netlist))
                 owners.append(name)
     states: dict[str, dict] = {name: {} for name in plans}
-    for name, result in zip(owners, run_many(state_jobs, jobs)):
+    for name, result in zip(owners, run_many(state_jobs, jobs, progress=Progress(title, "heldout-state", owners))):
         for state in result["states"]:
             states[name][state_key(state["kind"], state["load"])] = state
 
@@ -376,7 +379,7 @@ def check_corner(kit, corner_name: str, cells: list[str], library: Path, jobs: i
                                           release_ahead=EARLY_RELEASE))
             contexts.append((name, "early"))
 
-    results = run_many(jobs_list, jobs)
+    results = run_many(jobs_list, jobs, progress=Progress(title, "heldout", [name for name, _ in contexts]))
     points: list[Point] = []
     limits, enable = [], []
     transitions: dict[tuple[str, float], dict] = {}

@@ -22,6 +22,39 @@ def library_cells(path: Path) -> list[str]:
     return cells
 
 
+RENDERINGS = ("", ".external", ".early")
+
+
+def cell_libraries(folder: Path) -> list[str]:
+    """Cells of a corner folder that have all three of their own Liberty files."""
+    return sorted(path.name[:-len(".lib")] for path in folder.glob("*.lib")
+                  if not path.name.startswith("mebus_") and path.name.count(".") == 1
+                  and all((folder / f"{path.name[:-len('.lib')]}{suffix}.lib").is_file() for suffix in RENDERINGS))
+
+
+def merge_cells(kit_name: str, corner: str, cell_dir: Path, out_dir: Path) -> Path:
+    """The three renderings of every cell in cell_dir merged into out_dir, as make merges them."""
+    from mebus.liberty.merge import LibertyError, merge_libraries
+    cells = cell_libraries(cell_dir)
+    if not cells:
+        raise heldout.CheckError(f"{cell_dir} holds no cell with its three Liberty files; run mebus char "
+                                 "and mebus liberty first")
+    texts = {}
+    for suffix in RENDERINGS:
+        target = out_dir / f"mebus_{kit_name}_{corner}{suffix}.lib"
+        try:
+            texts[target] = merge_libraries([cell_dir / f"{cell}{suffix}.lib" for cell in cells], target.stem)
+        except LibertyError as error:
+            raise heldout.CheckError(str(error)) from None
+    out_dir.mkdir(parents=True, exist_ok=True)
+    for target, text in texts.items():
+        target.write_text(text)
+    library = out_dir / f"mebus_{kit_name}_{corner}.lib"
+    print(f"check {kit_name} {corner}: no merged library in {cell_dir}, so the cells' own files "
+          f"({', '.join(cells)}) are merged into {library}")
+    return library
+
+
 def _write(out_dir: Path, name: str, report: dict) -> None:
     out_dir.mkdir(parents=True, exist_ok=True)
     (out_dir / f"{name}.json").write_text(json.dumps(report, indent=1))
@@ -152,9 +185,14 @@ def run_checks(kit, corner: str, jobs: int, library: Path | None = None, results
     # The cells' JSON stays in build/lib whichever merged library is checked, because
     # every cell set shares the per-cell files.
     cell_dir = ROOT / "build" / "lib" / kit.name / corner
-    library = Path(library) if library else cell_dir / f"mebus_{kit.name}_{corner}.lib"
     results = Path(results) if results else ROOT / "build" / "check"
     out_dir = results / kit.name / corner
+    if library:
+        library = Path(library)
+    elif (cell_dir / f"mebus_{kit.name}_{corner}.lib").is_file() or not cell_libraries(cell_dir):
+        library = cell_dir / f"mebus_{kit.name}_{corner}.lib"
+    else:
+        library = merge_cells(kit.name, corner, cell_dir, out_dir / "cells")
     netlist_dir = results / "netlists" / kit.name / corner
     reports = []
 

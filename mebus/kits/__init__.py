@@ -81,6 +81,15 @@ class LefCells:
             raise KitError(f"{self.name} has no corner {name!r}; known: {', '.join(self.corners)}")
         return self.corners[name]
 
+    def check_cells(self, cells: list[str]) -> None:
+        """Refuse names that are no MACRO of the kit's LEF, before anything runs."""
+        if not self.lef.is_file():
+            raise KitError(f"{self.lef}: the kit's LEF is missing")
+        macros = set(re.findall(r"^MACRO (\S+)\s*$", self.lef.read_text(), re.MULTILINE))
+        unknown = [cell for cell in cells if cell not in macros]
+        if unknown:
+            raise KitError(f"{self.name} has no cell {', '.join(unknown)} (no MACRO in {self.lef})")
+
     def ports(self, netlist: Path, cell: str) -> list[str]:
         return subckt_ports(netlist, cell)
 
@@ -122,9 +131,50 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
     raise KitError(f"{netlist}: no .subckt {cell}")
 
 
-def get_kit(name: str):
+def _kits() -> dict:
     from mebus.kits import ihp_sg13g2, sky130a
-    kits = {sky130a.NAME: sky130a.Kit, ihp_sg13g2.NAME: ihp_sg13g2.Kit}
+    return {module.NAME: module for module in (sky130a, ihp_sg13g2)}
+
+
+def kit_names() -> list[str]:
+    return sorted(_kits())
+
+
+def corner_names(name: str, root: Path | None = None) -> list[str]:
+    """A kit's corners from its locked limits file, without the PDK."""
+    from mebus import ROOT
+    module = _kits()[name]
+    return list(read_corners((root or ROOT) / module.LIMITS, name))
+
+
+def checked_cells(name: str, makefile: Path | None = None) -> list[str]:
+    """The cells of the full build (CELLS_KIT in the Makefile), which make check and signoff check."""
+    from mebus import ROOT
+    makefile = makefile or ROOT / "Makefile"
+    if not makefile.is_file():
+        raise KitError(f"{makefile} is missing, so the project's checked cells are unknown")
+    match = re.search(rf"^CELLS_{re.escape(name)}\s*:?=(.*)$", makefile.read_text(), re.MULTILINE)
+    if not match or not match.group(1).split():
+        raise KitError(f"{makefile} has no CELLS_{name} list")
+    return match.group(1).split()
+
+
+def get_kit(name: str):
+    kits = _kits()
     if name not in kits:
         raise KitError(f"unknown kit {name!r}; known: {', '.join(sorted(kits))}")
-    return kits[name]()
+    return kits[name].Kit()
+
+
+def kit_of_cells(cells) -> str:
+    """The one kit whose cell names all of these are, by the library prefix."""
+    found = set()
+    for cell in cells:
+        owners = [name for name, module in _kits().items() if cell.startswith(module.CELL_PREFIX)]
+        if not owners:
+            raise KitError(f"cell {cell} belongs to no known kit; give --kit ({' or '.join(kit_names())})")
+        found.update(owners)
+    if len(found) != 1:
+        which = "no cell names a kit" if not found else f"the cells belong to {' and '.join(sorted(found))}"
+        raise KitError(f"{which}; give --kit ({' or '.join(kit_names())})")
+    return found.pop()

@@ -13,6 +13,7 @@ from mebus.model import Corner
 
 NAME = "ihp-sg13g2"
 LIBRARY = "sg13g2_stdcell"
+CELL_PREFIX = "sg13g2_"
 LIMITS = "signoff/ihp_sg13g2.limits.toml"
 
 _SHIPPED = re.compile(r"sg13g2_stdcell_(typ|slow|fast)_(\d)p(\d\d)V_(m?\d+)C\.lib$")

@@ -15,6 +15,7 @@ from mebus.spice.models import ModelError, devices_of, trimmed
 
 NAME = "sky130A"
 LIBRARY = "sky130_fd_sc_hd"
+CELL_PREFIX = "sky130_fd_sc_hd__"
 CONFIG = "signoff/sky130a.toml"
 LIMITS = "signoff/sky130a.limits.toml"
 

@@ -9,7 +9,7 @@ import json
 import os
 import shutil
 import subprocess
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
@@ -17,6 +17,7 @@ from typing import Callable
 import jinja2
 
 from mebus import MEASURE_VERSION, ROOT
+from mebus.progress import Progress
 
 DECKS = ROOT / "decks"
 
@@ -175,9 +176,28 @@ def _run_locked(deck: Deck, measure: Callable, root: Path, key: str, keep_raw: b
 
 
 def run_many(jobs: list[tuple[Deck, Callable]], workers: int, keep_raw: bool = False,
-             root: Path = ROOT) -> list[dict]:
+             root: Path = ROOT, progress: Progress | None = None) -> list[dict]:
+    """Results in the order of `jobs`; `progress` names the cell of every deck."""
+    if progress is None:
+        return _run_all(jobs, workers, keep_raw, root, None)
+    if progress.total != len(jobs):
+        raise ValueError(f"{progress.phase}: {progress.total} cells named for {len(jobs)} decks")
+    with progress:
+        return _run_all(jobs, workers, keep_raw, root, progress)
+
+
+def _run_all(jobs, workers: int, keep_raw: bool, root: Path, progress: Progress | None) -> list[dict]:
     if workers <= 1 or len(jobs) <= 1:
-        return [run_one(deck, measure, root, keep_raw) for deck, measure in jobs]
+        results = []
+        for index, (deck, measure) in enumerate(jobs):
+            results.append(run_one(deck, measure, root, keep_raw))
+            if progress is not None:
+                progress.advance(index, results[-1])
+        return results
     with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
         futures = [pool.submit(run_one, deck, measure, root, keep_raw) for deck, measure in jobs]
+        if progress is not None:
+            index_of = {future: index for index, future in enumerate(futures)}
+            for future in as_completed(futures):
+                progress.advance(index_of[future], future.result())
         return [future.result() for future in futures]

@@ -332,5 +332,16 @@ def net_tree(spef: Spef, net: Net, driver: str | None = None, cell: str | None =
     capacitances = _ground_couplings(spef.path, net, spef.delimiter)
     pins = {connection.node: connection.pin for connection in net.connections}
     sinks = [connection.node for connection in net.connections if connection is not root]
+    roles = {connection.node: sink_role(connection) for connection in net.connections if connection is not root}
     return build(net.name, root.node, net.resistors, capacitances, pins=pins, sinks=sinks,
-                 source=f"{spef.path}:{net.line}")
+                 source=f"{spef.path}:{net.line}", roles=roles)
+
+
+def sink_role(connection: Connection) -> str:
+    """What a connection other than the driving pin is to the net."""
+    if connection.kind == "*P":
+        return "port"
+    # another tri-state output on the bus, which only loads it while disabled
+    if connection.direction in ("O", "B"):
+        return "disabled driver"
+    return "receiver"

@@ -41,6 +41,7 @@ class Tree:
     nodes: dict[str, Node]
     sinks: list[Node]
     source: str = ""
+    roles: dict[str, str] = field(default_factory=dict)     # sink node to receiver, disabled driver or port
 
     def preorder(self) -> list[Node]:
         order, stack = [], [self.root]
@@ -66,7 +67,7 @@ class Tree:
                       for node in self.preorder() if node.parent is not None],
                      {name: node.capacitance for name, node in self.nodes.items()},
                      pins={node.name: node.pin for node in self.nodes.values() if node.pin},
-                     sinks=[node.name for node in self.sinks], source=self.source)
+                     sinks=[node.name for node in self.sinks], source=self.source, roles=self.roles)
         by_pin = {node.pin: node for node in tree.nodes.values() if node.pin}
         for pin, value in loads.items():
             if pin not in by_pin:
@@ -79,7 +80,7 @@ class Tree:
 
 def build(net: str, root: str, resistors: list[Resistor], capacitances: dict[str, float],
           pins: dict[str, str] | None = None, sinks: list[str] | None = None,
-          source: str = "") -> Tree:
+          source: str = "", roles: dict[str, str] | None = None) -> Tree:
     """Orient the resistor graph from the root; a loop or a floating node is an error."""
     pins = pins or {}
     where = f"{source}: " if source else ""
@@ -138,4 +139,4 @@ def build(net: str, root: str, resistors: list[Resistor], capacitances: dict[str
 
     sink_nodes = [nodes[name] for name in (sinks if sinks is not None else
                                            [name for name in pins if name != root])]
-    return Tree(net, top, nodes, sink_nodes, source)
+    return Tree(net, top, nodes, sink_nodes, source, dict(roles or {}))

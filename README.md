@@ -32,13 +32,13 @@ The Makefile builds every kit in `KITS` (sky130A and ihp-sg13g2; `KITS=ihp-sg13g
 | signoff configurations | signoff/sky130a.toml, signoff/ihp_sg13g2.toml | signoff/sky130a_sample.toml, signoff/ihp_sg13g2_sample.toml |
 | logs of signoff and the pending gate | `build/` | `build/sample/` |
 
-`make` leaves one library per kit and corner in `build/lib/KIT/CORNER/mebus_KIT_CORNER.lib`, with its external-load twin (`mebus_KIT_CORNER.external.lib`) and its early rendering (`mebus_KIT_CORNER.early.lib`) beside it. Each kit and corner is its own make target, and `make -j3` runs three of them in parallel. Every char call gets `--jobs $(JOBS)`, which defaults to the core count. With `-j3` a smaller value (`make -j3 JOBS=2`) keeps the number of ngspice processes near the number of cores.
+`make` leaves one library per kit and corner in `build/lib/KIT/CORNER/mebus_KIT_CORNER.lib`, with its external-load twin (`mebus_KIT_CORNER.external.lib`) and its early rendering (`mebus_KIT_CORNER.early.lib`) beside it. Each kit and corner is its own make target, and `make -j3` runs three of them in parallel. `JOBS` is the number of ngspice processes make may run at once, by default the cores this process may use (`nproc`, which follows `taskset`). Every char and check call gets its share of them among the kit-corners that run at once: all of `JOBS` under a plain `make`, which builds one corner after another, `JOBS/3` rounded up under `make -j3`, and one each under `make -j` with no limit. `make test` runs its library and check steps with `-j3`.
 
 The Makefile sets `PYTHONPATH` to the repository, so the package does not have to be installed. The SPICE templates in `decks/` and the build folder are found relative to the package's own folder, so a copy of the package in site-packages would not find them. The `mebus` command therefore needs an editable install (`pip install -e .`), and `python3 -m mebus.cli`, run from the repository root, does the same without one.
 
 ## Tools
 
-`make install` (tools/install.sh) installs what is missing and nothing else. It installs whichever of the Debian packages make, git, rsync and patch are missing, and those Python dependencies of pyproject.toml (numpy, scipy, jinja2, liberty-parser, pytest) that do not import. It does not install the EDA tools below. It checks that each is on `PATH`, prints its version, and fails with the tool's name when one is missing.
+`make install` (tools/install.sh) installs what is missing and nothing else. It installs whichever of the Debian packages make, git, rsync and patch are missing, and those Python dependencies of pyproject.toml (numpy, scipy, jinja2, liberty-parser, tqdm, pytest) that do not import. It does not install the EDA tools below. It checks that each is on `PATH`, prints its version, and fails with the tool's name when one is missing.
 
 | tool | used for |
 |---|---|
@@ -56,14 +56,24 @@ liberty-parser reads the kit's Liberty header (units, thresholds and index grids
 ## Usage
 
 ```
-python3 -m mebus.cli char --kit sky130A --corner sleep --cells sky130_fd_sc_hd__ebufn_1,sky130_fd_sc_hd__einvp_2 --jobs 4
-python3 -m mebus.cli liberty --kit sky130A --corner sleep --cells sky130_fd_sc_hd__ebufn_1,sky130_fd_sc_hd__einvp_2
-python3 -m mebus.cli check --kit sky130A --corner sleep --jobs 4
+python3 -m mebus.cli char --kit sky130A --corner sleep --cells sky130_fd_sc_hd__ebufn_1,sky130_fd_sc_hd__ebufn_8,sky130_fd_sc_hd__einvp_2,sky130_fd_sc_hd__einvn_4
+python3 -m mebus.cli liberty --kit sky130A --corner sleep --cells sky130_fd_sc_hd__ebufn_1,sky130_fd_sc_hd__ebufn_8,sky130_fd_sc_hd__einvp_2,sky130_fd_sc_hd__einvn_4
 python3 -m mebus.cli net tests/cases/bus3.spef --driver sky130_fd_sc_hd__ebufn_8 --slew 100ps --corner sleep
-python3 -m mebus.cli check --nets --jobs 4
+python3 -m mebus.cli check --corner sleep
+python3 -m mebus.cli check --nets
 ```
 
-`char` runs the simulations and writes the measured cell data in SI units to `build/lib/KIT/CORNER/CELL.json`. `python3 -m mebus.cli models --kit sky130A --corner tt --cells A,B` writes the corner's model section cut to the devices the cells' netlists use (see "How a deck runs" below); `char` and `check` make the same file themselves. `liberty` writes Liberty from those files without running ngspice, so a change to the writer only rewrites the Liberty (make knows this, and `make lib` after a writer change takes seconds). Every cell gets three files in the same folder:
+`PDK_ROOT` must name the folder that holds sky130A and ihp-sg13g2. Every command refuses an unknown kit, corner or cell before it writes anything, and `--help` on each gives every option with its default and valid values. `--jobs` is the number of ngspice runs at once, each on one thread, and defaults to the cores the process may use (so `taskset -c 6,7` gives two).
+
+`char` runs the simulations and writes the measured cell data in SI units to `build/lib/KIT/CORNER/CELL.json`. On a terminal it shows a progress bar on stderr for each phase of decks (DC, grid, each refinement round and its fill). Otherwise, as in a make or CI log, it writes one line on stderr when a phase ends, with the decks done of the phase's total, the cached ones, the time and each cell's share:
+
+```
+char sky130A sleep: grid 40/40 decks (0 cached) in 95.3 s; sky130_fd_sc_hd__ebufn_1 20, sky130_fd_sc_hd__einvp_2 20
+```
+
+When char is done it prints, for each cell, the refinement probes that still missed when refinement ended, with the table, the point and the miss as a multiple of the tolerance (1% or 0.5 ps), or that every probe is within it. It says so on stderr when a cell is outside the full build's list (`CELLS_KIT` in the Makefile), because make check and signoff only check those. `build/lib/KIT/CORNER/char_summary.json` keeps every cell characterised at the corner, with its grid, its added points and the number of probes left, and the decks, transients and wall time of the char calls that made them. `check` reports its phases the same way as char.
+
+`python3 -m mebus.cli models --kit sky130A --corner tt --cells A,B` writes the corner's model section cut to the devices the cells' netlists use (see "How a deck runs" below); `char` and `check` make the same file themselves. `liberty` writes Liberty from those files without running ngspice, so a change to the writer only rewrites the Liberty (make knows this, and `make lib` after a writer change takes seconds). Every cell gets three files in the same folder:
 
 | file | content |
 |---|---|
@@ -75,7 +85,7 @@ No limit comes from the kit's Liberty. An output's max_transition is the largest
 
 The per-cell files are merged with `python3 -m mebus.liberty.merge OUT.lib IN1.lib IN2.lib ...`.
 
-`check` runs the project's own checks at one corner and writes one result per check to `build/check/KIT/CORNER/`. `--library` names another merged library to check and `--results` another results folder (the sample's are `build/sample/lib/KIT/CORNER/mebus_KIT_CORNER.lib` and `build/sample/check`). The cells' JSON is always read from `build/lib`. Each result holds at least the check's name (`check`) and `passed`, and the command exits non-zero when a check fails.
+`check` runs the project's own checks at one corner and writes one result per check to `build/check/KIT/CORNER/`. `--library` names another merged library to check and `--results` another results folder (the sample's are `build/sample/lib/KIT/CORNER/mebus_KIT_CORNER.lib` and `build/sample/check`). Without `--kit` the kit follows from the library's cell names, and without `--library` every kit that has a merged library or cell files at the corner is checked in turn. Where make has not merged a library yet (after `char` and `liberty` alone), the cells' own three files in `build/lib/KIT/CORNER/` are merged into `RESULTS/KIT/CORNER/cells/`, and that library is checked. The cells' JSON is always read from `build/lib`. Each result holds at least the check's name (`check`) and `passed`, and the command exits non-zero when a check fails.
 
 | check | what it compares | bound |
 |---|---|---|
@@ -127,7 +137,7 @@ When the held-out check fails on its numbers it prints `heldout KIT CORNER: numb
 | ac-moments | y1, y2 and y3 at the driving pin of every case net against a least-squares fit to ngspice's AC admittance of the net's independent SPICE copy | 0.1% (y1, y2), 1% (y3) |
 | net-check | total net capacitance and the Elmore delay to every sink (with the sink pins' Liberty capacitances) against OpenSTA (report_net, find_elmore) on the same SPEF and against a hand sum from the case generator; OpenSTA must read every case with no error and no warning | 1% |
 
-`net` reads a SPEF file and prints, for every net in it (or the one given with `--net`), the Elmore and scaled Elmore delays from the driving pin to every sink for rising and falling edges, and y1, y2, y3 and the pi model (C_near, R_pi, C_far) at every node. The driving pin is the one given with `--from INST/PIN`, else the net's single output, else the output of the cell given with `--driver`. With `--corner` the sink pins' rise and fall capacitances come from that corner's library in `build/lib`, otherwise the figures are for the wire alone. `--slew` is read but not used yet, because the driver stage (the effective capacitance and the lookup in the driver's tables) is not built. A SPEF line it cannot read stops the command with the file, the line and the reason.
+`net` reads a SPEF file and prints, for every net in it (or the one given with `--net`), the Elmore and scaled Elmore delays from the driving pin to every sink for rising and falling edges, and y1, y2, y3 and the pi model (C_near, R_pi, C_far) at every node. The driving pin is the one given with `--from INST/PIN`, else the net's single output, else the output of the cell given with `--driver`. Pins are spelled as a timer names them (`u_drv0/Z`), and the other drivers' outputs on the net are marked as disabled drivers in the sink table. With `--corner` the sink pins' rise and fall capacitances come from that corner's merged library in `build/lib/KIT/CORNER/` where it exists, else from each cell's own `CELL.lib` there, and the kit follows from the SPEF's cell names unless `--kit` is given. `--library FILE` names one Liberty file to read them from instead. The output names the file read for each cell, and without either the figures are for the wire alone. `--slew` takes a positive time in ps or ns (`100ps`, `0.1ns`) and refuses a bare number. It is printed but not used yet, because the driver stage (the effective capacitance and the lookup in the driver's tables) is not built. A SPEF line it cannot read stops the command with the file, the line and the reason.
 
 The case nets are written by `tests/cases/generate.py` (`--check` compares the committed files with a fresh run). Each net exists twice, as SPEF for mebus and OpenSTA and as a SPICE RC netlist for ngspice, so the reference never goes through our reader:
 
