@@ -63,12 +63,14 @@ python3 -m mebus.cli check --corner sleep
 python3 -m mebus.cli check --nets
 ```
 
+The char line is the specification's, and two of its cells (ebufn_8 and einvn_4) are not in the full build yet. Run as written on a fresh clone at b18870e, every line exited 0 but the check at sleep, which stopped on ebufn_8 (see its row in signoff/pending).
+
 `PDK_ROOT` must name the folder that holds sky130A and ihp-sg13g2. Every command refuses an unknown kit, corner or cell before it writes anything, and `--help` on each gives every option with its default and valid values. `--jobs` is the number of ngspice runs at once, each on one thread, and defaults to the cores the process may use (so `taskset -c 6,7` gives two).
 
-`char` runs the simulations and writes the measured cell data in SI units to `build/lib/KIT/CORNER/CELL.json`. On a terminal it shows a progress bar on stderr for each phase of decks (DC, grid, each refinement round and its fill). Otherwise, as in a make or CI log, it writes one line on stderr when a phase ends, with the decks done of the phase's total, the cached ones, the time and each cell's share:
+`char` runs the simulations and writes the measured cell data in SI units to `build/lib/KIT/CORNER/CELL.json`. On a terminal it shows a progress bar on stderr for each phase of decks (DC, grid, each refinement round and its fill). Otherwise, as in a make or CI log, it writes one line on stderr when a phase ends, with the decks done of the phase's total, the cached ones, the time and each cell's share. The grid phase of the char line above, run as written on six cores at b18870e, gave:
 
 ```
-char sky130A sleep: grid 40/40 decks (0 cached) in 95.3 s; sky130_fd_sc_hd__ebufn_1 20, sky130_fd_sc_hd__einvp_2 20
+char sky130A sleep: grid 48/48 decks (0 cached) in 25.7 s; sky130_fd_sc_hd__ebufn_1 12, sky130_fd_sc_hd__ebufn_8 12, sky130_fd_sc_hd__einvp_2 12, sky130_fd_sc_hd__einvn_4 12
 ```
 
 When char is done it prints, for each cell, the refinement probes that still missed when refinement ended, with the table, the point and the miss as a multiple of the tolerance (1% or 0.5 ps), or that every probe is within it. It says so on stderr when a cell is outside the full build's list (`CELLS_KIT` in the Makefile), because make check and signoff only check those. `build/lib/KIT/CORNER/char_summary.json` keeps every cell characterised at the corner, with its grid, its added points and the number of probes left, and the decks, transients and wall time of the char calls that made them. `check` reports its phases the same way as char.

@@ -103,6 +103,7 @@ Each run below is `.ci/run` on a clean clone, with an empty HOME and the environ
 
 | run | commit | cores | JOBS | wall time | CPU time (user + system) |
 |---|---|---|---|---|---|
+| `taskset -c 0,1`, its first 14 minutes beside the README's usage lines run on cores 2 to 7 | b18870e | 2 | 2 | 27.9 min | 51.1 min |
 | `taskset -c 0,1`, its first 17 minutes beside the 6-core run below, then beside two scratch characterisations on cores 2 to 7 | 2fec159 | 2 | 2 | 32.0 min | 58.7 min |
 | `taskset -c 2-7`, beside the 2-core run above | 2fec159 | 6 | 6 | 17.0 min | 61.9 min |
 | `taskset -c 0,1`, its first 16.5 minutes beside the 6-core run below | dc6c724 | 2 | 2 | 40.2 min | 73.7 min |
@@ -118,16 +119,18 @@ The runs at 47f5ee9 and d4cd3c9 passed (d4cd3c9 adds a pending row and the resul
 
 Wall time of each step of `make test` (s):
 
-| step | 2fec159, 2 cores | dc6c724, 2 cores | a6d3e5f, 2 cores | 47f5ee9, 2 cores | d4cd3c9, 8 cores | 8436613, 2 cores |
-|---|---|---|---|---|---|---|
-| install | 2.0 | 1.7 | 2.2 | 6.3 | 3.8 | 3.2 |
-| pytest | 86.0 | 57.5 | 55.3 | 112.5 | 89.0 | 93.8 |
-| fresh-lib | 1215.0 | 1439.0 | 1493.0 | 740.8 | 261.8 | 4979.4 |
-| check | 515.1 | 802.2 | 983.6 | 382.9 | 130.3 | 1428.4 |
-| signoff | 87.5 | 99.0 | 124.6 | 86.9 | 51.3 | 78.0 |
-| signoff-external | 11.4 | 10.9 | 14.8 | 9.2 | 5.3 | 10.0 |
-| signoff-early | 2.5 | 2.5 | | | | |
-| pending | 0.7 | 0.7 | 0.7 | 0.4 | 0.4 | 0.3 |
+| step | b18870e, 2 cores | 2fec159, 2 cores | dc6c724, 2 cores | a6d3e5f, 2 cores | 47f5ee9, 2 cores | d4cd3c9, 8 cores | 8436613, 2 cores |
+|---|---|---|---|---|---|---|---|
+| install | 2.1 | 2.0 | 1.7 | 2.2 | 6.3 | 3.8 | 3.2 |
+| pytest | 77.9 | 86.0 | 57.5 | 55.3 | 112.5 | 89.0 | 93.8 |
+| fresh-lib | 1025.9 | 1215.0 | 1439.0 | 1493.0 | 740.8 | 261.8 | 4979.4 |
+| check | 465.6 | 515.1 | 802.2 | 983.6 | 382.9 | 130.3 | 1428.4 |
+| signoff | 88.5 | 87.5 | 99.0 | 124.6 | 86.9 | 51.3 | 78.0 |
+| signoff-external | 12.7 | 11.4 | 10.9 | 14.8 | 9.2 | 5.3 | 10.0 |
+| signoff-early | 2.5 | 2.5 | 2.5 | | | | |
+| pending | 0.5 | 0.7 | 0.7 | 0.7 | 0.4 | 0.4 | 0.3 |
+
+The run at b18870e passed. It adds the command line's progress lines, the core count from the affinity mask and make's split of it, and the tests of the command line, and CI simulates what it did before. The clone lay beside the shared folder, so signoff's lock check ran and passed. The sample libraries were equal to the committed ones (rebuilt 6 of 6 for each kit), both sample configurations ended SIGNOFF OPEN with every failed item on signoff/pending, the sky130A faults were caught 6 of 6, signoff's liberty check passed on both early renderings, and the pending gate passed for both configurations. Under `make -j3` with JOBS=2 each char call still gets one worker, as before.
 
 The runs at 2fec159 passed, with the grid per edge kind (section A grid per edge kind). The clones lay beside the shared folder, so signoff's lock check ran and passed. The sample libraries were equal to the committed ones (rebuilt 6 of 6 for each kit), both sample configurations ended SIGNOFF OPEN with every failed item on signoff/pending, the sky130A faults were caught 6 of 6, signoff's liberty check passed on both early renderings, and the pending gate passed for both configurations. The 2-core run took 32.0 min against dc6c724's 40.2 min, and fresh-lib 1215 s against 1439 s. The two runs did not share the machine alike, so the difference is not all the grid's.
 
