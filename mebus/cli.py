@@ -36,6 +36,10 @@ def _jobs(text: str) -> int:
     return value
 
 
+def all_corners() -> list[str]:
+    return list(dict.fromkeys(corner for name in kit_names() for corner in corner_names(name)))
+
+
 def known(kit_name: str, corner: str, cells: list[str] | None = None):
     """The kit, with its corner and cells checked before anything is written."""
     kit = get_kit(kit_name)
@@ -120,7 +124,7 @@ def check_targets(args, lib_root: Path | None = None) -> list[tuple[object, Path
             and ((lib_root / name / args.corner / f"mebus_{name}_{args.corner}.lib").is_file()
                  or cell_libraries(lib_root / name / args.corner))]
     if not kits:
-        known_corners = list(dict.fromkeys(corner for name in kit_names() for corner in corner_names(name)))
+        known_corners = all_corners()
         if args.corner not in known_corners:
             raise KitError(f"no kit has a corner {args.corner!r}; known: {', '.join(known_corners)}")
         raise KitError(f"no kit has a library or cell files at {args.corner} under {lib_root}; run mebus char "
@@ -199,7 +203,7 @@ def main(argv: list[str] | None = None) -> int:
 
 def build_parser() -> argparse.ArgumentParser:
     kits = kit_names()
-    corners = list(dict.fromkeys(corner for name in kits for corner in corner_names(name)))
+    corners = all_corners()
     kit_help = f"process kit: {' or '.join(kits)}"
     corner_help = f"corner: {', '.join(corners)} (the [[corner]] entries of signoff/*.limits.toml)"
     cells_help = "comma-separated cell names of the kit, as in its LEF"
