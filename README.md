@@ -83,6 +83,8 @@ When char is done it prints, for each cell, the refinement probes that still mis
 | CELL.external.lib | the same tables indexed by the external load alone |
 | CELL.early.lib | the early rendering: as CELL.lib, but its enable tables take the faster of the two starts |
 
+The output pin's capacitance is one full-swing charge figure per edge, from the data state that gives the larger one. A disabled driver's data input joins its output to one inner node of the stack, whose charge moves in the first half of the swing, so its load up to the 50% crossing depends on that input. On a bus that carries several disabled drivers, OpenSTA's stage delay fails against transistor-level runs with either rendering: the late library is faster than the slowest data state and the early library slower than the fastest.
+
 No limit comes from the kit's Liberty. An output's max_transition is the largest slew of the corner's own slew index, the range every table of the library covers. Its max_capacitance is the load at which the slowest simulated output slew reaches that max_transition, found by inverse interpolation of the slew tables, or the largest index point where the slew stays below it, and a comment beside it in the file says which. The JSON also lists, under `unresolved_probes`, every refinement probe that still missed by more than 1% or 0.5 ps when refinement ended, with its edge kind and axis (see Index grids below).
 
 The per-cell files are merged with `python3 -m mebus.liberty.merge OUT.lib IN1.lib IN2.lib ...`.
@@ -122,7 +124,7 @@ An enable arc's delay depends on what the cell did before, because the off stack
 
 The handover is break-before-make, and a release at the start of the ramp is its limit. A later release would be contention, which the library does not model. Without the hold, the charge the disable edge injects into a floating output would stay there and make the history slower for that reason alone.
 
-The driven history is faster in delay at almost every point, but its edge starts with a foot, so at long input slews and small loads its output slew is slower (einvp_2 at sleep, 4524 ps and 0.88 fF: 1365 ps and 376 ps against 1409 ps and 329 ps from the DC start, in the run that doc/results.md reports). No single table is within 5% of both, so each enable arc is written twice. The main library (late) takes the larger delay and the larger slew of the two starts at every point, and `mebus_KIT_CORNER.early.lib` (early) the smaller of each. Every other table is the same in both. OpenSTA reads the pair with `read_liberty -max` and `-min`, as sta/enable_pair.tcl shows. Both files say which rendering they are, the start rule and the release, in a comment and in the `define`d attributes `mebus_rendering`, `mebus_enable_start` and `mebus_enable_release`, in the header and in every enable group.
+The driven history is faster in delay at almost every point, but its edge starts with a foot, so at long input slews and small loads its output slew is slower (einvp_2 at sleep, 4524 ps and 0.88 fF: 1365 ps and 376 ps against 1409 ps and 329 ps from the DC start, in the run that doc/results.md reports). No single table is within 5% of both, so each enable arc is written twice. The main library (late) takes the larger delay and the larger slew of the two starts at every point, and `mebus_KIT_CORNER.early.lib` (early) the smaller of each. The early tables are a floor for a data change at least 2.7 ns before the enable edge, the gap of the driven history. A data change 0.1 ns before the enable edge gives an enable delay faster than the early table by more than the bound. Every other table is the same in both. OpenSTA reads the pair with `read_liberty -max` and `-min`, as sta/enable_pair.tcl shows. Both files say which rendering they are, the start rule and the release, in a comment and in the `define`d attributes `mebus_rendering`, `mebus_enable_start` and `mebus_enable_release`, in the header and in every enable group.
 
 The table decks do not run the 3.3 ns history in every transient. For each load, one run takes the cell through the history up to the enable edge, with the hold still on, and saves every node voltage inside the cell. Each table transient then carries a third instance per load beside the combinational and DC-start ones, which starts from those voltages by `.ic` and is held until the ramp starts. Its `.ic` cannot be altered from row to row, so a deck's rows share their loads. tests/test_history_kits.py runs einvp_2 and sg13g2_ebufn_2 at sleep both ways, with the state and with the whole history in the transient, and requires the same delays and slews within 0.5 ps (0.47 ps and 0.28 ps at most when it ran on the tree of 7c32f2e before that commit; a scratch run of the same decks on einvp_2 showed the DC start alone, which is set up alike in both kinds of deck, moving by up to 0.32 ps). tests/test_history.py shows the mechanism on a toy stack whose inner node shares its charge onto a floating output, against the closed form of its RC ladder.
 
